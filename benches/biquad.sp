@@ -1,0 +1,114 @@
+CORBI biquad: three tones through the biquad with its bias and clock generator
+.include benches/fixture.spice
+.include circuit/biquad.spice
+
+.param amplitude=50m
+
+* supplies, clkgen on its own source for its current
+vdd vdd 0 {vdd}
+vdd_clk vdd_clk 0 {vdd}
+
+* references
+vvcm vcm_source 0 {vcm}
+rvcm vcm_source vcm 100
+xref iref vdd 0 iref_source
+xbias iref 0 ib1 ib2 ib_buf vdd 0 bias
+
+* tones at 50 kHz, 500 kHz and 2 MHz, whole periods in the 20 us window
+vtone1 tone1 vcm_source sin(0 {amplitude} 50k)
+vtone2 tone2 tone1 sin(0 {amplitude} 500k)
+vtone3 tone3 tone2 sin(0 {amplitude} 2meg)
+rin tone3 vin 1k
+
+* clock
+xclock clk vdd 0 clk_drive
+xgen clk p1 p1b p1e p2 p2b p2e vdd_clk 0 clkgen
+
+xfilter vin vcm v1 vout ib1 ib2 p1 p1b p1e p2 p2b p2e vdd 0 biquad
+
+* loads: adc sampling capacitor and the test mux inputs
+xadc vout vcm clk vdd 0 adc_load
+cmux_v1 v1 0 30f
+cmux_vout vout 0 30f
+
+.control
+save v(vdd) v(clk) v(vout) v(v1) v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(p2e) i(vdd_clk)
+tran 0.5n 25.2u 0 2n
+let half = v(vdd)[0] / 2
+
+* edges after 5 us, clk falling then rising
+meas tran clk_fall when v(clk)=$&half fall=1 td=5u
+meas tran clk_rise when v(clk)=$&half rise=1 td=$&clk_fall
+
+* the phases may move before the 50 % point of clk, so each search starts 10 ns ahead
+let after_fall = clk_fall - 10n
+let after_rise = clk_rise - 10n
+meas tran p1e_off when v(p1e)=$&half fall=1 td=$&after_fall
+meas tran p1_off when v(p1)=$&half fall=1 td=$&after_fall
+meas tran p1b_off when v(p1b)=$&half rise=1 td=$&after_fall
+meas tran p2e_on when v(p2e)=$&half rise=1 td=$&after_fall
+meas tran p2_on when v(p2)=$&half rise=1 td=$&after_fall
+meas tran p2b_on when v(p2b)=$&half fall=1 td=$&after_fall
+meas tran p2e_off when v(p2e)=$&half fall=1 td=$&after_rise
+meas tran p2_off when v(p2)=$&half fall=1 td=$&after_rise
+meas tran p2b_off when v(p2b)=$&half rise=1 td=$&after_rise
+meas tran p1e_on when v(p1e)=$&half rise=1 td=$&after_rise
+meas tran p1_on when v(p1)=$&half rise=1 td=$&after_rise
+meas tran p1b_on when v(p1b)=$&half fall=1 td=$&after_rise
+meas tran p1e_next when v(p1e)=$&half fall=1 td=$&p1e_on
+meas tran p1_next when v(p1)=$&half fall=1 td=$&p1_on
+
+* clock figures, worst of the two transitions
+let gap12 = min(min(p2e_on, p2_on), p2b_on) - max(max(p1e_off, p1_off), p1b_off)
+let gap21 = min(min(p1e_on, p1_on), p1b_on) - max(max(p2e_off, p2_off), p2b_off)
+let lead1 = min(p1_off, p1b_off) - p1e_off
+let lead2 = min(p2_off, p2b_off) - p2e_off
+let width1 = min(p1e_next - p1e_on, p1_next - p1_on)
+let width2 = min(p2e_off - p2e_on, p2_off - p2_on)
+let nonoverlap_ns = min(gap12, gap21) / 1n
+let early_lead_ns = min(lead1, lead2) / 1n
+let phase_width_ns = min(width1, width2) / 1n
+meas tran clk_supply avg i(vdd_clk) from=5u to=7u
+let clkgen_ua = -clk_supply / 1u
+
+* vout once a period at the end of p1, 160 samples over 20 us
+* the adc opens on the fall of clk, ahead of p1e and p1. Its reset to vcm kicks vcm, and so vout,
+* within the same edge, so the sample is taken 0.25 ns before the 50 % point of clk.
+meas tran clk_read when v(clk)=$&half fall=1 td=5u
+let first_read = clk_read - 250p
+let count = 160
+let samples = vector(count)
+let k = 0
+while k < count
+  let instant = first_read + k * 125n
+  meas tran sample find v(vout) at=$&instant
+  let samples[$&k] = sample
+  let k = k + 1
+end
+
+* single-bin dft at bins 1, 10 and 40
+let index = vector(count)
+let re50 = 2 * mean(samples * cos(2 * pi * index * 1 / count))
+let im50 = 2 * mean(samples * sin(2 * pi * index * 1 / count))
+let re500 = 2 * mean(samples * cos(2 * pi * index * 10 / count))
+let im500 = 2 * mean(samples * sin(2 * pi * index * 10 / count))
+let re2m = 2 * mean(samples * cos(2 * pi * index * 40 / count))
+let im2m = 2 * mean(samples * sin(2 * pi * index * 40 / count))
+let amp50 = sqrt(re50^2 + im50^2)
+let amp500 = sqrt(re500^2 + im500^2)
+let amp2m = sqrt(re2m^2 + im2m^2)
+let gain_50k_db = 20 * log10(amp50 / 50m)
+let gain_500k_db = 20 * log10(amp500 / amp50)
+let atten_2m_db = 20 * log10(amp50 / amp2m)
+let vout_mean = mean(samples)
+
+echo "gain_50k_db = $&gain_50k_db"
+echo "gain_500k_db = $&gain_500k_db"
+echo "atten_2m_db = $&atten_2m_db"
+echo "vout_mean = $&vout_mean"
+echo "nonoverlap_ns = $&nonoverlap_ns"
+echo "early_lead_ns = $&early_lead_ns"
+echo "phase_width_ns = $&phase_width_ns"
+echo "clkgen_ua = $&clkgen_ua"
+.endc
+.end

@@ -1,0 +1,7 @@
+CORBI filter: 50 kHz, 500 kHz and 2 MHz tones read at the falling edge of p1
+.include benches/fixture.spice
+.include circuit/biquad.spice
+.include circuit/corbi.spice
+.include circuit/testctl_ties.spice
+.include benches/filter_body.spice
+.end

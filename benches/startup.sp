@@ -1,0 +1,23 @@
+CORBI startup: supply ramp of 2 us, then vin driven to vdd from 14 us to 16 us
+.include benches/fixture.spice
+.include circuit/biquad.spice
+.include circuit/corbi.spice
+
+.include build/logic/testctl.spice
+
+vdd vdd 0 pwl(0 0 2u {vdd})
+vin_level source 0 pwl(0 {vcm} 14u {vcm} 14.001u {vdd} 16u {vdd} 16.001u {vcm})
+rin source vin 1k
+vrst rst_n 0 pwl(0 0 2.5u 0 2.501u {vdd})
+vtm0 tm0 0 0
+vtm1 tm1 0 0
+xdut vin vout vcm iref clk rst_n tm0 tm1 pad vdd 0 corbi
+xsurround vcm iref clk vout pad vdd 0 surround
+
+.option method=gear
+.control
+save v(xdut.p1) v(vout) v(source)
+tran 0.5n 30u 0 2n uic
+wrdata startup.txt v(xdut.p1) v(vout) v(source)
+.endc
+.end

@@ -1,0 +1,194 @@
+package require tcltest
+namespace import ::tcltest::*
+configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] corbi_tests_[pid]]
+file mkdir [temporaryDirectory]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools bench_figures.tcl]
+set cases [file join $root tests cases]
+set pi [expr {acos(-1)}]
+
+# synthetic run: p1 high for the first half of each 125 ns period with 1 ns edges,
+# vout taking the value of its function 10 ns after each phase edge
+proc phase_at {time} {
+    set offset [expr {fmod($time, 125e-9)}]
+    if {$offset < 1e-9} {
+        return [expr {1.8 * $offset / 1e-9}]
+    } elseif {$offset < 62.5e-9} {
+        return 1.8
+    } elseif {$offset < 63.5e-9} {
+        return [expr {1.8 * (63.5e-9 - $offset) / 1e-9}]
+    }
+    return 0.0
+}
+
+# columns are written as wrdata does: a time column before each vector
+proc write_run {path stop step columns} {
+    set channel [open $path w]
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set time [expr {$index * $step}]
+        set fields {}
+        foreach column $columns {
+            lappend fields $time [format %.9g [apply $column $time]]
+        }
+        puts $channel [join $fields " "]
+    }
+    close $channel
+}
+
+proc run_figures {bench path} {
+    set output [exec tclsh [file join $::root tools bench_figures.tcl] $bench $path]
+    set result {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}
+
+set work [makeDirectory figures_work]
+set phase {{time} {phase_at $time}}
+
+# three tones; vout holds full amplitude while p1 is high and half while it is low,
+# so a run read on the wrong edge loses 6 dB
+set tones {{time} {
+    set pi [expr {acos(-1)}]
+    set held [expr {fmod($time - 10e-9, 125e-9) < 62.5e-9 ? 1.0 : 0.5}]
+    expr {0.6 + $held * (0.05 * sin(2 * $pi * 50e3 * $time)
+        + 0.025 * sin(2 * $pi * 500e3 * $time) + 0.0025 * sin(2 * $pi * 2e6 * $time))}
+}}
+set source {{time} {
+    set pi [expr {acos(-1)}]
+    expr {0.6 + 0.05 * (sin(2 * $pi * 50e3 * $time) + sin(2 * $pi * 500e3 * $time)
+        + sin(2 * $pi * 2e6 * $time))}
+}}
+write_run [file join $work filter.txt] 25.2e-6 1e-9 [list $phase $tones $source]
+
+test filter-gains {known tone amplitudes give known gains and a positive attenuation} -body {
+    set figures [run_figures filter [file join $work filter.txt]]
+    list [format %.3f [dict get $figures gain_50k_db]] \
+        [format %.3f [dict get $figures gain_500k_db]] \
+        [format %.3f [dict get $figures atten_2m_db]]
+} -result {0.000 -6.021 26.021}
+
+# the same run with the 500 kHz tone above the 50 kHz one: the sign must follow
+set rising {{time} {
+    set pi [expr {acos(-1)}]
+    expr {0.6 + 0.025 * sin(2 * $pi * 50e3 * $time) + 0.05 * sin(2 * $pi * 500e3 * $time)
+        + 0.1 * sin(2 * $pi * 2e6 * $time)}
+}}
+write_run [file join $work rising.txt] 25.2e-6 1e-9 [list $phase $rising $source]
+
+test filter-signs {a larger tone at 500 kHz and 2 MHz turns both figures over} -body {
+    set figures [run_figures filter [file join $work rising.txt]]
+    list [format %.3f [dict get $figures gain_50k_db]] \
+        [format %.3f [dict get $figures gain_500k_db]] \
+        [format %.3f [dict get $figures atten_2m_db]]
+} -result {-6.021 6.021 -12.041}
+
+# a step of 1 mV within 5 ns of one read edge, early in the record and then late
+foreach {name moment} {drift_early 6.0e-6 drift_late 24.0e-6} {
+    set jump [list {time} [string map [list MOMENT $moment] {
+        set edge [expr {MOMENT + 62.5e-9}]
+        expr {0.6 + ($time > $edge - 3e-9 && $time < $edge + 60e-9 ? 1e-3 : 0.0)
+            + ($time > 20e-6 && $time < 20.0625e-6 - 8e-9 ? 2e-3 : 0.0)}
+    }]]
+    write_run [file join $work $name.txt] 25.2e-6 1e-9 [list $phase $jump $source]
+}
+
+test filter-drift-worst {the largest late move is kept in either order} -body {
+    list [format %.2f [dict get [run_figures filter [file join $work drift_early.txt]] settle_drift_mv]] \
+        [format %.2f [dict get [run_figures filter [file join $work drift_late.txt]] settle_drift_mv]]
+} -result {1.00 1.00}
+
+# 0.3 V fundamental at 100 kHz with -40 dBc second and -60 dBc third
+set distorted {{time} {
+    set pi [expr {acos(-1)}]
+    expr {0.6 + 0.3 * sin(2 * $pi * 100e3 * $time) + 0.003 * sin(4 * $pi * 100e3 * $time)
+        + 0.0003 * sin(6 * $pi * 100e3 * $time)}
+}}
+write_run [file join $work thd.txt] 25.2e-6 2e-9 [list $phase $distorted $source]
+
+test thd-known {known harmonics give their sum} -body {
+    set figures [run_figures thd [file join $work thd.txt]]
+    list [format %.2f [dict get $figures thd_dbc]] [format %.3f [dict get $figures out_swing_vpp]]
+} -result {-39.96 0.600}
+
+# an exponential settling after each event, the second one slower
+# 4.61 us into 6 mV takes the next read edge, 4.69 us; the second final value lies 0.8 mV high
+set settling {{time} {
+    if {$time < 2e-6} {
+        return 0.0
+    } elseif {$time < 14e-6} {
+        return [expr {0.6 - 0.6 * exp(-($time - 2e-6) / 1e-6)}]
+    } elseif {$time < 16e-6} {
+        return 1.5
+    }
+    expr {0.6 + 0.9 * exp(-($time - 16e-6) / 2e-6)}
+}}
+write_run [file join $work startup.txt] 30e-6 5e-9 [list $phase $settling $source]
+
+test startup-two-events {each event gets its own settling time} -body {
+    set times [dict get [run_figures startup [file join $work startup.txt]] settle_us]
+    lmap value $times {format %.1f $value}
+} -result {4.7 9.8}
+
+# chip: pad at 0.98 of the source amplitude
+set pad {{time} {
+    set pi [expr {acos(-1)}]
+    expr {0.6 + 0.98 * 0.2 * sin(2 * $pi * 100e3 * $time)}
+}}
+set tone {{time} {
+    set pi [expr {acos(-1)}]
+    expr {0.6 + 0.2 * sin(2 * $pi * 100e3 * $time)}
+}}
+write_run [file join $work chip.txt] 17.5e-6 2e-9 [list $phase $pad $tone]
+
+test chip-gain {pad gain of a known ratio} -body {
+    format %.3f [dict get [run_figures chip [file join $work chip.txt]] pad_gain_db]
+} -result -0.175
+
+# broken inputs
+test read-good {a well-formed file reads back by column} -body {
+    set wave [waveform::read_columns [file join $cases wave_good.txt] {phase vout source}]
+    list [dict get $wave phase] [dict get $wave time]
+} -result {{0.0 0.9 1.8} {0.0 1e-9 2e-9}}
+
+test read-missing {a missing file fails} -body {
+    waveform::read_columns [file join $cases no_such_file.txt] {phase vout source}
+} -returnCodes error -match glob -result {*is missing}
+
+test read-garbled {a field that is not a number fails} -body {
+    waveform::read_columns [file join $cases wave_garbled.txt] {phase vout source}
+} -returnCodes error -match glob -result {*line 2 has a field that is not a number: 0.6x}
+
+test read-short-row {a row with a column missing fails} -body {
+    waveform::read_columns [file join $cases wave_short_row.txt] {phase vout source}
+} -returnCodes error -match glob -result {*line 2 has 4 fields, expected 6}
+
+test read-empty {an empty file fails} -body {
+    waveform::read_columns [file join $cases wave_empty.txt] {phase vout source}
+} -returnCodes error -match glob -result {*fewer than two points}
+
+test window-short {a record with too few read edges fails} -body {
+    run_figures filter [file join $cases wave_good.txt]
+} -returnCodes error -match glob -result {*found 0 read edges*}
+
+test window-count {a run cut short fails on its edge count} -body {
+    write_run [file join $work cut.txt] 20e-6 1e-9 [list $phase $tones $source]
+    run_figures filter [file join $work cut.txt]
+} -returnCodes error -match glob -result {*found 120 read edges between 5e-6 and 25e-6 s, expected 160*}
+
+test settle-never {an output that never settles fails} -body {
+    set moving {{time} {expr {0.6 + 0.1 * sin(2 * acos(-1) * 1e6 * $time)}}}
+    write_run [file join $work moving.txt] 30e-6 5e-9 [list $phase $moving $source]
+    run_figures startup [file join $work moving.txt]
+} -returnCodes error -match glob -result {*still moving*}
+
+test unknown-bench {an unknown bench name fails} -body {
+    exec tclsh [file join $root tools bench_figures.tcl] filtre [file join $cases wave_good.txt]
+} -returnCodes error -match glob -result {*unknown bench filtre*}
+
+cleanupTests
+file delete -force [temporaryDirectory]

@@ -1,0 +1,104 @@
+# figures of the whole-circuit benches from vout sampled at the read edge
+# usage: tclsh tools/bench_figures.tcl filter|thd|startup|chip ?waveform file?
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval figures {}
+
+# read edges of the run: falling edges of p1 at half the supply
+proc figures::read_edges {wave} {
+    set high 0.0
+    foreach value [dict get $wave phase] {
+        if {$value > $high} {
+            set high $value
+        }
+    }
+    if {$high < 0.5} {
+        error "the read phase never rises above 0.5 V"
+    }
+    return [waveform::crossings [dict get $wave time] [dict get $wave phase] [expr {$high / 2.0}] fall]
+}
+
+proc figures::sampled {wave name edges} {
+    return [waveform::sample [dict get $wave time] [dict get $wave $name] $edges]
+}
+
+proc figures::emit {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# three tones at bins 1, 10 and 40 of 160 samples (50 kHz, 500 kHz, 2 MHz)
+proc figures::filter {path} {
+    set wave [waveform::read_columns $path {phase vout source}]
+    set edges [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
+    set out [sampled $wave vout $edges]
+    set in [sampled $wave source $edges]
+
+    foreach bin {1 10 40} {
+        set gain($bin) [expr {[waveform::amplitude $out $bin] / [waveform::amplitude $in $bin]}]
+    }
+    emit gain_50k_db [waveform::db $gain(1)]
+    emit gain_500k_db [waveform::db [expr {$gain(10) / $gain(1)}]]
+    emit atten_2m_db [waveform::db [expr {$gain(1) / $gain(40)}]]
+
+    # late drift: how far vout still moves in the last 5 ns before each read edge
+    set early [sampled $wave vout [lmap edge $edges {expr {$edge - 5e-9}}]]
+    set drift 0.0
+    foreach late $out before $early {
+        set drift [expr {max($drift, abs($late - $before))}]
+    }
+    emit settle_drift_mv [expr {1000.0 * $drift}]
+}
+
+# 100 kHz over two periods after 5 us: bin 2 of 160 samples
+proc figures::thd {path} {
+    set wave [waveform::read_columns $path {phase vout source}]
+    set edges [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
+    set out [sampled $wave vout $edges]
+    set swing [expr {2.0 * [waveform::amplitude $out 2]}]
+    emit out_swing_vpp $swing
+    emit thd_dbc [waveform::thd_dbc $out 2 10]
+}
+
+# settling after the supply ramp (ends at 2 us) and after the overload is released (16 us)
+proc figures::startup {path} {
+    set wave [waveform::read_columns $path {phase vout source}]
+    set edges [read_edges $wave]
+    set out [sampled $wave vout $edges]
+    foreach {event stop} {2e-6 14e-6 16e-6 30e-6} {
+        set settle [waveform::settle_time $edges $out $event $stop 6e-3 8]
+        emit settle_us [expr {1e6 * $settle}]
+    }
+}
+
+# pad against source at 100 kHz over one period, from 4 us after the mode change at 3 us
+proc figures::chip {path} {
+    set wave [waveform::read_columns $path {phase pad source}]
+    set edges [waveform::window_edges [read_edges $wave] 7e-6 17e-6 80]
+    set pad [sampled $wave pad $edges]
+    set in [sampled $wave source $edges]
+    emit pad_gain_db [waveform::db [expr {[waveform::amplitude $pad 1] / [waveform::amplitude $in 1]}]]
+}
+
+proc figures::main {arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        error "usage: bench_figures.tcl filter|thd|startup|chip ?waveform file?"
+    }
+    set bench [lindex $arguments 0]
+    if {$bench ni {filter thd startup chip}} {
+        error "unknown bench $bench"
+    }
+    if {[llength $arguments] == 2} {
+        set path [lindex $arguments 1]
+    } else {
+        set path [file join [waveform::env_dir] $bench.txt]
+    }
+    $bench $path
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {figures::main $argv} message]} {
+        puts stderr "bench_figures: $message"
+        exit 1
+    }
+}
