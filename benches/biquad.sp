@@ -27,12 +27,12 @@ xgen clk p1 p1b p1e p2 p2b p2e vdd_clk 0 clkgen
 xfilter vin vcm v1 vout ib1 ib2 p1 p1b p1e p2 p2b p2e vdd 0 biquad
 
 * loads: adc sampling capacitor and the test mux inputs
-xadc vout vcm clk vdd 0 adc_load
+xadc vout vcm_source clk vdd 0 adc_load
 cmux_v1 v1 0 30f
 cmux_vout vout 0 30f
 
 .control
-save v(vdd) v(clk) v(vout) v(v1) v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(p2e) i(vdd_clk)
+save v(vdd) v(clk) v(vout) v(tone3) v(v1) v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(p2e) i(vdd_clk)
 tran 0.5n 25.2u 0 2n
 let half = v(vdd)[0] / 2
 
@@ -71,41 +71,9 @@ let phase_width_ns = min(width1, width2) / 1n
 meas tran clk_supply avg i(vdd_clk) from=5u to=7u
 let clkgen_ua = -clk_supply / 1u
 
-* vout once a period at the end of p1, 160 samples over 20 us
-* the adc opens on the fall of clk, ahead of p1e and p1. Its reset to vcm kicks vcm, and so vout,
-* within the same edge, so the sample is taken 0.25 ns before the 50 % point of clk.
-meas tran clk_read when v(clk)=$&half fall=1 td=5u
-let first_read = clk_read - 250p
-let count = 160
-let samples = vector(count)
-let k = 0
-while k < count
-  let instant = first_read + k * 125n
-  meas tran sample find v(vout) at=$&instant
-  let samples[$&k] = sample
-  let k = k + 1
-end
+* vout read at the falling edge of clk, as in the filter bench
+wrdata filter.txt v(clk) v(vout) v(tone3)
 
-* single-bin dft at bins 1, 10 and 40
-let index = vector(count)
-let re50 = 2 * mean(samples * cos(2 * pi * index * 1 / count))
-let im50 = 2 * mean(samples * sin(2 * pi * index * 1 / count))
-let re500 = 2 * mean(samples * cos(2 * pi * index * 10 / count))
-let im500 = 2 * mean(samples * sin(2 * pi * index * 10 / count))
-let re2m = 2 * mean(samples * cos(2 * pi * index * 40 / count))
-let im2m = 2 * mean(samples * sin(2 * pi * index * 40 / count))
-let amp50 = sqrt(re50^2 + im50^2)
-let amp500 = sqrt(re500^2 + im500^2)
-let amp2m = sqrt(re2m^2 + im2m^2)
-let gain_50k_db = 20 * log10(amp50 / 50m)
-let gain_500k_db = 20 * log10(amp500 / amp50)
-let atten_2m_db = 20 * log10(amp50 / amp2m)
-let vout_mean = mean(samples)
-
-echo "gain_50k_db = $&gain_50k_db"
-echo "gain_500k_db = $&gain_500k_db"
-echo "atten_2m_db = $&atten_2m_db"
-echo "vout_mean = $&vout_mean"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "early_lead_ns = $&early_lead_ns"
 echo "phase_width_ns = $&phase_width_ns"

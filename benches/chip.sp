@@ -9,7 +9,7 @@ CORBI chip: 100 kHz from vin to the pad after tm1 rises at 3 us, window from 7 u
 .param pad_rest=0 skew=0 code0=0
 
 vdd vdd 0 {vdd}
-vtone source 0 dc {vcm} sin(0 0.2 100k)
+vtone source 0 sin({vcm} 0.2 100k)
 rin source vin 1k
 vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vtm1 tm1 0 pwl(0 0 3u 0 3.001u {vdd})
@@ -20,8 +20,8 @@ xsurround vcm iref clk vout pad vdd 0 surround pad_rest={pad_rest}
 .ic v(pad)={pad_rest}
 .option method=gear
 .control
-save v(xdut.p1) v(pad) v(source)
+save v(clk) v(pad) v(source)
 tran 0.5n 17.2u 0 2n
-wrdata chip.txt v(xdut.p1) v(pad) v(source)
+wrdata chip.txt v(clk) v(pad) v(source)
 .endc
 .end

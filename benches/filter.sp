@@ -1,4 +1,4 @@
-CORBI filter: 50 kHz, 500 kHz and 2 MHz tones read at the falling edge of p1
+CORBI filter: 50 kHz, 500 kHz and 2 MHz tones read at the falling edge of clk
 .include benches/fixture.spice
 .include circuit/biquad.spice
 .include circuit/corbi.spice

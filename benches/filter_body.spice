@@ -1,8 +1,8 @@
 * filter bench body, shared by the decks with and without the controller's gates
 vdd vdd 0 {vdd}
-vtone1 source tone2 dc 0 sin(0 50m 50k)
-vtone2 tone2 tone3 dc 0 sin(0 50m 500k)
-vtone3 tone3 0 dc {vcm} sin(0 50m 2meg)
+vtone1 source tone2 sin(0 50m 50k)
+vtone2 tone2 tone3 sin(0 50m 500k)
+vtone3 tone3 0 sin({vcm} 50m 2meg)
 rin source vin 1k
 vrst rst_n 0 {vdd}
 vtm0 tm0 0 0
@@ -12,9 +12,9 @@ xsurround vcm iref clk vout pad vdd 0 surround
 
 .option method=gear
 .control
-save v(xdut.p1) v(vout) v(source) v(iref) v(vdd)
+save v(clk) v(vout) v(source) v(iref) v(vdd)
 tran 0.5n 25.2u 0 2n
-wrdata filter.txt v(xdut.p1) v(vout) v(source)
+wrdata filter.txt v(clk) v(vout) v(source)
 meas tran iref_level avg v(iref) from=5u to=25u
 meas tran supply_level avg v(vdd) from=5u to=25u
 let iref_margin = supply_level - iref_level

@@ -16,13 +16,14 @@ xbuf raw vss vss vdd vdd out sky130_fd_sc_hd__buf_4
 .ends
 
 * adc sampling capacitor on vout
-* tracks while clk is high and is reset to vcm while clk is low, so each sample kicks vout at the start of p1
-.subckt adc_load in vcm clk vdd vss
+* tracks while clk is high and is reset to the adc's own reference while clk is low, so each sample kicks vout
+* at the start of p1. The reset must not go to the filter's vcm pin, whose kick would land on the sampling edge.
+.subckt adc_load in ref clk vdd vss
 xinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
 xbuf clk vss vss vdd vdd track sky130_fd_sc_hd__buf_2
 xtn in track top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtp in clkb top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrn vcm clkb top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrn ref clkb top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcap top vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends
 
@@ -33,7 +34,8 @@ vvcm vcm_source vss {vcm}
 rvcm vcm_source vcm 100
 xref iref vdd vss iref_source
 xclk clk vdd vss clk_drive
-xadc vout vcm clk vdd vss adc_load
+vadcref adc_ref vss {vcm}
+xadc vout adc_ref clk vdd vss adc_load
 cpad pad vss 20p
 rpad pad rest 1meg
 vrest rest vss {pad_rest}

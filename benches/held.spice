@@ -31,7 +31,7 @@ cpad pad 0 20p
 rpad pad 0 1meg
 
 * the adc tracks vout while p1 is held
-xadc vout vcm clk_adc vdd 0 adc_load
+xadc vout vcm_source clk_adc vdd 0 adc_load
 vadc clk_adc 0 {vdd*phase1}
 
 ldc1 v1 inn1 1e9

@@ -9,18 +9,23 @@ vtie2 inn2 x2 0
 * and the switches' thermal noise in each phase stands in for the sampled kT/C of the capacitors they charge
 .option sparse
 .control
-let total = 0
 foreach phase 1 0
   alterparam phase1 = $phase
   reset
+  alter vvcm acmag = 1
+  let phase_noise = -1
   noise v(vout) vvcm dec 20 10 1g
   let phase_noise = onoise_total
+  if phase_noise < 0
+    echo "error: no output noise in held phase phase1=$phase"
+    quit 1
+  end
   let phase_uv = phase_noise*1e6
   echo "phase1=$phase held-phase output noise $&phase_uv uVrms"
-  let total = total + phase_noise^2
+  set noise_phase$phase = "$&phase_uv"
   destroy all
 end
-let noise_uv = sqrt(total)*1e6
+let noise_uv = sqrt($noise_phase1^2 + $noise_phase0^2)
 echo "out_noise_uvrms = $&noise_uv"
 .endc
 .end

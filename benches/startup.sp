@@ -16,8 +16,8 @@ xsurround vcm iref clk vout pad vdd 0 surround
 
 .option method=gear
 .control
-save v(xdut.p1) v(vout) v(source)
+save v(clk) v(vout) v(source)
 tran 0.5n 30u 0 2n uic
-wrdata startup.txt v(xdut.p1) v(vout) v(source)
+wrdata startup.txt v(clk) v(vout) v(source)
 .endc
 .end

@@ -6,7 +6,7 @@ CORBI supply: current into corbi in normal mode with the test controller's gates
 .include build/logic/testctl.spice
 
 vdd vdd 0 {vdd}
-vtone source 0 dc {vcm} sin(0 0.1 100k)
+vtone source 0 sin({vcm} 0.1 100k)
 rin source vin 1k
 vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vtm0 tm0 0 0
@@ -19,8 +19,8 @@ xsurround vcm iref clk vout pad vdd 0 surround
 .control
 save i(vcore)
 tran 0.5n 7u 0 2n
-meas tran idd_avg avg -i(vcore) from=5u to=7u
-let idd = idd_avg*1000
+meas tran idd_avg avg i(vcore) from=5u to=7u
+let idd = -idd_avg*1000
 echo "idd_ma = $&idd"
 .endc
 .end

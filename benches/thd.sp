@@ -1,11 +1,11 @@
-CORBI thd: 0.6 Vpp at 100 kHz on vout, read at the falling edge of p1
+CORBI thd: 0.6 Vpp at 100 kHz on vout, read at the falling edge of clk
 .include benches/fixture.spice
 .include circuit/biquad.spice
 .include circuit/corbi.spice
 .include circuit/testctl_ties.spice
 
 vdd vdd 0 {vdd}
-vtone source 0 dc {vcm} sin(0 0.3 100k)
+vtone source 0 sin({vcm} 0.3 100k)
 rin source vin 1k
 vrst rst_n 0 {vdd}
 vtm0 tm0 0 0
@@ -15,8 +15,8 @@ xsurround vcm iref clk vout pad vdd 0 surround
 
 .option method=gear
 .control
-save v(xdut.p1) v(vout) v(source)
+save v(clk) v(vout) v(source)
 tran 0.5n 25.2u 0 2n
-wrdata thd.txt v(xdut.p1) v(vout) v(source)
+wrdata thd.txt v(clk) v(vout) v(source)
 .endc
 .end

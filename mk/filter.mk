@@ -1,16 +1,13 @@
 SWITCH_DIR := build/switch_sweep
 SWITCH_FIGURES := ron_kohm ron_c_ns ron_k1_kohm ron_k4_kohm ron_k5_kohm ron_k6_kohm unit_ff
 
-.PHONY: filter-coefficients sc-network switch-sweep test-filter
+.PHONY: filter-coefficients sc-network switch-sweep
 
 filter-coefficients:
 	tclsh tools/filter_coefficients.tcl
 
 sc-network:
 	tclsh tools/sc_network_netlist.tcl
-
-test-filter:
-	tclsh tests/test_filter_coefficients.tcl
 
 # on-resistance of the signal gates at tt, ss_cold and ss at 125 C, recorded as a table
 switch-sweep:

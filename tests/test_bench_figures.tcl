@@ -8,7 +8,7 @@ source [file join $root tools bench_figures.tcl]
 set cases [file join $root tests cases]
 set pi [expr {acos(-1)}]
 
-# synthetic run: p1 high for the first half of each 125 ns period with 1 ns edges,
+# synthetic run: clk high for the first half of each 125 ns period with 1 ns edges,
 # vout taking the value of its function 10 ns after each phase edge
 proc phase_at {time} {
     set offset [expr {fmod($time, 125e-9)}]
@@ -50,7 +50,7 @@ proc run_figures {bench path} {
 set work [makeDirectory figures_work]
 set phase {{time} {phase_at $time}}
 
-# three tones; vout holds full amplitude while p1 is high and half while it is low,
+# three tones; vout holds full amplitude while clk is high and half while it is low,
 # so a run read on the wrong edge loses 6 dB
 set tones {{time} {
     set pi [expr {acos(-1)}]

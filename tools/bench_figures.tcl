@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval figures {}
 
-# read edges of the run: falling edges of p1 at half the supply
+# read edges of the run: falling edges of clk at half its top level, where the adc samples vout
 proc figures::read_edges {wave} {
     set high 0.0
     foreach value [dict get $wave phase] {

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation, and again
+later for two cases found in the plan and the specification (R12 and R13). Each finding is
+listed with its failing case, severity, fix and the test or run that covers it. Results name
+the run that made them. All figures are on the schematic.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 23 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R1
+     - Regular-device transmission gates have a conduction gap at ss, 1.62 V, -40 C (300 kohm
+       at 0.9 V for W = 5 um), so the 0.3 V to 0.9 V signals on vin, v1, vout and the mux
+       inputs stall.
+     - high
+     - Every signal gate is nfet_01v8_lvt (L 0.15 um) with pfet_01v8_lvt (L 0.35 um), 8 um to
+       24 um wide.
+     - ``make switch-sweep`` (0.25 V to 0.95 V at tt, ss_cold and ss at 125 C); thd at
+       ss_cold.
+     - Worst on-resistance 2.71 kohm and ron C 1.63 ns at ss_cold, under the 2 ns budget
+       (doc/tables/switch_sweep.rst). THD -62.2 dBc at ss_cold (thd, ss_cold).
+   * - R2
+     - The test buffer's lvt PMOS pair loses its tail current near the top of the test signal
+       at ss_cold, so the test path fails there.
+     - high
+     - Pair in its own n-well on its source, in weak inversion.
+     - ``make buffer-dc`` (input 0.3 V to 0.9 V at ss_cold, tail Vsd minus Vdsat); testpath
+       row at ss_cold.
+     - Tail margin 0.147 V over 0.4 V to 0.8 V and 0.052 V over 0.3 V to 0.9 V at ss_cold
+       (doc/tables/buffer_dc.rst). The testpath row at ss_cold is in the signoff run.
+   * - R3
+     - With the clock held, x1 and x2 see only capacitor plates, so ota_stb would measure a
+       saturated amplifier.
+     - high
+     - ota_stb holds each phase with a bench-only 1 GH inductor from each OTA output to its
+       input, probes the loop at the OTA input with two runs, and stops with an error when an
+       output sits more than 20 mV from vcm.
+     - ota_stb operating-point lines at every corner, each phase, mux open and closed.
+     - At tt every held state passed the guard and the lowest margin was 85.1 degrees at
+       125 C (ota_stb, tt). The small-step transient cross-check was not run.
+   * - R4
+     - After scaling, the OTA load is up to 2.6 pF, so an OTA sized for 1.4 pF falls to about
+       42 degrees.
+     - high
+     - OTA sized for a 3.0 pF load, which covers 2.7 pF and the ADC's 1 pF sampling capacitor
+       on vout (R13). Unity-gain frequency near 50 MHz, about 197 uA per OTA.
+     - ota_stb in each phase, mux open and closed, every corner at -40, 27 and 125 C; ota_ac
+       and ``make ota-recheck`` in the 3.0 pF load.
+     - ota-recheck lowest margin 65.8 degrees at ff_hot, 125 C; UGF 45.7 MHz at ss and 125 C,
+       under the 50 MHz budget (doc/tables/ota_recheck.rst).
+   * - R5
+     - A 45 MHz second-order loop leaves 0.67 % unsettled after 45 ns.
+     - medium
+     - Settling budget stated as 0.1 % in 50 ns. The filter bench prints how far vout moves
+       in the last 5 ns before each read edge.
+     - filter, settle_drift_mv, held by the project's row adc_kick_settled (0.6 mV at most).
+     - See R13.
+   * - R6
+     - With a continuous input, the unswitched branch sees vin half a clock after the
+       switched one, which moves the 2 MHz attenuation to about 25 dB or 32 dB depending on
+       the read edge.
+     - medium
+     - The read edge is the falling edge of clk at the corbi pin, where the ADC samples, and
+       every filter bench reads vout there. The model samples vin at both phase ends.
+     - filter at each read edge once; model against transistors at 2 MHz.
+     - Not run at the other edge. The model is not built yet.
+   * - R7
+     - The OTA pair's tail meets the 100 mV headroom rule at ss_cold only with the well on
+       the source and a low Vsg.
+     - medium
+     - Pair and dummies in an n-well tied to the tail, Vsg at most 0.78 V at ss, -40 C.
+     - ota_ac prints tail Vsd minus Vdsat at every corner.
+     - In the signoff run (ota_ac, tail_margin_v).
+   * - R8
+     - 10 um^2 pair devices give 4.9 mV offset sigma against the 3 mV stretch row.
+     - medium
+     - Pair devices of 75 um^2, mirror of 20 um^2.
+     - offset bench, 30 samples at tt.
+     - In the signoff run (offset, stretch row).
+   * - R9
+     - The 170 uV noise estimate grows to about 211 uV at ff_hot.
+     - medium
+     - Budget of 160 uV at tt with at most 120 uV from the OTAs.
+     - noise bench at every corner, an estimate.
+     - 719 uV at tt (noise, tt), over the stretch row. The held-phase .noise integrates
+       each OTA's wideband and flicker noise up to 1 GHz in unity gain, which a sampled
+       output does not see, so the estimate is pessimistic. It is open.
+   * - R10
+     - Eighteen whole-circuit transients of 25 us would take 24 minutes at 8 minutes each, and
+       testctl on transistors triples each run.
+     - medium
+     - 4 CPU minutes per 25 us run; testctl's gate netlist only in chip, startup and supply,
+       kit tie cells elsewhere.
+     - One filter run at ss_cold with and without testctl's gates, and the whole CI once.
+     - See CPU time below.
+   * - R11
+     - A mode change can take 15 cycles before the gate closes and the pad then slews from a
+       rail, so a 2 us wait reads an unsettled pad. The gate also closed on the sampling edge.
+     - medium
+     - Buffer slew 2 V/us, a 4 us wait after the last pin change, gates switched on the edge
+       that starts p1, and a chip bench that opens its window 4 us after the change with the
+       pad precharged to a rail.
+     - chip with the pad precharged to 0 V, window from 7 us; pins skewed by 0, 60 and 200 ns
+       with the pad precharged to 0 V and to vdd.
+     - The chip row at tt is in the signoff run. The skewed and vdd-precharged runs were not
+       made.
+   * - R12
+     - The cascoded bias diode puts iref near 1.6 V at ss, 1.62 V, -40 C, and the ideal bench
+       source hides that a reference on the same supply would lose its current.
+     - medium
+     - Wide-swing diode with an lvt cascode and a 15 kohm level shift, so iref sits one Vgs
+       plus 0.15 V above ground. The bench reference is a PMOS mirror from vdd, which loses
+       its current within about 0.3 V of the supply. The project's row iref_headroom asks
+       for at least 0.3 V between vdd and iref.
+     - filter, iref_margin_v, at every corner.
+     - 0.893 V at tt and 0.660 V at ss_cold (filter).
+   * - R13
+     - The ADC that samples vout was in no budget and no bench. With a 3 pF sampling
+       capacitor OTA2 would drive about 4.8 pF and lose about 15 degrees, and the ADC's
+       kick must settle before the read edge.
+     - medium
+     - The ADC load is a 1 pF capacitor that tracks vout while clk is high and is reset to
+       the ADC's own reference while clk is low. It is in the 3.0 pF OTA load, in ota_stb
+       (held p1) and in every whole-filter bench. The project's row adc_kick_settled holds
+       the settling.
+     - ota_stb; filter, settle_drift_mv.
+     - See below.

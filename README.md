@@ -1,0 +1,109 @@
+# CORBI
+
+CORBI is a switched-capacitor channel-select filter for one I or Q path of the zero-IF baseband
+of a 2.4 GHz Bluetooth Low Energy receiver on SKY130. It is a second-order Butterworth low-pass
+with a 500 kHz cutoff, clocked at 8 MHz from a 1.8 V supply (1.62 V to 1.98 V, -40 C to
+125 C). A test mode, driven from two pins, puts the first integrator's output, the filter
+output or vcm on a 20 pF tester pad.
+
+## How it works
+
+The filter is a Fleischer-Laker biquad built from two integrators. Each integrator is a
+two-stage Miller OTA with an lvt PMOS input pair and a nulling resistor, sized by gm/Id.
+Capacitors are arrays of one 5 um x 5 um cap_mim_m3_1 unit (148 units in all), and the
+coefficients are the bilinear map of the analog Butterworth prototype, so the numerator is
+(1 + z^-1)^2 and the DC gain is exactly 1 (inverting about vcm). The switched input branch
+feeds the first integrator and an unswitched one feeds the second, which together place the
+double zero at half the clock rate.
+
+The first integrator (v1) integrates in p2 and the second (vout) in p1. The read edge is the
+falling edge of clk at the corbi pin: the ADC that follows samples vout there, and clkgen
+delays the early phase p1e by about 0.5 ns and the late phase p1 by about 1.3 ns behind it,
+so no switch of the filter moves before the sample is taken. Switches on vcm and the virtual
+grounds are NMOS and open on the early phases; switches on signal nodes are lvt transmission
+gates and open on the late phases.
+
+A cascoded NMOS mirror takes the 10 uA reference and gives each OTA and the test buffer its
+own 10 uA. The test controller (SystemVerilog, synthesised to sky130_fd_sc_hd) synchronises
+tm0 and tm1, waits for a stable code, opens every mux gate, enables the buffer and closes the
+new gate eight cycles later.
+
+```
+          +----------------------------------------------------------+
+ iref --->| bias: cascoded NMOS mirror, 10 uA sinks                  |
+          +----+-----------+-----------+-----------------------------+
+               |ib1        |ib2        |ib_buf (cut unless buf_en)
+ vin --+  +----v-----------v----+      |
+       +->| biquad              |      |     +---------+   +---------+
+ vcm ---->|  sc_network and     |--v1--+---->| testmux |-->| testbuf |--> pad (20 pF)
+          |  two ota            |--vout+---->| v1 vout |   | follower|
+          +----^----------------+      |     | vcm     |   +----^----+
+               | p1 p1b p1e p2 p2b p2e |     +----^----+        | buf_en
+ clk --+->[clkgen: non-overlap]        +--> vout   | sel_*      |
+       +->[testctl: synchroniser, decode, break-before-make]----+
+ tm0 tm1 rst_n ---^
+```
+
+## Signals
+
+| pin | direction | function |
+|---|---|---|
+| vin | input | filter input, 0.3 V to 0.9 V about vcm, driven through 1 kohm |
+| vout | output | filter output, read at the falling edge of clk; loaded by the ADC's 1 pF sampling capacitor |
+| vcm | input | signal ground, 0.6 V through 100 ohm |
+| iref | input | reference current, 10 uA into the pin |
+| clk | input | 8 MHz clock, 50 % duty |
+| rst_n | input | asynchronous reset of the test controller, active low |
+| tm0, tm1 | input | test-mode pins, asynchronous |
+| pad | output | tester pad, 20 pF; high impedance in normal mode |
+| vdd, vss | supply | 1.62 V to 1.98 V |
+
+| tm1 tm0 | mode | pad shows |
+|---|---|---|
+| 0 0 | normal | high impedance, buffer off |
+| 0 1 | observe integrator | v1 |
+| 1 0 | observe output | vout |
+| 1 1 | calibrate | vcm, so the tester reads the buffer offset |
+
+A tester sets the code, waits at least 4 us after the last pin change and measures the pad.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The main job, the whole filter at typical with its figures printed:
+
+    make filter
+
+The tests, which .ci/run calls:
+
+    make test
+
+Other targets: `make bench BENCH=thd CORNER=ss_cold` runs any bench at one corner,
+`make signoff` runs every row, `make logic` synthesises the test controller, `make logic-sim`
+runs its Icarus testbench, `make gmid` writes the gm/Id tables, `make ota-recheck` re-checks
+the OTA against Cc, output-stage length and tail current at every corner, `make switch-sweep`
+and `make buffer-dc` record the switch on-resistance and the test buffer's input range, and
+`make sc-network` types out circuit/sc_network.spice from the coefficient script.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this design flow, which runs every bench
+at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the open list,
+signoff/pending, which CI prints. The project also needs ngspice, Yosys, Icarus Verilog, Tcl
+with tcllib and the sky130A PDK under PDK_ROOT.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuit | one subcircuit a file: ota, sc_network, bias, clkgen, testmux, testbuf, then biquad and corbi |
+| benches | ngspice decks, one a bench, and their fixtures |
+| logic | testctl in SystemVerilog, its testbench and the synthesis scripts |
+| tools | Tcl scripts for coefficients, gm/Id tables, netlists and bench figures |
+| tests | tests of the Tcl measurements, with their cases |
+| doc | design notes, the design review, design failures and recorded tables |
+| signoff | the configuration, the copy of the locked limits and the open list |
