@@ -71,7 +71,7 @@ Findings
        switched one, which moves the 2 MHz attenuation to about 25 dB or 32 dB depending on
        the read edge.
      - medium
-     - The read edge is the falling edge of clk at the corbi pin, where the ADC samples, and
+     - The read edge is the falling edge of clk at the corbi pin (where it starts to fall), where the ADC samples, and
        every filter bench reads vout there. The model samples vin at both phase ends.
      - filter at each read edge once; model against transistors at 2 MHz.
      - Not run at the other edge. The model is not built yet.

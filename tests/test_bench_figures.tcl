@@ -102,6 +102,18 @@ test filter-drift-worst {the largest late move is kept in either order} -body {
         [format %.2f [dict get [run_figures filter [file join $work drift_late.txt]] settle_drift_mv]]
 } -result {1.00 1.00}
 
+# the falling clk edge couples 5 mV onto a still vout from 0.3 ns into the edge: the read is
+# taken as clk starts to fall, so the drift must not see it (read at half level, it would be 5 mV)
+set kicked {{time} {
+    set offset [expr {fmod($time, 125e-9)}]
+    expr {0.6 + ($offset > 62.8e-9 && $offset < 65e-9 ? 5e-3 : 0.0)}
+}}
+write_run [file join $work kicked.txt] 25.2e-6 0.25e-9 [list $phase $kicked $source]
+
+test filter-edge-kick {a kick that starts within the clk edge is not read} -body {
+    format %.2f [dict get [run_figures filter [file join $work kicked.txt]] settle_drift_mv]
+} -result 0.00
+
 # 0.3 V fundamental at 100 kHz with -40 dBc second and -60 dBc third
 set distorted {{time} {
     set pi [expr {acos(-1)}]

@@ -5,7 +5,9 @@ source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval figures {}
 
-# read edges of the run: falling edges of clk at half its top level, where the adc samples vout
+# read edges of the run: where clk starts to fall at the corbi pin, taken at 90 % of its top level.
+# The adc samples vout there; what the edge itself then couples onto vout is the adc's own
+# sampling pedestal, and the filter's switches move only after clkgen's delay.
 proc figures::read_edges {wave} {
     set high 0.0
     foreach value [dict get $wave phase] {
@@ -16,7 +18,7 @@ proc figures::read_edges {wave} {
     if {$high < 0.5} {
         error "the read phase never rises above 0.5 V"
     }
-    return [waveform::crossings [dict get $wave time] [dict get $wave phase] [expr {$high / 2.0}] fall]
+    return [waveform::crossings [dict get $wave time] [dict get $wave phase] [expr {0.9 * $high}] fall]
 }
 
 proc figures::sampled {wave name edges} {

@@ -17,7 +17,8 @@ feeds the first integrator and an unswitched one feeds the second, which togethe
 double zero at half the clock rate.
 
 The first integrator (v1) integrates in p2 and the second (vout) in p1. The read edge is the
-falling edge of clk at the corbi pin: the ADC that follows samples vout there, and clkgen
+falling edge of clk at the corbi pin, taken where clk starts to fall (90 % of its level): the
+ADC that follows samples vout there, and clkgen
 delays the early phase p1e by about 0.5 ns and the late phase p1 by about 1.3 ns behind it,
 so no switch of the filter moves before the sample is taken. Switches on vcm and the virtual
 grounds are NMOS and open on the early phases; switches on signal nodes are lvt transmission
@@ -49,7 +50,7 @@ new gate eight cycles later.
 | pin | direction | function |
 |---|---|---|
 | vin | input | filter input, 0.3 V to 0.9 V about vcm, driven through 1 kohm |
-| vout | output | filter output, read at the falling edge of clk; loaded by the ADC's 1 pF sampling capacitor |
+| vout | output | filter output, read as clk starts to fall; loaded by the ADC's 1 pF sampling capacitor |
 | vcm | input | signal ground, 0.6 V through 100 ohm |
 | iref | input | reference current, 10 uA into the pin |
 | clk | input | 8 MHz clock, 50 % duty |
