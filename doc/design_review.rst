@@ -71,10 +71,14 @@ Findings
        switched one, which moves the 2 MHz attenuation to about 25 dB or 32 dB depending on
        the read edge.
      - medium
-     - The read edge is the falling edge of clk at the corbi pin (where it starts to fall), where the ADC samples, and
-       every filter bench reads vout there. The model samples vin at both phase ends.
-     - filter at each read edge once; model against transistors at 2 MHz.
-     - Not run at the other edge. The model is not built yet.
+     - The read edge is the falling edge of clk at the corbi pin, taken where clk starts to
+       fall, where the ADC samples; every filter bench reads vout there. The model is to
+       sample vin at both phase ends.
+     - filter and thd at each read edge once at tt; model against transistors at 2 MHz.
+     - At the rising edge of clk: +1.95 dB at 50 kHz, -5.58 dB at 500 kHz, 27.1 dB at
+       2 MHz, -33.8 dBc (filter and thd, tt, in a copy with the read edge turned over;
+       doc/read_edge.rst). The design stays on the falling edge. The model is not built
+       yet.
    * - R7
      - The OTA pair's tail meets the 100 mV headroom rule at ss_cold only with the well on
        the source and a low Vsg.

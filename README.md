@@ -18,11 +18,10 @@ double zero at half the clock rate.
 
 The first integrator (v1) integrates in p2 and the second (vout) in p1. The read edge is the
 falling edge of clk at the corbi pin, taken where clk starts to fall (90 % of its level): the
-ADC that follows samples vout there, and clkgen
-delays the early phase p1e by about 0.5 ns and the late phase p1 by about 1.3 ns behind it,
-so no switch of the filter moves before the sample is taken. Switches on vcm and the virtual
-grounds are NMOS and open on the early phases; switches on signal nodes are lvt transmission
-gates and open on the late phases.
+ADC that follows samples vout there, and clkgen delays the early phase p1e by about 0.5 ns
+and the late phase p1 by about 1.3 ns behind it, so no switch of the filter moves before the
+sample is taken. Switches on vcm and the virtual grounds are NMOS and open on the early
+phases; switches on signal nodes are lvt transmission gates and open on the late phases.
 
 A cascoded NMOS mirror takes the 10 uA reference and gives each OTA and the test buffer its
 own 10 uA. The test controller (SystemVerilog, synthesised to sky130_fd_sc_hd) synchronises
@@ -87,7 +86,8 @@ Other targets: `make bench BENCH=thd CORNER=ss_cold` runs any bench at one corne
 runs its Icarus testbench, `make gmid` writes the gm/Id tables, `make ota-recheck` re-checks
 the OTA against Cc, output-stage length and tail current at every corner, `make switch-sweep`
 and `make buffer-dc` record the switch on-resistance and the test buffer's input range, and
-`make sc-network` types out circuit/sc_network.spice from the coefficient script.
+`make sc-network` types out circuit/sc_network.spice from the coefficient script, and
+`make cpu-time` times one filter run at ss_cold with tie cells and with testctl's gates.
 
 ## Sign-off
 
