@@ -23,8 +23,10 @@ xload first mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.
 xdriver out first vss vss sky130_fd_pr__nfet_01v8 w={62*l_out} l={l_out} ad={0.29*62*l_out} as={0.29*62*l_out} pd={2*(62*l_out+0.29)} ps={2*(62*l_out+0.29)}
 
 * compensation
-* about 3.6 kohm, seven times 1/gm2, puts the zero in the left half-plane below the second pole
-xzero first zero vss sky130_fd_pr__res_high_po w=1 l=10
+* about 2.6 kohm, five times 1/gm2 at tt, puts the zero in the left half-plane near 80 MHz;
+* longer, it pulls the zero under the unity-gain frequency and lifts the loop gain to a
+* shelf above 0 dB at ss_cold and -40 C (doc/ota_zero_shelf.rst)
+xzero first zero vss sky130_fd_pr__res_high_po w=1 l=7
 * 18 units, 0.92 pF, for a unity-gain frequency near 50 MHz at ss and 125 C
 xcc1 zero out sky130_fd_pr__cap_mim_m3_1 w={5*cc_scale} l=5
 xcc2 zero out sky130_fd_pr__cap_mim_m3_1 w={5*cc_scale} l=5

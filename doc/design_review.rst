@@ -47,8 +47,11 @@ Findings
        input, probes the loop at the OTA input with two runs, and stops with an error when an
        output sits more than 20 mV from vcm.
      - ota_stb operating-point lines at every corner, each phase, mux open and closed.
-     - At tt every held state passed the guard and the lowest margin was 85.1 degrees at
-       125 C (ota_stb, tt). The small-step transient cross-check was not run.
+     - Every held state passed the guard at tt, ss_cold and ff_hot. With the 2.6 kohm Rz the
+       lowest margin is 78.8 degrees at tt, 84.4 at ss_cold and 73.9 at ff_hot, each at
+       125 C (ota_stb, one run at each corner). The first cut's 3.6 kohm gave 48.5 degrees
+       at ss_cold and -40 C (doc/ota_zero_shelf.rst). The small-step transient cross-check
+       was not run.
    * - R4
      - After scaling, the OTA load is up to 2.6 pF, so an OTA sized for 1.4 pF falls to about
        42 degrees.
@@ -57,8 +60,9 @@ Findings
        on vout (R13). Unity-gain frequency near 50 MHz, about 197 uA per OTA.
      - ota_stb in each phase, mux open and closed, every corner at -40, 27 and 125 C; ota_ac
        and ``make ota-recheck`` in the 3.0 pF load.
-     - ota-recheck lowest margin 65.8 degrees at ff_hot, 125 C; UGF 45.7 MHz at ss and 125 C,
-       under the 50 MHz budget (doc/tables/ota_recheck.rst).
+     - ota-recheck lowest margin 61.1 degrees at ff_hot, 125 C; UGF 35.6 MHz at ss and
+       125 C, under the 50 MHz budget, so settling is held by the filter's row
+       adc_kick_settled instead (doc/tables/ota_recheck.rst, doc/ota_design.rst).
    * - R5
      - A 45 MHz second-order loop leaves 0.67 % unsettled after 45 ns.
      - medium

@@ -57,7 +57,7 @@ output source (PMOS)      150/1        142          10.8              15 times t
 tail (PMOS)               50/1         47           10.8              Vdsat under 0.15 V at ss_cold
 bias diode (PMOS)         10/1         10           10.6              ibias pin near vdd - 0.8 V
 Cc                        18 units     --           --                0.92 pF
-Rz (res_high_po)          1/10         --           --                3.6 kohm, about 7/gm2
+Rz (res_high_po)          1/7          --           --                2.6 kohm, about 5/gm2
 ========================= ============ ============ ================= =====================================
 
 The pair length of 1.25 um lies between the 1 um and 2 um rows of the table. At 1 um the
@@ -90,33 +90,43 @@ With C1 = 0.38 pF at the driver gate, C2 = 3.15 pF and gm6 = 1.92 mS, p2 is 63 M
 
 .. math:: f_z = \frac{1}{2 \pi C_c (R_z - 1/g_{m6})}
 
-which for Rz = 3.6 kohm lies at 56 MHz, on top of p2. The resistor adds a pole near
-1/(2 pi Rz C1), at 116 MHz. A larger Rz pulls the zero below the unity-gain frequency and the
-magnitude curve then crosses late, which cost margin at ss_cold and -40 C in the sizing runs.
+which for Rz = 2.6 kohm lies at about 80 MHz, above p2. The resistor adds a pole near
+1/(2 pi Rz C1), at about 160 MHz. Above the unity-gain frequency the zero cancels p2 and the
+loop gain levels off at about
+
+.. math:: T_{shelf} = \beta \, g_{m1} \left(R_z - \frac{1}{g_{m6}}\right)
+
+which must stay below one, or the loop gain crosses 0 dB late, at the resistor's pole, with
+little phase left. With 3.6 kohm this level stood above 0 dB for OTA2 in held p2 at ss_cold
+and -40 C (doc/ota_zero_shelf.rst). A smaller Rz moves the zero above p2 and costs margin at
+ff_hot and 125 C, so 2.6 kohm sits between the two.
 
 Rz tracks 1/gm6 only loosely. The res_high_po sheet moves by 14 % between the res corners and
-rises by 0.05 % per kelvin, while gm6 falls with temperature. Rz gm6 is about 8.6 at ss_cold
-(high res, -40 C), 7.0 at tt and about 5.4 at ff_hot (low res, 125 C). Both ends are held by
-the ota_ac rows at those corners.
+rises by 0.05 % per kelvin, while gm6 falls with temperature. Rz gm6 is about 6.3 at ss_cold
+(high res, -40 C, 2.9 kohm), 5.0 at tt and about 3.9 at ff_hot (low res, 125 C, 2.4 kohm).
+The high end is held by ota_stb at ss_cold and -40 C, the low end by ota_stb and the open-loop
+re-check at ff_hot and 125 C.
 
 Results
 -------
 
-Every figure below is from the schematic with estimated wire loads, in a 3.0 pF load, with the
-output servoed to 0.6 V. The margin is read open-loop, with a feedback factor of one.
+Every figure below is from ota_ac on the schematic with estimated wire loads (one run at
+each corner, Rz of 1 um by 7 um), in a 3.0 pF load, with the output servoed to 0.6 V. The
+margin is read open-loop, with a feedback factor of one; the margin in each held phase load
+is the ota_stb row.
 
 =============== ======= ========== ========= ============ ========= ==========
 bench, corner   temp, C gain (dB)  UGF (MHz) margin (deg) idd (uA)  tail (V)
 =============== ======= ========== ========= ============ ========= ==========
-ota_ac, tt      -40     76.4       72.7      69.4         196       0.37
-ota_ac, tt      27      75.1       54.9      73.2         199       0.45
-ota_ac, tt      125     71.1       43.0      73.3         202       0.58
-ota_ac, ss_cold -40     76.5       83.8      65.9         194       0.11
-ota_ac, ss_cold 27      75.4       61.0      75.6         197       0.20
-ota_ac, ss_cold 125     72.9       45.7      78.7         199       0.32
-ota_ac, ff_hot  -40     76.0       64.5      66.2         197       0.63
-ota_ac, ff_hot  27      74.2       51.7      66.4         200       0.71
-ota_ac, ff_hot  125     67.3       41.4      65.9         203       0.84
+ota_ac, tt      -40     76.4       55.7      71.9         196       0.37
+ota_ac, tt      27      75.1       44.9      70.8         199       0.45
+ota_ac, tt      125     71.1       37.0      68.8         202       0.58
+ota_ac, ss_cold -40     76.5       56.8      79.1         194       0.11
+ota_ac, ss_cold 27      75.4       44.0      78.7         197       0.20
+ota_ac, ss_cold 125     72.9       35.6      76.6         199       0.32
+ota_ac, ff_hot  -40     76.0       55.5      63.4         197       0.63
+ota_ac, ff_hot  27      74.2       46.2      62.2         200       0.71
+ota_ac, ff_hot  125     67.3       38.0      61.1         203       0.84
 =============== ======= ========== ========= ============ ========= ==========
 
 The tail column is the tail Vsd less its Vdsat. The input pair Vsg is 0.775 V at ss_cold and
@@ -134,18 +144,22 @@ Re-check
 
 ``make ota-recheck`` steps Cc, the output-stage length and the tail current one step either
 side of the design at every corner and temperature, in 63 AC runs. The result is kept in
-doc/tables/ota_recheck.rst. The design and both Cc steps pass. A shorter output stage
-(0.75 um) loses the gain at ff_hot and 125 C, a longer one (1.5 um) and a 20 % larger tail
-current lose the margin at ss_cold and -40 C, so the design sits inside a narrow window on
-those two axes. The reference reached a similar trade-off in its second iteration (section
-"Second iteration simulation"), with a larger Cc and a shorter output stage.
+doc/tables/ota_recheck.rst. With the 2.6 kohm Rz the design passes with 61.1 degrees at
+ff_hot and 125 C, and so do the larger Cc and the smaller tail. Sixteen Cc units, a 1.5 um
+output stage and a 20 % larger tail current lose the margin at ff_hot and 125 C, and a
+0.75 um output stage loses the gain there, so the design sits inside a narrow window on
+these axes, with only 1.1 degrees over the 60 degree bar of the re-check. The reference
+reached a similar trade-off in its second iteration (section "Second iteration simulation"),
+with a larger Cc and a shorter output stage.
 
 Known limits
 ------------
 
-The unity-gain frequency at ss and 125 C is 45.7 MHz, 9 % under the 50 MHz that settling
-asks for. Raising it by a larger tail current or a smaller Cc costs margin at -40 C (see the
-re-check table), so it has to be judged against the closed-loop settling in the biquad.
+The unity-gain frequency at ss and 125 C is 35.6 MHz, 29 % under the 50 MHz that settling
+asks for. It was 45.7 MHz with the 3.6 kohm Rz, but part of that was the shelf described
+above, which lifted the crossing. Raising it by a larger tail current or a smaller Cc costs
+margin at ff_hot and 125 C (see the re-check table), so it is judged by the closed-loop
+settling in the biquad: the filter bench's row adc_kick_settled at every corner.
 
 The margin here is the open-loop one with a feedback factor of one. The specification's
 margin row is read by the ota_stb bench in the switched-capacitor loop.

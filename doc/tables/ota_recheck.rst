@@ -6,14 +6,14 @@ and ff_hot, each at -40, 27 and 125 C, with the open-loop margin in the 3.0 pF l
 A design passes with at least 65.0 dB of gain and 60.0 degrees of margin at every point.
 Every point is in ota_recheck.csv.
 
-============================================== ================ ============= =================== ============== ====================== ======
-design                                         lowest gain (dB) where         lowest margin (deg) where          UGF, ss at 125 C (MHz) result
-============================================== ================ ============= =================== ============== ====================== ======
-Cc 18 units, output stage L = 1 um, tail 50 uA 67.3             ff_hot, 125 C 65.8                ff_hot, 125 C  45.7                   pass
-Cc scaled by 0.889 (16 units)                  67.3             ff_hot, 125 C 60.4                ff_hot, 125 C  47.8                   pass
-Cc scaled by 1.111 (20 units)                  67.3             ff_hot, 125 C 68.1                ss_cold, -40 C 43.9                   pass
-output stage L = 0.75 um, same W/L             64.9             ff_hot, 125 C 71.5                ff_hot, 125 C  45.3                   fail
-output stage L = 1.5 um, same W/L              68.9             ff_hot, 125 C 49.5                ss_cold, -40 C 42.3                   fail
-tail current scaled by 0.8                     66.9             ff_hot, 125 C 68.4                ff_hot, 125 C  36.0                   pass
-tail current scaled by 1.2                     67.5             ff_hot, 125 C 57.0                ss_cold, -40 C 55.0                   fail
-============================================== ================ ============= =================== ============== ====================== ======
+============================================== ================ ============= =================== ============= ====================== ======
+design                                         lowest gain (dB) where         lowest margin (deg) where         UGF, ss at 125 C (MHz) result
+============================================== ================ ============= =================== ============= ====================== ======
+Cc 18 units, output stage L = 1 um, tail 50 uA 67.3             ff_hot, 125 C 61.1                ff_hot, 125 C 35.6                   pass
+Cc scaled by 0.889 (16 units)                  67.3             ff_hot, 125 C 56.2                ff_hot, 125 C 38.4                   fail
+Cc scaled by 1.111 (20 units)                  67.3             ff_hot, 125 C 65.4                ff_hot, 125 C 33.2                   pass
+output stage L = 0.75 um, same W/L             64.9             ff_hot, 125 C 65.7                ff_hot, 125 C 35.7                   fail
+output stage L = 1.5 um, same W/L              68.9             ff_hot, 125 C 50.3                ff_hot, 125 C 34.1                   fail
+tail current scaled by 0.8                     66.9             ff_hot, 125 C 63.4                ff_hot, 125 C 29.8                   pass
+tail current scaled by 1.2                     67.5             ff_hot, 125 C 59.2                ff_hot, 125 C 41.2                   fail
+============================================== ================ ============= =================== ============= ====================== ======
