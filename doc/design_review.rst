@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, and again
 later for two cases found in the plan and the specification (R12 and R13). Each finding is
 listed with its failing case, severity, fix and the test or run that covers it. Results name
-the run that made them. All figures are on the schematic.
+the run that made them. All figures are on the schematic. "Signoff run" names one
+``signoff run signoff/corbi.toml`` of the circuit at commit c6c11f1, every bench at tt,
+ss_cold and ff_hot, which ended SIGNOFF OPEN.
 
 Findings
 --------
@@ -29,7 +31,8 @@ Findings
      - ``make switch-sweep`` (0.25 V to 0.95 V at tt, ss_cold and ss at 125 C); thd at
        ss_cold.
      - Worst on-resistance 2.71 kohm and ron C 1.63 ns at ss_cold, under the 2 ns budget
-       (doc/tables/switch_sweep.rst). THD -62.2 dBc at ss_cold (thd, ss_cold).
+       (doc/tables/switch_sweep.rst). THD -65.2 dBc at ss_cold, -56.2 dBc at tt and
+       -57.4 dBc at ff_hot (thd, signoff run).
    * - R2
      - The test buffer's lvt PMOS pair loses its tail current near the top of the test signal
        at ss_cold, so the test path fails there.
@@ -38,7 +41,8 @@ Findings
      - ``make buffer-dc`` (input 0.3 V to 0.9 V at ss_cold, tail Vsd minus Vdsat); testpath
        row at ss_cold.
      - Tail margin 0.147 V over 0.4 V to 0.8 V and 0.052 V over 0.3 V to 0.9 V at ss_cold
-       (doc/tables/buffer_dc.rst). The testpath row at ss_cold is in the signoff run.
+       (doc/tables/buffer_dc.rst). Test-path gain error 0.035 % at ss_cold, 0.048 % at tt
+       and 0.19 % at ff_hot (testpath, signoff run).
    * - R3
      - With the clock held, x1 and x2 see only capacitor plates, so ota_stb would measure a
        saturated amplifier.
@@ -89,21 +93,25 @@ Findings
      - medium
      - Pair and dummies in an n-well tied to the tail, Vsg at most 0.78 V at ss, -40 C.
      - ota_ac prints tail Vsd minus Vdsat at every corner.
-     - In the signoff run (ota_ac, tail_margin_v).
+     - Lowest tail margin 0.108 V at ss_cold and -40 C, 0.369 V at tt and -40 C (ota_ac,
+       signoff run).
    * - R8
      - 10 um^2 pair devices give 4.9 mV offset sigma against the 3 mV stretch row.
      - medium
      - Pair devices of 75 um^2, mirror of 20 um^2.
      - offset bench, 30 samples at tt.
-     - In the signoff run (offset, stretch row).
+     - Sigma 1.84 mV over 30 samples at tt, against the 3 mV stretch row (offset, signoff
+       run).
    * - R9
      - The 170 uV noise estimate grows to about 211 uV at ff_hot.
      - medium
      - Budget of 160 uV at tt with at most 120 uV from the OTAs.
      - noise bench at every corner, an estimate.
-     - 719 uV at tt (noise, tt), over the stretch row. The held-phase .noise integrates
-       each OTA's wideband and flicker noise up to 1 GHz in unity gain, which a sampled
-       output does not see, so the estimate is pessimistic. It is open.
+     - 577 uV at tt, 537 uV at ss_cold and 637 uV at ff_hot (noise, signoff run), over the
+       200 uV stretch row; it was 719 uV at tt with the first cut's 3.6 kohm Rz. The
+       held-phase .noise integrates each OTA's wideband and flicker noise up to 1 GHz in
+       unity gain; how much of it a sampled output sees has not been checked by a transient
+       noise run. It is open (signoff/pending).
    * - R10
      - Eighteen whole-circuit transients of 25 us would take 24 minutes at 8 minutes each, and
        testctl on transistors triples each run.
@@ -111,7 +119,9 @@ Findings
      - 4 CPU minutes per 25 us run; testctl's gate netlist only in chip, startup and supply,
        kit tie cells elsewhere.
      - One filter run at ss_cold with and without testctl's gates, and the whole CI once.
-     - See CPU time below.
+     - One filter run at ss_cold takes 287 s of CPU with tie cells and 1654 s with testctl's
+       gates (``make cpu-time``); the signoff run took 36 minutes on 8 cores. Both miss the
+       plan's budgets and are open (doc/cpu_time.rst).
    * - R11
      - A mode change can take 15 cycles before the gate closes and the pad then slews from a
        rail, so a 2 us wait reads an unsettled pad. The gate also closed on the sampling edge.
@@ -132,7 +142,7 @@ Findings
        its current within about 0.3 V of the supply. The project's row iref_headroom asks
        for at least 0.3 V between vdd and iref.
      - filter, iref_margin_v, at every corner.
-     - 0.893 V at tt and 0.660 V at ss_cold (filter).
+     - 0.893 V at tt, 0.660 V at ss_cold and 1.130 V at ff_hot (filter, signoff run).
    * - R13
      - The ADC that samples vout was in no budget and no bench. With a 3 pF sampling
        capacitor OTA2 would drive about 4.8 pF and lose about 15 degrees, and the ADC's
@@ -143,4 +153,7 @@ Findings
        (held p1) and in every whole-filter bench. The project's row adc_kick_settled holds
        the settling.
      - ota_stb; filter, settle_drift_mv.
-     - See below.
+     - OTA2 in held p1, with the ADC capacitor tracking, has the lowest margin of all held
+       states, 73.9 degrees at ff_hot and 125 C. The drift in the last 5 ns before the read
+       edge is 0.130 mV at tt, 0.104 mV at ss_cold and 0.219 mV at ff_hot, under the
+       0.6 mV row (ota_stb and filter, signoff run).
