@@ -12,3 +12,6 @@ unity-gain frequency and its own pole, 1/(2 pi Rz C1), near 90 MHz, while the pa
 The mirror load went from 10/2 to 20/1 to raise its pole, the output current from 120 uA to
 140 uA, Cc to 18 units and Rz to 3.6 kohm. The lowest margin is now 65.9 degrees at ss_cold
 and -40 C.
+
+The 3.6 kohm resistor later proved too large in the held p2 load at the same corner, where the
+loop gain stood on a shelf above 0 dB; it is now 2.6 kohm (doc/ota_zero_shelf.rst).
