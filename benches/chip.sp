@@ -3,7 +3,7 @@ CORBI chip: 100 kHz from vin to the pad after tm1 rises at 3 us, window from 7 u
 .include circuit/biquad.spice
 .include circuit/corbi.spice
 
-.include build/logic/testctl.spice
+.include benches/gates.spice
 
 * pad_rest is the rail the pad starts from; skew delays tm0 behind tm1 for a code that moves both pins
 .param pad_rest=0 skew=0 code0=0

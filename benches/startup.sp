@@ -3,7 +3,7 @@ CORBI startup: supply ramp of 2 us, then vin driven to vdd from 14 us to 16 us
 .include circuit/biquad.spice
 .include circuit/corbi.spice
 
-.include build/logic/testctl.spice
+.include benches/gates.spice
 
 vdd vdd 0 pwl(0 0 2u {vdd})
 vin_level source 0 pwl(0 {vcm} 14u {vcm} 14.001u {vdd} 16u {vdd} 16.001u {vcm})

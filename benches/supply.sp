@@ -3,7 +3,7 @@ CORBI supply: current into corbi in normal mode with the test controller's gates
 .include circuit/biquad.spice
 .include circuit/corbi.spice
 
-.include build/logic/testctl.spice
+.include benches/gates.spice
 
 vdd vdd 0 {vdd}
 vtone source 0 sin({vcm} 0.1 100k)

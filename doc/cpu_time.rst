@@ -40,6 +40,13 @@ chip                      17.2        998            tt
 startup                   30          1963           ss_cold
 ========================= =========== ============== ===========
 
+Since then every bench with the gates runs at reltol 1e-4, which keeps the kit's flip-flops
+from changing state on their own in ngspice (doc/testctl_flop_upset.rst). The chip bench with
+both pins moving took 60 minutes of CPU time at tt (two runs on copies of the project, each
+sharing the machine with three other runs), about 3.6 times the 998 s above. The other
+figures in this table are from the default tolerance and were not retaken; filter_gates and
+``make cpu-time`` were not rerun either.
+
 The whole signoff run
 ---------------------
 

@@ -131,8 +131,13 @@ Findings
        pad precharged to a rail.
      - chip with the pad precharged to 0 V, window from 7 us; pins skewed by 0, 60 and 200 ns
        with the pad precharged to 0 V and to vdd.
-     - The chip row at tt is in the signoff run. The skewed and vdd-precharged runs were not
-       made.
+     - At ngspice's default tolerance, pins moved together from 01 to 10 with the pad from
+       0 V gave -0.44 dB (skew 0) and -0.66 dB (skew 200 ns); in the first, testctl's flip-flops
+       of buf_en and sel_out fell on their own at 11.25 us, a simulator fault
+       (doc/testctl_flop_upset.rst). With reltol 1e-4 in every bench with the gates, both
+       gave -0.0145 dB (chip at tt on copies of the project). The 0 V, 60 ns case and the
+       three vdd cases gave -0.017 dB to -0.016 dB at the default tolerance and were not rerun
+       at 1e-4. The new row testctl_gate_sequence checks the gates alone at every corner.
    * - R12
      - The cascoded bias diode puts iref near 1.6 V at ss, 1.62 V, -40 C, and the ideal bench
        source hides that a reference on the same supply would lose its current.

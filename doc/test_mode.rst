@@ -63,6 +63,11 @@ asynchronous reset, and fails on any unknown output or broken sequence rule.
 The gate netlist was run once in ngspice at tt outside the benches, with the pins changed 70 ns
 apart from 00 to 11 and later to 10. sel_vcm closed 1.65 us (13.2 cycles) after the last pin
 change, sel_v1 never rose, and the controller drew 2.2 uA on average with the clock running.
+That run used ngspice's default tolerance, at which the kit's flip-flops can change state on
+their own (doc/testctl_flop_upset.rst), so its sequence is not evidence. Every bench now
+includes the gates through benches/gates.spice, which sets reltol to 1e-4, and the bench
+testctl_alone runs the gate netlist alone at every corner, from reset through codes 01 and
+10, and counts the output edges that differ from the RTL's (row testctl_gate_sequence).
 
 Multiplexer
 -----------

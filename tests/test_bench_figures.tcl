@@ -198,6 +198,81 @@ test settle-never {an output that never settles fails} -body {
     run_figures startup [file join $work moving.txt]
 } -returnCodes error -match glob -result {*still moving*}
 
+# testctl alone: logic levels on a 1.8 V supply, each edge 0.5 ns long
+# edges is a list of time and new level (0 or 1); start is the level at time 0
+proc logic_column {start edges {high 1.8}} {
+    return [list {time} [format {
+        set level %s
+        foreach {at next} {%s} {
+            if {$time >= $at + 0.5e-9} {
+                set level $next
+            } elseif {$time > $at} {
+                set fraction [expr {($time - $at) / 0.5e-9}]
+                return [expr {%s * ($level + ($next - $level) * $fraction)}]
+            }
+        }
+        expr {%s * $level}
+    } $start $edges $high $high]]
+}
+
+proc write_testctl {path sel_v1 sel_out sel_vcm buf_en {high 1.8}} {
+    set supply {{time} {expr {1.8}}}
+    set columns [list $supply]
+    foreach spec [list $sel_v1 $sel_out $sel_vcm $buf_en] {
+        lassign $spec start edges
+        lappend columns [logic_column $start $edges $high]
+    }
+    write_run $path 6e-6 1e-9 $columns
+}
+
+set good_v1 {0 {2.127e-6 1 3.502e-6 0}}
+set good_out {0 {4.627e-6 1}}
+set good_vcm {0 {}}
+set good_buf {0 {1.127e-6 1}}
+
+test testctl-good {the RTL's four edges, each 2 ns after its clock, give no error} -body {
+    write_testctl [file join $work tc_good.txt] $good_v1 $good_out $good_vcm $good_buf
+    dict get [run_figures testctl_alone [file join $work tc_good.txt]] edge_errors
+} -result 0
+
+test testctl-late {sel_out one cycle late is a missing edge and an extra one} -body {
+    write_testctl [file join $work tc_late.txt] $good_v1 {0 {4.752e-6 1}} $good_vcm $good_buf
+    dict get [run_figures testctl_alone [file join $work tc_late.txt]] edge_errors
+} -result 2
+
+test testctl-early {an edge before its clock edge does not count} -body {
+    write_testctl [file join $work tc_early.txt] $good_v1 {0 {4.620e-6 1}} $good_vcm $good_buf
+    dict get [run_figures testctl_alone [file join $work tc_early.txt]] edge_errors
+} -result 2
+
+test testctl-swapped {sel_v1 with its edges swapped misses both and adds two} -body {
+    write_testctl [file join $work tc_swap.txt] {1 {2.127e-6 0 3.502e-6 1}} $good_out $good_vcm $good_buf
+    dict get [run_figures testctl_alone [file join $work tc_swap.txt]] edge_errors
+} -result 4
+
+test testctl-upset {buf_en falling with nothing changed is one error} -body {
+    write_testctl [file join $work tc_upset.txt] $good_v1 $good_out $good_vcm {0 {1.127e-6 1 5.0e-6 0}}
+    dict get [run_figures testctl_alone [file join $work tc_upset.txt]] edge_errors
+} -result 1
+
+test testctl-half-swing {outputs that reach only 40 % of the supply make no edge} -body {
+    write_testctl [file join $work tc_half.txt] $good_v1 $good_out $good_vcm $good_buf 0.72
+    dict get [run_figures testctl_alone [file join $work tc_half.txt]] edge_errors
+} -result 4
+
+test testctl-no-supply {a run whose supply column is missing fails} -body {
+    run_figures testctl_alone [file join $cases wave_good.txt]
+} -returnCodes error -match glob -result {*fields, expected 10}
+
+test testctl-dead-supply {a supply column near 0 V fails} -body {
+    set columns [list {{time} {expr {0.01}}}]
+    foreach name {a b c d} {
+        lappend columns {{time} {expr {0.0}}}
+    }
+    write_run [file join $work tc_dead.txt] 6e-6 10e-9 $columns
+    run_figures testctl_alone [file join $work tc_dead.txt]
+} -returnCodes error -match glob -result {*supply column averages*}
+
 test unknown-bench {an unknown bench name fails} -body {
     exec tclsh [file join $root tools bench_figures.tcl] filtre [file join $cases wave_good.txt]
 } -returnCodes error -match glob -result {*unknown bench filtre*}

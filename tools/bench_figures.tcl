@@ -1,5 +1,5 @@
 # figures of the whole-circuit benches from vout sampled at the read edge
-# usage: tclsh tools/bench_figures.tcl filter|thd|startup|chip ?waveform file?
+# usage: tclsh tools/bench_figures.tcl filter|thd|startup|chip|testctl_alone ?waveform file?
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -82,12 +82,52 @@ proc figures::chip {path} {
     emit pad_gain_db [waveform::db [expr {[waveform::amplitude $pad 1] / [waveform::amplitude $in 1]}]]
 }
 
+# testctl alone: the edges its outputs make against those of the RTL for the deck's stimulus.
+# The clock rises every 125 ns from 0 and reset ends at 0.5 us. Code 01 reaches pins_prior at
+# 1.0 us and is taken; buf_en closes one cycle later and sel_v1 after the eight-cycle warm-up.
+# Code 10 is taken at 3.5 us, which opens sel_v1; sel_out closes nine cycles later.
+# An edge counts if it comes within 20 ns after its clock edge; any other crossing is an error.
+proc figures::testctl_alone {path} {
+    set outputs {sel_v1 sel_out sel_vcm buf_en}
+    set wave [waveform::read_columns $path [list supply {*}$outputs]]
+    set level [expr {0.5 * [waveform::mean [dict get $wave supply]]}]
+    if {$level < 0.5} {
+        error "the supply column averages [expr {2 * $level}] V"
+    }
+    set expected {buf_en rise 1.125e-6 sel_v1 rise 2.125e-6 sel_v1 fall 3.5e-6 sel_out rise 4.625e-6}
+    set errors 0
+    foreach name $outputs {
+        foreach direction {rise fall} {
+            set seen [waveform::crossings [dict get $wave time] [dict get $wave $name] $level $direction]
+            foreach {want_name want_direction clock} $expected {
+                if {$want_name ne $name || $want_direction ne $direction} continue
+                set match -1
+                set index 0
+                foreach edge $seen {
+                    if {$edge >= $clock && $edge <= $clock + 20e-9} {
+                        set match $index
+                        break
+                    }
+                    incr index
+                }
+                if {$match < 0} {
+                    incr errors
+                } else {
+                    set seen [lreplace $seen $match $match]
+                }
+            }
+            incr errors [llength $seen]
+        }
+    }
+    emit edge_errors $errors
+}
+
 proc figures::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: bench_figures.tcl filter|thd|startup|chip ?waveform file?"
+        error "usage: bench_figures.tcl filter|thd|startup|chip|testctl_alone ?waveform file?"
     }
     set bench [lindex $arguments 0]
-    if {$bench ni {filter thd startup chip}} {
+    if {$bench ni {filter thd startup chip testctl_alone}} {
         error "unknown bench $bench"
     }
     if {[llength $arguments] == 2} {

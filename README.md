@@ -96,6 +96,12 @@ and the model, logic and flow rows are open (signoff/pending).
 | model gain, model against transistors | | not built | | rnm, model |
 | testctl bench, reset, flow slack and violations | | not built | | logic, reset, flow |
 
+Since that run, every bench that runs testctl's gates sets ngspice's reltol to 1e-4, since at
+the default the kit's flip-flops can change state on their own (doc/testctl_flop_upset.rst),
+and a row of the project's own, testctl_gate_sequence, checks the gates alone at every corner
+(bench testctl_alone, no wrong edge at tt, ss_cold and ff_hot in single-corner runs). The
+figures of chip, startup and supply above are from the default tolerance.
+
 That run took 36 minutes of wall time on 8 cores. The noise figure is a held-phase .noise
 estimate that integrates each OTA's wideband noise in unity gain up to 1 GHz; a sampled
 output folds that noise differently, and no transient noise run has checked by how much. It
