@@ -55,6 +55,11 @@ on 8 cores, against the plan's 30 minutes for all of CI. The three startup runs 
 with the gates, set that time; when it was looked at 20 minutes in, every other bench had
 ended. .ci/run prints its own time on its last line.
 
+With the gates at reltol 1e-4, one .ci/run of commit 21189ce on a clean clone with an empty
+HOME took 6043 s (101 minutes) on 8 cores, of which the signoff run took 6036 s. Watched
+every ten minutes, chip at tt ended after about an hour, the startup run at ff_hot after
+about 85 minutes, and the startup runs at tt and ss_cold last, by 100 minutes.
+
 Both budgets are missed and stand on the open list (signoff/pending). Ways to recover them,
 not tried yet: a shorter startup transient (every corner settles within 3.1 us of the 20 us
 allowed) and a larger time step while the test pins are still.

@@ -69,43 +69,42 @@ A tester sets the code, waits at least 4 us after the last pin change and measur
 
 ## Results
 
-Every figure is from one `signoff run signoff/corbi.toml` of the circuit at commit c6c11f1,
-on the schematic with junction areas and estimated wire loads (no block is drawn yet), worst
-over tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and
-cap low). The verdict of that run was SIGNOFF OPEN: every binding row on transistors was met,
-and the model, logic and flow rows are open (signoff/pending).
+Every figure is from the `signoff run signoff/corbi.toml` inside one .ci/run of commit
+21189ce on a clean clone, on the schematic with junction areas and estimated wire loads (no
+block is drawn yet), worst over tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot
+(ff, 1.98 V, 125 C, res and cap low). The verdict of that run was SIGNOFF OPEN: every binding
+row on transistors was met, and the model, logic and flow rows are open (signoff/pending).
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
 | OTA DC gain | at least 65 dB | 67.3 dB | ff_hot, 125 C | ota_ac |
 | OTA phase margin, each held phase, mux open and closed | at least 55 deg | 73.9 deg | ff_hot, 125 C | ota_stb |
 | gain at 50 kHz | -0.5 dB to 0.5 dB | -0.105 dB | ff_hot | filter |
-| gain at 500 kHz | -3.5 dB to -2.5 dB | -2.96 dB | ss_cold | filter |
+| gain at 500 kHz | -3.5 dB to -2.5 dB | -2.87 dB (-2.96 dB at ss_cold) | ff_hot | filter |
 | gain at 500 kHz, 5 mismatch samples | -3.5 dB to -2.5 dB | -2.92 dB | tt | filter |
 | attenuation at 2 MHz | at least 22 dB | 27.8 dB | ff_hot | filter |
 | THD, 0.6 Vpp at 100 kHz | at most -55 dBc | -56.2 dBc | tt | thd |
 | start-up settling | at most 20 us | 3.06 us | ff_hot | startup |
 | supply current, buffer off | at most 1.6 mA | 0.411 mA | tt | supply |
-| input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | -0.015 dB | tt | chip |
+| input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | -0.0147 dB | tt | chip |
 | test-path gain error | at most 1 % | 0.19 % | ff_hot | testpath |
 | test buffer phase margin | at least 55 deg | 74.1 deg | ff_hot, 125 C | buffer_stb |
 | vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.660 V | ss_cold | filter |
 | vout drift in the last 5 ns before the read edge (own row) | at most 0.6 mV | 0.219 mV | ff_hot | filter |
+| wrong output edges of testctl's gates against the RTL (own row) | none | none | every corner | testctl_alone |
 | output noise, estimate from .noise (stretch) | at most 200 uV | 637 uV, missed | ff_hot | noise |
 | OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.84 mV | tt | offset |
 | model gain, model against transistors | | not built | | rnm, model |
 | testctl bench, reset, flow slack and violations | | not built | | logic, reset, flow |
 
-Since that run, every bench that runs testctl's gates sets ngspice's reltol to 1e-4, since at
-the default the kit's flip-flops can change state on their own (doc/testctl_flop_upset.rst),
-and a row of the project's own, testctl_gate_sequence, checks the gates alone at every corner
-(bench testctl_alone, no wrong edge at tt, ss_cold and ff_hot in single-corner runs). The
-figures of chip, startup and supply above are from the default tolerance.
+Every bench that runs testctl's gates sets ngspice's reltol to 1e-4, since at the default the
+kit's flip-flops can change state on their own (doc/testctl_flop_upset.rst); the row
+testctl_gate_sequence checks the gates alone at every corner.
 
-That run took 36 minutes of wall time on 8 cores. The noise figure is a held-phase .noise
-estimate that integrates each OTA's wideband noise in unity gain up to 1 GHz; a sampled
-output folds that noise differently, and no transient noise run has checked by how much. It
-stays on the open list.
+That .ci/run took 6043 s (101 minutes) of wall time on 8 cores, set by the startup runs with
+the gates. The noise figure is a held-phase .noise estimate that integrates each OTA's
+wideband noise in unity gain up to 1 GHz; a sampled output folds that noise differently, and
+no transient noise run has checked by how much. It stays on the open list.
 
 ## Commands
 
