@@ -2,7 +2,7 @@ CORBI testctl alone: the gate netlist on transistors, code 01 from reset, 10 fro
 .include benches/fixture.spice
 .include benches/gates.spice
 
-* the chip's clock drive, with 1 pF for clkgen and the adc that share it
+* the chip's clock drive, with 1 pF standing in for clkgen and the adc that share it
 vdd vdd 0 {vdd}
 xclk clk vdd 0 clk_drive
 cclk clk 0 1p

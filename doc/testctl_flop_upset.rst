@@ -25,7 +25,7 @@ run forces, which is why the pad's starting level changed the result.
 The testctl_alone bench shows it without any analog part: the gate netlist, ideal supplies,
 the chip's clock drive with 1 pF, code 01 from reset and 10 from 3 us. It counts the output
 edges that are missing, extra, or not within 20 ns after the clock edge on which the RTL makes
-them. Each line below is one ``signoff sim`` of that bench on a copy of the project with only
+them. Each line below is one ``signoff sim`` of that bench (schematic) on a copy of the project with only
 the tolerance changed:
 
 =============== ======== ========== ===========
@@ -42,7 +42,7 @@ the deck that saved every net of testctl (not committed), the default gear setti
 a clkbuf_4 ahead of testctl all went wrong from the first cycles after reset, while trtol 1,
 chgtol 1e-15 or 1e-16, and reltol 3e-4 or 1e-4 each followed the RTL at tt.
 
-The chip bench with both pins moving, at tt, on copies of the project:
+The chip bench with both pins moving, at tt, on the schematic, on copies of the project:
 
 ========================== ================== ================== =================
 case                       reltol 1e-3        reltol 3e-4        reltol 1e-4
