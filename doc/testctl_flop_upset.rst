@@ -25,8 +25,8 @@ run forces, which is why the pad's starting level changed the result.
 The testctl_alone bench shows it without any analog part: the gate netlist, ideal supplies,
 the chip's clock drive with 1 pF, code 01 from reset and 10 from 3 us. It counts the output
 edges that are missing, extra, or not within 20 ns after the clock edge on which the RTL makes
-them. Each line below is one ``signoff sim`` of that bench (schematic) on a copy of the project with only
-the tolerance changed:
+them. Each line below is one ``signoff sim`` of that bench (schematic) on a copy of the
+project with only the tolerance changed:
 
 =============== ======== ========== ===========
 reltol          tt       ss_cold    ff_hot
