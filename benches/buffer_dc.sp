@@ -10,7 +10,7 @@ xen en_raw vss vss vdd vdd buf_en sky130_fd_sc_hd__buf_2
 
 * buffer on its bias, input swept through the mux source resistance
 xbias iref buf_en ib1 ib2 ib_buf vdd vss bias
-xbuffer in pad buf_en ib_buf vdd vss testbuf
+xbuffer in pad pad buf_en ib_buf vdd vss testbuf
 vin_src in_src 0 {vcm}
 rin in_src in 100
 cpad pad 0 20p

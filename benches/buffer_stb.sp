@@ -11,7 +11,7 @@ xen en_raw vss vss vdd vdd buf_en sky130_fd_sc_hd__buf_2
 
 * buffer on its bias, input held at vcm
 xbias iref buf_en ib1 ib2 ib_buf vdd vss bias
-xbuffer in pad buf_en ib_buf vdd vss testbuf
+xbuffer in fb pad buf_en ib_buf vdd vss testbuf
 rvcm vcm_src in 100
 cpad pad 0 20p
 
@@ -19,7 +19,8 @@ cpad pad 0 20p
 xload1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* current injection on the driving side of the feedback source inside the buffer
+* loop broken between the pad and the follower's feedback input
+vloop fb pad dc 0 ac 0
 iprobe 0 pad dc 0 ac 0
 
 .control
@@ -33,16 +34,16 @@ if abs(offset) > 0.02
   quit 1
 end
 
-alter v.xbuffer.vloop acmag = 1
+alter vloop acmag = 1
 alter iprobe acmag = 0
 ac dec 40 1k 1g
-let tv = -v(pad)/v(xbuffer.fb)
+let tv = -v(pad)/v(fb)
 set voltage_run = $curplot
 
-alter v.xbuffer.vloop acmag = 0
+alter vloop acmag = 0
 alter iprobe acmag = 1
 ac dec 40 1k 1g
-let ia = -i(v.xbuffer.vloop)
+let ia = -i(vloop)
 let tv = {$voltage_run}.tv
 let loop = (tv*(1 - ia) - ia)/(tv*ia + 1 + ia)
 let loop_db = db(loop)

@@ -3,7 +3,7 @@ CORBI chip: 100 kHz from vin to the pad after tm1 rises at 3 us, window from 7 u
 .include circuit/biquad.spice
 .include circuit/corbi.spice
 
-.include benches/gates.spice
+.include benches/testctl_rtl.spice
 
 * pad_rest is the rail the pad starts from; skew delays tm0 behind tm1 for a code that moves both pins
 .param pad_rest=0 skew=0 code0=0
@@ -20,6 +20,8 @@ xsurround vcm iref clk vout pad vdd 0 surround pad_rest={pad_rest}
 .ic v(pad)={pad_rest}
 .option method=gear
 .control
+* keep the analog benches' trtol of 7, which ngspice would cut to 1 for the d_cosim devices
+set xtrtol=7
 save v(clk) v(pad) v(source)
 tran 0.5n 17.2u 0 2n
 wrdata chip.txt v(clk) v(pad) v(source)

@@ -26,7 +26,7 @@ xnet vin vcm x1 v1 x2 vout p1 p1b p1e p2 p2b p2e vdd 0 sc_network
 xota1 vcm inn1 v1 ib1 vdd 0 ota
 xota2 vcm inn2 vout ib2 vdd 0 ota
 xmux v1 vout vcm bufin sel_v1 sel_out sel_vcm vdd 0 testmux
-xbuf bufin pad buf_en ib_buf vdd 0 testbuf
+xbuf bufin pad pad buf_en ib_buf vdd 0 testbuf
 cpad pad 0 20p
 rpad pad 0 1meg
 

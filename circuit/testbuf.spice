@@ -1,4 +1,4 @@
-.subckt testbuf in pad en ibias vdd vss
+.subckt testbuf in fb pad en ibias vdd vss
 
 * enable
 * en low pulls the mirror gate to vdd and the output gate to vss, so both output devices are off and the pad floats
@@ -35,10 +35,6 @@ xzero gate2 comp vss sky130_fd_pr__res_high_po w=1.41 l=8
 * 2.2 pF in all with gm1 near 75 uS gives 5 MHz and 4 V/us
 xcomp_a comp pad sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcomp_b comp pad sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-
-* follower feedback
-* the zero-volt source lets the stability bench break the loop here
-vloop fb pad dc 0 ac 0
 
 * estimated wire loads
 cw_in in vss 10f

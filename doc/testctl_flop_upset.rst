@@ -57,10 +57,30 @@ the 1e-4 runs 60 minutes each, against 998 s for the chip bench at the default i
 run of commit c6c11f1.
 
 Fix. Every bench that runs testctl's gates includes them through benches/gates.spice, which
-sets reltol to 1e-4: chip, startup, supply and filter_gates. 3e-4, which held both chip cases
+sets reltol to 1e-4: supply, powerup and filter_gates (and, at first, chip and startup). 3e-4, which held both chip cases
 above, is not enough at ss_cold and ff_hot. A new row of the project's own,
 testctl_gate_sequence, runs testctl_alone at every corner and allows no wrong edge, so that a
 change of tolerance, kit or netlist writer that lets the flops flip again is caught without a
-whole-circuit run. The price is CPU time: the chip bench takes about 3.6 times as long, and
-the time-outs of the benches with the gates were raised to 240 minutes for chip and startup
-and 120 for supply (doc/cpu_time.rst).
+whole-circuit run. The price is CPU time: the chip bench took about 3.6 times as long (doc/cpu_time.rst).
+
+Cheaper tolerances
+------------------
+
+Before the long benches gave up the gates, chgtol and trtol were tried in their place on
+testctl_alone at the three corners, each on a copy of the project with benches/gates.spice
+changed and reltol left at its default:
+
+=================== ======== ========== ===========
+option              tt       ss_cold    ff_hot
+=================== ======== ========== ===========
+chgtol 1e-16        0        3 wrong    0
+trtol 1             0        2 wrong    0
+reltol 1e-4         0        0          0
+=================== ======== ========== ===========
+
+Neither holds the flops at ss_cold, so reltol 1e-4 stays for every bench that runs the gates.
+chip and startup now run testctl's RTL in Icarus through ngspice's d_cosim, with kit buffer
+cells between its outputs and the analog blocks (benches/testctl_rtl.spice), and run at the
+default tolerance. supply keeps the gates, because its figure must count the logic's current,
+and so does the short powerup bench, which follows the gates' outputs from the supply ramp
+through the end of reset.

@@ -3,7 +3,12 @@ LOGIC_DIR := build/logic
 
 .PHONY: logic logic-sim buffer-dc
 
-logic: $(LOGIC_DIR)/testctl.spice
+logic: $(LOGIC_DIR)/testctl.spice $(LOGIC_DIR)/testctl.vvp
+
+# the rtl for d_cosim in the long whole-circuit benches
+$(LOGIC_DIR)/testctl.vvp: logic/timescale.sv logic/testctl.sv
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $@ logic/timescale.sv logic/testctl.sv
 
 $(LOGIC_DIR)/testctl.json: logic/testctl.sv logic/synth.tcl
 	mkdir -p $(LOGIC_DIR)

@@ -273,6 +273,65 @@ test testctl-dead-supply {a supply column near 0 V fails} -body {
     run_figures testctl_alone [file join $work tc_dead.txt]
 } -returnCodes error -match glob -result {*supply column averages*}
 
+# power-up: a 2 us supply ramp to 1.8 V and four outputs, each low unless given a window in which it sits at the supply
+proc write_powerup {path windows} {
+    set columns [list {{time} {expr {min(1.8, 1.8 * $time / 2e-6)}}}]
+    foreach name {sel_v1 sel_out sel_vcm buf_en} {
+        set window [expr {[dict exists $windows $name] ? [dict get $windows $name] : {0 0}}]
+        lassign $window from to
+        lappend columns [list {time} "expr {\$time >= $from && \$time < $to ? min(1.8, 1.8 * \$time / 2e-6) : 0.0}"]
+    }
+    write_run $path 3.5e-6 5e-9 $columns
+}
+
+test powerup-quiet {outputs held low through the ramp and reset read 0} -body {
+    write_powerup [file join $work pu_quiet.txt] {}
+    dict get [run_figures powerup [file join $work pu_quiet.txt]] release_supply_v
+} -result 0
+
+# samples every 5 ns, so the last high sample of a window is 5 ns before its end
+test powerup-ramp {sel_out following the ramp until 0.5 us is released at 0.446 V} -body {
+    write_powerup [file join $work pu_ramp.txt] {sel_out {0 0.5e-6}}
+    format %.3f [dict get [run_figures powerup [file join $work pu_ramp.txt]] release_supply_v]
+} -result 0.446
+
+test powerup-worst-first {the later of two releases counts, sel_v1 the later} -body {
+    write_powerup [file join $work pu_first.txt] {sel_v1 {0 1.0e-6} buf_en {0 0.5e-6}}
+    format %.3f [dict get [run_figures powerup [file join $work pu_first.txt]] release_supply_v]
+} -result 0.895
+
+test powerup-worst-last {the later of two releases counts, buf_en the later} -body {
+    write_powerup [file join $work pu_last.txt] {sel_v1 {0 0.5e-6} buf_en {0 1.0e-6}}
+    format %.3f [dict get [run_figures powerup [file join $work pu_last.txt]] release_supply_v]
+} -result 0.895
+
+test powerup-after-reset {buf_en high after the ramp reads as the full supply} -body {
+    write_powerup [file join $work pu_late.txt] {buf_en {3.0e-6 3.2e-6}}
+    format %.3f [dict get [run_figures powerup [file join $work pu_late.txt]] release_supply_v]
+} -result 1.800
+
+test powerup-half-swing {an output at 40 % of the supply is not high} -body {
+    set columns [list {{time} {expr {min(1.8, 1.8 * $time / 2e-6)}}}]
+    foreach name {a b c d} {
+        lappend columns {{time} {expr {0.4 * min(1.8, 1.8 * $time / 2e-6)}}}
+    }
+    write_run [file join $work pu_half.txt] 3.5e-6 5e-9 $columns
+    dict get [run_figures powerup [file join $work pu_half.txt]] release_supply_v
+} -result 0
+
+test powerup-dead-supply {a supply that never rises fails} -body {
+    set columns [list {{time} {expr {0.3}}}]
+    foreach name {a b c d} {
+        lappend columns {{time} {expr {0.0}}}
+    }
+    write_run [file join $work pu_dead.txt] 3.5e-6 10e-9 $columns
+    run_figures powerup [file join $work pu_dead.txt]
+} -returnCodes error -match glob -result {*never rises above 1 V*}
+
+test powerup-missing-column {a run with too few columns fails} -body {
+    run_figures powerup [file join $cases wave_good.txt]
+} -returnCodes error -match glob -result {*fields, expected 10}
+
 test unknown-bench {an unknown bench name fails} -body {
     exec tclsh [file join $root tools bench_figures.tcl] filtre [file join $cases wave_good.txt]
 } -returnCodes error -match glob -result {*unknown bench filtre*}

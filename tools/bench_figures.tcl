@@ -1,5 +1,5 @@
 # figures of the whole-circuit benches from vout sampled at the read edge
-# usage: tclsh tools/bench_figures.tcl filter|thd|startup|chip|testctl_alone ?waveform file?
+# usage: tclsh tools/bench_figures.tcl filter|thd|startup|chip|testctl_alone|powerup ?waveform file?
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -122,12 +122,36 @@ proc figures::testctl_alone {path} {
     emit edge_errors $errors
 }
 
+# power-up: the supply at the last sample where any output of testctl's gates stands above half
+# the supply, from the start of the ramp through the end of reset; 0 when none ever does.
+# An output high after the ramp reads as the full supply.
+proc figures::powerup {path} {
+    set outputs {sel_v1 sel_out sel_vcm buf_en}
+    set wave [waveform::read_columns $path [list supply {*}$outputs]]
+    set top 0.0
+    foreach value [dict get $wave supply] {
+        set top [expr {max($top, $value)}]
+    }
+    if {$top < 1.0} {
+        error "the supply column never rises above 1 V"
+    }
+    set release 0.0
+    foreach name $outputs {
+        foreach supply [dict get $wave supply] value [dict get $wave $name] {
+            if {$value > 0.5 * $supply} {
+                set release [expr {max($release, $supply)}]
+            }
+        }
+    }
+    emit release_supply_v $release
+}
+
 proc figures::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: bench_figures.tcl filter|thd|startup|chip|testctl_alone ?waveform file?"
+        error "usage: bench_figures.tcl filter|thd|startup|chip|testctl_alone|powerup ?waveform file?"
     }
     set bench [lindex $arguments 0]
-    if {$bench ni {filter thd startup chip testctl_alone}} {
+    if {$bench ni {filter thd startup chip testctl_alone powerup}} {
         error "unknown bench $bench"
     }
     if {[llength $arguments] == 2} {
