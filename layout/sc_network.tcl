@@ -44,7 +44,7 @@ set stubReach 2.0
 
 # array pitches; bottom plates and trunks keep 1.2 um from every other metal3 (capm.2b)
 set columnPitch [expr {$unitWidth + 1.2}]
-set trunkWidth 0.4
+set trunkWidth 0.3
 set trunkPitch 0.75
 set channel [expr {2.4 + $trunkWidth + ([llength $arrayNets] - 1)*$trunkPitch}]
 set pairPitch [expr {2*$unitHeight + $channel + 1.2}]
@@ -119,14 +119,14 @@ for {set pair 0} {$pair < $rows/2} {incr pair} {
             continue
         }
         set trunkY [expr {$channelBottom + 1.2 + $trunkWidth/2 + [lsearch $arrayNets $net]*$trunkPitch}]
-        set width [expr {$net eq "vss" || $turn != 1 ? 0.48 : 0.6}]
+        set width 0.3
         draw::rect m4 [expr {$x - $width/2}] [expr {min($y, $trunkY - 0.25)}] [expr {$x + $width/2}] [expr {max($y, $trunkY + 0.25)}]
         draw::via via3 $x $trunkY
         dict set reach $net [expr {max([expr {[dict exists $reach $net] ? [dict get $reach $net] : $x}], $x)}]
     }
     dict for {net right} $reach {
         set trunkY [expr {$channelBottom + 1.2 + $trunkWidth/2 + [lsearch $arrayNets $net]*$trunkPitch}]
-        draw::rect m3 [expr {[busX $net] - 0.25}] [expr {$trunkY - $trunkWidth/2}] [expr {$right + 0.25}] [expr {$trunkY + $trunkWidth/2}]
+        draw::rect m3 [expr {[busX $net] - 0.2}] [expr {$trunkY - $trunkWidth/2}] [expr {$right + 0.2}] [expr {$trunkY + $trunkWidth/2}]
         draw::via via3 [busX $net] $trunkY
         dict set busTop $net $trunkY
     }
@@ -135,7 +135,7 @@ for {set pair 0} {$pair < $rows/2} {incr pair} {
 # buses on metal4 from each net's highest trunk down to its signal track
 dict for {net top} $busTop {
     set bottom [trackY $net]
-    draw::rect m4 [expr {[busX $net] - 0.2}] [expr {$bottom - 0.25}] [expr {[busX $net] + 0.2}] [expr {$top + 0.25}]
+    draw::rect m4 [expr {[busX $net] - 0.15}] [expr {$bottom - 0.25}] [expr {[busX $net] + 0.15}] [expr {$top + 0.25}]
     draw::via via3 [busX $net] $bottom
 }
 
