@@ -2,7 +2,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LAYOUT_DIR := build/layout
 
-.PHONY: layout layout-sc-network layout-biquad
+.PHONY: layout layout-sc-network layout-biquad layout-png
 
 layout: $(LAYOUT_DIR)/sc_network.gds $(LAYOUT_DIR)/biquad.gds
 
@@ -19,3 +19,7 @@ $(LAYOUT_DIR)/sc_network.gds: layout/sc_network.tcl layout/draw.tcl layout/place
 	    || { tail -20 sc_network.log; exit 1; }
 	@grep -E '^sc_network:' $(LAYOUT_DIR)/sc_network.log
 	@test -s $@ || { rm -f $@; echo "layout: $@ was not written"; exit 1; }
+
+# picture for the layout notes, drawn from the built GDS
+layout-png: $(LAYOUT_DIR)/sc_network.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< doc/sc_network_layout.png 800

@@ -1,0 +1,130 @@
+sc_network layout
+=================
+
+The capacitor network is drawn by ``layout/sc_network.tcl`` in Magic from the PDK's device
+generators, and ``make layout`` writes ``build/layout/sc_network.gds``. The unit counts come
+from the coefficient script (``filter::quantise``) and the switch sizes from the parts list
+that the netlist script also reads, so the drawing follows any change of either.
+
+Unit array
+----------
+
+Every capacitor is a cap_mim_m3_1 unit of 5 um x 5 um. The 148 units sit in one array of
+12 rows by 17 columns, inside a ring of dummy units whose plates are both tied to vss, so LVS
+drops them. The two interior sites left over are dummies too.
+
+Each group is common-centroid. Interior sites are taken in mirror pairs about the array
+centre, nearest the centre first, and the groups with an odd count share the innermost
+pairs one unit each. The other pairs are handed out in proportion to each group's count, so
+every group spreads from the centre to the edge. The placement is computed by
+``place::commonCentroid`` in ``layout/placement.tcl`` and checked by ``place::check`` before
+anything is drawn.
+
+Map of the array as drawn (top row first, a dot is a dummy):
+
+.. code-block:: text
+
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+   .  .  k5 k5 k5 k6 k2 cb k6 ca cb k5 cb cb cb cb .
+   .  ca ca ca cb k5 ca ca k5 k6 cb cb ca cb k6 k6 .
+   .  ca ca k4 ca k5 cb cb k6 k4 k6 cb k6 k1 cb k6 .
+   .  k5 k6 cb k5 cb k1 k6 ca k5 k5 ca k4 k6 k5 k4 .
+   .  k1 k6 k5 k1 k5 ca cb k1 k5 cb ca k6 ca ca cb .
+   .  cb ca ca k6 ca cb k4 ca cb ca k5 k1 k5 k6 k1 .
+   .  k4 k5 k6 k4 ca k5 k5 ca k6 k1 cb k5 cb k6 k5 .
+   .  k6 cb k1 k6 cb k6 k4 k6 cb cb k5 ca k4 ca ca .
+   .  k6 k6 cb ca cb cb k6 k5 ca ca k5 cb ca ca ca .
+   .  cb cb cb cb k5 cb ca k6 cb k2 k6 k5 k5 k5 .  .
+   .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
+
+Centroid offsets, in site pitches (8.06 um across, 11.47 um mean row pitch):
+
+===== ===== ============ ===============
+group units rows         columns
+===== ===== ============ ===============
+ca    33    -0.015       0.000
+cb    38    0.000        0.000
+k1    9     +0.056       0.000
+k2    2     0.000        0.000
+k4    9     -0.056       -0.111
+k5    29    +0.017       +0.034
+k6    28    0.000        0.000
+===== ===== ============ ===============
+
+The limit is half a pitch on each axis.
+
+Wiring
+------
+
+Rows are paired about a horizontal channel. The upper row of a pair is drawn as generated
+and the lower row is turned by 180 degrees, so a unit and its mirror site are point images
+of each other. Both plates of a unit reach the channel on metal4 stubs (the top plate from
+the plate itself, the bottom plate from the generator's metal4 strip), and each net has
+one metal3 trunk in every channel that needs it. The trunks end on metal4 buses left of the
+array, which run down to the signal tracks above the switch row. Top plates are on x1, x2,
+right14 and right56 as the schematic gives them, and bottom plates on v1, vout, vin and the
+switched left nodes, never on a virtual ground.
+
+Bottom plates and trunks keep 1.2 um from any other metal3 (capm.2b) and the trunks keep
+1.4 um from every MIM plate (capm.11), which sets the 11.05 um channel.
+
+Switches
+--------
+
+The switches are single-finger devices of at most 4 um, so the wider ones are drawn as
+parallel fingers (k5 and k6 pairs as 5 NMOS and 6 PMOS fingers). They stand in one row below
+the array, NMOS first and PMOS after them in one n-well. Neighbours of one size share their
+guard ring. Sources and drains rise on metal2 to the metal3 signal tracks, and gates drop on
+metal2 to the six metal3 phase straps (p1 p1b p1e p2 p2b p2e) that run along the row. p2 and
+p2b have no load in this network and are straps with their ports alone.
+
+Ports
+-----
+
+Every port is labelled in the top cell ``sc_network``.
+
+====== ======== ==========================================
+port   layer    place
+====== ======== ==========================================
+vin    metal3   left end of its signal track
+vcm    metal3   left end of its signal track
+x1     metal3   left end of its signal track
+v1     metal3   left end of its signal track
+x2     metal3   left end of its signal track
+vout   metal3   left end of its signal track
+p1     metal3   left end of its phase strap (same for p1b, p1e, p2, p2b, p2e)
+vdd    metal1   right end of the PMOS ring bar
+vss    metal3   left end of its signal track
+====== ======== ==========================================
+
+Results
+-------
+
+From ``signoff run signoff/sc_network.toml`` on the layout of commit 7521292 (SIGNOFF PASS):
+
+=================================== ===========================================
+check                               result
+=================================== ===========================================
+DRC, KLayout deck and Magic rules   no error
+LVS, Magic and netgen               match
+size                                147.8 um x 161.6 um (23 891 um2 drawn)
+extracted wiring capacitance        1905 fF in all
+k6_ratio (sc_ratio, extracted)      0.74574 to 0.74865 over tt, ss_cold and ff_hot
+layout_unit_net fault               caught by LVS
+=================================== ===========================================
+
+The k6_ratio row reads K6 = C6/Cb from the AC charge into x2 with the network held in p1
+and in p2, and must lie within 1 % of the bilinear design value 0.7420. The schematic gives
+0.73684 (28/38). The extracted value is higher because p1 couples the vout side (vout, left4,
+left6) onto the x2 side (x2, right56) through stub and trunk crossings, which the p2 reading
+does not see (see the note on K6 coupling).
+
+The extracted unit carries about 3 fF of plate-to-plate wiring beside its 53 fF, which
+scales every group alike. Mismatch was not simulated, and no bench of corbi runs on this
+extraction yet.
+
+.. image:: sc_network_layout.png
+   :width: 600
+
+The picture is drawn from ``build/layout/sc_network.gds`` by ``tools/layout_png.py``
+(``make layout-png``).
