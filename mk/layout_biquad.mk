@@ -2,13 +2,12 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LAYOUT_DIR := build/layout
 
-.PHONY: layout layout-sc-network layout-biquad layout-png
+.PHONY: layout layout-sc-network layout-png
 
-layout: $(LAYOUT_DIR)/sc_network.gds $(LAYOUT_DIR)/biquad.gds
+# biquad.gds joins this target once layout/biquad.tcl places the drawn ota
+layout: $(LAYOUT_DIR)/sc_network.gds
 
 layout-sc-network: $(LAYOUT_DIR)/sc_network.gds
-
-layout-biquad: $(LAYOUT_DIR)/biquad.gds
 
 # magic leaves its scratch files in the working folder, so it runs inside build/layout
 $(LAYOUT_DIR)/sc_network.gds: layout/sc_network.tcl layout/draw.tcl layout/placement.tcl \

@@ -121,7 +121,9 @@ Other targets: `make bench BENCH=thd CORNER=ss_cold` runs any bench at one corne
 runs its Icarus testbench, `make gmid` writes the gm/Id tables, `make ota-recheck` re-checks
 the OTA against Cc, output-stage length and tail current at every corner, `make switch-sweep`
 and `make buffer-dc` record the switch on-resistance and the test buffer's input range, and
-`make sc-network` types out circuit/sc_network.spice from the coefficient script, and
+`make sc-network` types out circuit/sc_network.spice from the coefficient script, `make layout`
+draws sc_network in Magic into build/layout (its sign-off is `signoff run signoff/sc_network.toml`),
+and
 `make cpu-time` times one filter run at ss_cold with tie cells and with testctl's gates.
 
 ## Sign-off
@@ -139,6 +141,7 @@ with tcllib and the sky130A PDK under PDK_ROOT.
 | circuit | one subcircuit a file: ota, sc_network, bias, clkgen, testmux, testbuf, then biquad and corbi |
 | benches | ngspice decks, one a bench, and their fixtures |
 | logic | testctl in SystemVerilog, its testbench and the synthesis scripts |
+| layout | Magic Tcl scripts of the drawn blocks and the common-centroid placement |
 | tools | Tcl scripts for coefficients, gm/Id tables, netlists and bench figures |
 | tests | tests of the Tcl measurements, with their cases |
 | doc | design notes, the design review, design failures and recorded tables |
