@@ -3,7 +3,7 @@ CONFIG := signoff/corbi.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all test filter bench signoff ci sweeps cpu-time clean
+.PHONY: all test filter bench signoff ci sweeps clean
 
 all: logic test
 

@@ -3,7 +3,10 @@ CORBI supply: current into corbi in normal mode with the test controller's gates
 .include circuit/biquad.spice
 .include circuit/corbi.spice
 
-.include benches/gates.spice
+* testctl's gates at the default tolerance: reltol 1e-4 would take this run past 18 CPU minutes.
+* A flop that changed state on its own would move the current, so the run fails if any output
+* of testctl leaves its reset level (doc/testctl_flop_upset.rst).
+.include build/logic/testctl.spice
 
 vdd vdd 0 {vdd}
 vtone source 0 sin({vcm} 0.1 100k)
@@ -17,8 +20,17 @@ xsurround vcm iref clk vout pad vdd 0 surround
 
 .option method=gear
 .control
-save i(vcore)
+save i(vcore) v(vdd) v(xdut.sel_v1) v(xdut.sel_out) v(xdut.sel_vcm) v(xdut.buf_en)
 tran 0.5n 7u 0 2n
+meas tran supply_top max v(vdd)
+foreach output sel_v1 sel_out sel_vcm buf_en
+  meas tran level_$output max v(xdut.$output) from=0.6u to=7u
+  let upset = level_{$output} gt 0.5*supply_top
+  if upset
+    echo "error: testctl's $output left its reset level, so the current is not the normal mode's"
+    quit 1
+  end
+end
 meas tran idd_avg avg i(vcore) from=5u to=7u
 let idd = -idd_avg*1000
 echo "idd_ma = $&idd"

@@ -2,7 +2,13 @@
 # with testctl's synthesised gates (filter_gates), one ngspice thread each, no mismatch samples
 CPU_DIR := build/cpu_time
 
-cpu-time: logic
+.PHONY: cpu-time cpu-time-gates
+
+# design review R16 and R21: wall time of every run of the last signoff run of corbi.toml
+cpu-time:
+	tclsh tools/run_times.tcl build/signoff/corbi/spec
+
+cpu-time-gates: logic
 	@mkdir -p $(CPU_DIR)
 	@for bench in filter filter_gates; do \
 	    /usr/bin/time -f "$$bench: %U s user CPU, %e s wall" -o $(CPU_DIR)/$$bench.time \
