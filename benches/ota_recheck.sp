@@ -1,6 +1,7 @@
 OTA margin and gain against Cc, output-stage length and first-stage current
 
 .include benches/fixture.spice
+.include benches/ota_sweep.spice
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -18,7 +19,7 @@ xother_ota ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.
 xbuffer_diode ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * device under test
-xdut inp inn out ib1 vdd_ota 0 ota
+xdut inp inn out ib1 vdd_ota 0 ota_sweep
 
 * dc servo that opens above a millihertz
 lservo out inn 1e6
@@ -42,7 +43,7 @@ echo "ugf_mhz_nominal = $&ugf"
 echo "pm_deg_nominal = $&margin"
 
 * cc minus
-alterparam ota cc_scale=0.889
+alterparam ota_sweep cc_scale=0.889
 reset
 ac dec 20 1 10g
 let gain_db = db(v(out) / (v(inp) - v(inn)))
@@ -57,7 +58,7 @@ echo "ugf_mhz_cc_minus = $&ugf"
 echo "pm_deg_cc_minus = $&margin"
 
 * cc plus
-alterparam ota cc_scale=1.111
+alterparam ota_sweep cc_scale=1.111
 reset
 ac dec 20 1 10g
 let gain_db = db(v(out) / (v(inp) - v(inn)))
@@ -72,8 +73,8 @@ echo "ugf_mhz_cc_plus = $&ugf"
 echo "pm_deg_cc_plus = $&margin"
 
 * l out minus
-alterparam ota cc_scale=1
-alterparam ota l_out=0.75
+alterparam ota_sweep cc_scale=1
+alterparam ota_sweep l_out=0.75
 reset
 ac dec 20 1 10g
 let gain_db = db(v(out) / (v(inp) - v(inn)))
@@ -88,7 +89,7 @@ echo "ugf_mhz_l_out_minus = $&ugf"
 echo "pm_deg_l_out_minus = $&margin"
 
 * l out plus
-alterparam ota l_out=1.5
+alterparam ota_sweep l_out=1.5
 reset
 ac dec 20 1 10g
 let gain_db = db(v(out) / (v(inp) - v(inn)))
@@ -103,8 +104,8 @@ echo "ugf_mhz_l_out_plus = $&ugf"
 echo "pm_deg_l_out_plus = $&margin"
 
 * tail minus
-alterparam ota l_out=1
-alterparam ota tail_scale=0.8
+alterparam ota_sweep l_out=1
+alterparam ota_sweep tail_scale=0.8
 reset
 ac dec 20 1 10g
 let gain_db = db(v(out) / (v(inp) - v(inn)))
@@ -119,7 +120,7 @@ echo "ugf_mhz_tail_minus = $&ugf"
 echo "pm_deg_tail_minus = $&margin"
 
 * tail plus
-alterparam ota tail_scale=1.2
+alterparam ota_sweep tail_scale=1.2
 reset
 ac dec 20 1 10g
 let gain_db = db(v(out) / (v(inp) - v(inn)))
