@@ -33,7 +33,7 @@ cload out 0 3.0p
 op
 let idd = i(vota) * 1e6
 let tail_vsd = v(vdd) - v(xdut.tail)
-let tail_vdsat = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_vdsat = abs(@m.xdut.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_margin = tail_vsd - tail_vdsat
 let iref_margin = v(vdd) - v(iref)
 let out_dc = v(out)

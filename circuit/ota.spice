@@ -79,13 +79,4 @@ xcc16 zero out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcc17 zero out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcc18 zero out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* estimated wire loads
-cw_tail tail vss 10f
-cw_first first vss 8f
-cw_mirror mirror vss 5f
-cw_zero zero vss 6f
-cw_out out vss 15f
-cw_ibias ibias vss 8f
-cw_inp inp vss 4f
-cw_inn inn vss 4f
 .ends

@@ -124,7 +124,7 @@ proc tap_ring {kind x1 y1 x2 y2} {
         dict set parameters sub_type psub
     }
     dict set parameters full_metal 1
-    foreach side {viagl viagr viagt viagb} {dict set parameters $side 100}
+    foreach side {viagl viagr} {dict set parameters $side 100}
     box values [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]] \
         [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]]
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
@@ -306,6 +306,7 @@ paint_rect metal4 [expr {$capacitor_x - 21.5}] [expr {$zero_bus_y - 0.4}] [expr 
 via_at via1 $resistor_x $zero_y
 via_at via2 $resistor_x $zero_y 0.4
 via_at via3 $resistor_x $zero_y 0.4
+paint_rect metal3 [expr {$resistor_x - 0.35}] [expr {$zero_y - 0.35}] [expr {$resistor_x + 0.35}] [expr {$zero_y + 0.35}]
 paint_rect metal4 [expr {$resistor_x - 0.4}] [expr {$zero_y - 0.4}] [expr {$resistor_x + 0.4}] [expr {$zero_bus_y + 0.4}]
 paint_rect metal4 [expr {$resistor_x - 0.4}] [expr {$zero_bus_y - 0.4}] [expr {$capacitor_x - 21.0}] [expr {$zero_bus_y + 0.4}]
 
@@ -335,11 +336,11 @@ port_label inp metal3 [dict get $columns inp] [lindex [dict get $column_span inp
 port_label inn metal3 [dict get $columns inn] [lindex [dict get $column_span inn] 1] 2
 port_label out metal3 [dict get $columns out] [lindex [dict get $column_span out] 0] 3
 port_label ibias metal3 [dict get $columns ibias] [lindex [dict get $column_span ibias] 1] 4
-port_label vdd metal1 [expr {([lindex $bias_ring 0] + [lindex $bias_ring 2]) / 2.0}] [lindex $bias_ring 3] 5
-port_label vss metal1 [expr {([lindex $nmos_ring 0] + [lindex $nmos_ring 2]) / 2.0}] [lindex $nmos_ring 1] 6
+port_label vdd metal1 [lindex $bias_ring 0] [expr {([lindex $bias_ring 1] + [lindex $bias_ring 3]) / 2.0}] 5
+port_label vss metal1 [lindex $nmos_ring 0] [expr {([lindex $nmos_ring 1] + [lindex $nmos_ring 3]) / 2.0}] 6
 
 select top cell
 puts "ota bounding box (um): [expr {[lindex [box values] 0] / 200.0}] [expr {[lindex [box values] 1] / 200.0}] [expr {[lindex [box values] 2] / 200.0}] [expr {[lindex [box values] 3] / 200.0}]"
-save ota
+
 gds write ota
 quit -noprompt
