@@ -175,11 +175,12 @@ set bias_cell [device_cell sky130_fd_pr__pfet_01v8 [mos_parameters sky130_fd_pr_
 set load_cell [device_cell sky130_fd_pr__nfet_01v8 [mos_parameters sky130_fd_pr__nfet_01v8 10 1]]
 set driver_cell [device_cell sky130_fd_pr__nfet_01v8 [mos_parameters sky130_fd_pr__nfet_01v8 15.5 1]]
 
-set resistor [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
+set resistor_device sky130_fd_pr__res_high_po_1p41
+set resistor [sky130::${resistor_device}_defaults]
 set resistor_length 10.14
 dict set resistor l $resistor_length
 dict set resistor guard 0
-set resistor_cell [device_cell sky130_fd_pr__res_high_po_1p41 $resistor]
+set resistor_cell [device_cell $resistor_device $resistor]
 
 set capacitor [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set capacitor w 5

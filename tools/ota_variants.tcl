@@ -45,11 +45,22 @@ proc variants::read_body {path} {
     return $body
 }
 
-proc variants::load_lines {} {
+# a load goes only on a net that some instance of the body reaches, to avoid a node held by a capacitor alone
+proc variants::load_lines {body} {
     variable wire_loads
+    set nets {}
+    foreach line $body {
+        if {[regexp {^\s*x} $line]} {
+            foreach word [lrange [split [string trim $line]] 1 end] {
+                dict set nets $word 1
+            }
+        }
+    }
     set lines {}
     foreach {net value} $wire_loads {
-        lappend lines "cw_$net $net vss $value"
+        if {[dict exists $nets $net]} {
+            lappend lines "cw_$net $net vss $value"
+        }
     }
     return $lines
 }
@@ -61,7 +72,7 @@ proc variants::estimated {body} {
         "* the schematic of ota with its estimated wire loads, simulated by corbi until the extracted ota replaces it" \
         "" $header]
     lappend lines {*}$body
-    lappend lines "* estimated wire loads" {*}[load_lines] .ends
+    lappend lines "* estimated wire loads" {*}[load_lines $body] .ends
     return [join $lines \n]\n
 }
 
@@ -128,7 +139,7 @@ proc variants::sweep {body} {
             error "ota_variants: no instance $prefix to scale by $parameter"
         }
     }
-    lappend lines "* estimated wire loads" {*}[load_lines] .ends
+    lappend lines "* estimated wire loads" {*}[load_lines $body] .ends
     return [join $lines \n]\n
 }
 
