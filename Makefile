@@ -18,7 +18,7 @@ bench: logic
 test:
 	tclsh tests/all.tcl
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -26,15 +26,14 @@ block port                                   function
 ota   inp, inn                               non-inverting and inverting inputs
 ota   out                                    output, to be loaded by at most 3.0 pF
 ota   ibias                                  local PMOS diode, 10 uA drawn out
-ota   cc_scale, l_out, tail_scale            Cc unit width, output-stage L and tail
-                                             width, each 1 (L in um) by default
 bias  iref                                   reference input, 10 uA in
 bias  buf_en                                 logic level, low cuts ib_buf
 bias  ib1, ib2, ib_buf                       10 uA sinks for OTA1, OTA2 and the buffer
 ===== ====================================== =========================================
 
-The three ota parameters exist so that the re-check bench can step them. Their defaults are
-the design and no instance sets them.
+The ota subcircuit takes no parameters, because LVS and extraction read it. The re-check bench
+steps Cc, the output-stage length and the tail width on benches/ota_sweep.spice, a copy with
+three parameters that ``make ota-variants`` writes from circuit/ota.spice.
 
 Sizing by gm/Id
 ---------------
@@ -57,8 +56,18 @@ output source (PMOS)      150/1        142          10.8              15 times t
 tail (PMOS)               50/1         47           10.8              Vdsat under 0.15 V at ss_cold
 bias diode (PMOS)         10/1         10           10.6              ibias pin near vdd - 0.8 V
 Cc                        18 units     --           --                0.92 pF
-Rz (res_high_po)          1/7          --           --                2.6 kohm, about 5/gm2
+Rz (res_high_po_1p41)     1.41/10.14   --           --                2.6 kohm, about 5/gm2
 ========================= ============ ============ ================= =====================================
+
+The currents and gm/Id figures in this table are those of the sizing. Every transistor is now
+built from two-finger units, one instance each in the schematic, as drawn in the layout (see
+"OTA layout"). The pair has four 15/1.25 units a side, the mirror two 10/1 units a side and the
+driver four 15.5/1 units. The bias diode, tail and output source share one 10/1 unit (1, 5 and
+15 of them), so their ratios no longer depend on finger width. At tt this gives 49 uA in the
+tail and 150 uA in the output stage.
+
+Rz was 1 um by 7 um in the sizing. The kit's generators draw res_high_po only at 0.35, 0.69,
+1.41, 2.85 and 5.73 um, so Rz is the 1.41 um device, at 10.14 um for the same 2.6 kohm at tt.
 
 The pair length of 1.25 um lies between the 1 um and 2 um rows of the table. At 1 um the
 pair's gm/gds is about 60, and at ff, 1.98 V and 125 C its drain voltage falls to 0.3 V,
@@ -110,52 +119,60 @@ re-check at ff_hot and 125 C.
 Results
 -------
 
-Every figure below is from ota_ac on the schematic with estimated wire loads (one run at
-each corner, Rz of 1 um by 7 um), in a 3.0 pF load, with the output servoed to 0.6 V. The
-margin is read open-loop, with a feedback factor of one; the margin in each held phase load
-is the ota_stb row.
+Every figure below is from ota_ac on the schematic with estimated wire loads
+(circuit/ota_estimated.spice, one run at each corner, units as drawn, Rz of 1.41 um by
+10.14 um), in a 3.0 pF load, with the output servoed to 0.6 V. The margin is read open-loop,
+with a feedback factor of one; the margin in each held phase load is the ota_stb row. The
+same figures on the extracted layout are in "OTA layout".
 
 =============== ======= ========== ========= ============ ========= ==========
 bench, corner   temp, C gain (dB)  UGF (MHz) margin (deg) idd (uA)  tail (V)
 =============== ======= ========== ========= ============ ========= ==========
-ota_ac, tt      -40     76.4       55.7      71.9         196       0.37
-ota_ac, tt      27      75.1       44.9      70.8         199       0.45
-ota_ac, tt      125     71.1       37.0      68.8         202       0.58
-ota_ac, ss_cold -40     76.5       56.8      79.1         194       0.11
-ota_ac, ss_cold 27      75.4       44.0      78.7         197       0.20
-ota_ac, ss_cold 125     72.9       35.6      76.6         199       0.32
-ota_ac, ff_hot  -40     76.0       55.5      63.4         197       0.63
-ota_ac, ff_hot  27      74.2       46.2      62.2         200       0.71
-ota_ac, ff_hot  125     67.3       38.0      61.1         203       0.84
+ota_ac, tt      -40     76.3       59.0      72.1         209       0.36
+ota_ac, tt      27      75.0       46.9      71.1         209       0.44
+ota_ac, tt      125     71.1       38.2      69.2         210       0.57
+ota_ac, ss_cold -40     76.4       60.0      79.1         205       0.098
+ota_ac, ss_cold 27      75.4       45.9      79.0         206       0.18
+ota_ac, ss_cold 125     72.9       36.8      76.9         207       0.31
+ota_ac, ff_hot  -40     75.5       58.8      63.8         211       0.62
+ota_ac, ff_hot  27      73.7       48.3      62.5         212       0.70
+ota_ac, ff_hot  125     66.8       39.4      61.5         213       0.83
 =============== ======= ========== ========= ============ ========= ==========
 
-The tail column is the tail Vsd less its Vdsat. The input pair Vsg is 0.775 V at ss_cold and
--40 C. The iref pin keeps 0.66 V below vdd at ss_cold (ota_ac, iref_margin_v) and each sink
-carries 9.9 uA to 10.1 uA into an OTA diode at every corner.
+The tail column is the tail Vsd less its Vdsat. At ss_cold and -40 C it is 0.098 V, 2 mV short
+of the 0.1 V that the plan asks for, because the equal bias units raised the tail current from
+47 uA to 49 uA. This is on the open list. The iref pin keeps 0.66 V below vdd at ss_cold
+(ota_ac, iref_margin_v) and each sink carries 9.9 uA to 10.1 uA into an OTA diode at every
+corner.
+
+The specification's margin row was re-checked after Rz was redrawn and the devices split into
+units, with ota_stb on the schematic at -40, 27 and 125 C at each corner. The lowest margin
+over both OTAs, both held phases and the three test-mux states is 79.2 degrees at tt
+(125 C), 84.8 degrees at ss_cold (125 C) and 74.3 degrees at ff_hot (125 C), against 55.
 
 The output range was checked with ota_ac at ss_cold and the output servoed to 0.25 V and
-0.95 V (``--at out_shift=-0.35,0.35``). The lowest gain is 62.0 dB, at 0.25 V and 125 C.
+0.95 V (``--at out_shift=-0.35,0.35``). The lowest gain is 61.3 dB, at 0.25 V and 125 C.
 
-The offset bench at tt gives a sigma of 1.84 mV over 30 mismatch samples, with a mean of
-0.94 mV (offset, tt, 30 samples).
+The offset bench at tt gives a sigma of 2.11 mV over 30 mismatch samples, with a mean of
+-0.23 mV (offset, tt, 30 samples, units as drawn).
 
 Re-check
 --------
 
 ``make ota-recheck`` steps Cc, the output-stage length and the tail current one step either
 side of the design at every corner and temperature, in 63 AC runs. The result is kept in
-doc/tables/ota_recheck.rst. With the 2.6 kohm Rz the design passes with 61.1 degrees at
-ff_hot and 125 C, and so do the larger Cc and the smaller tail. Sixteen Cc units, a 1.5 um
-output stage and a 20 % larger tail current lose the margin at ff_hot and 125 C, and a
-0.75 um output stage loses the gain there, so the design sits inside a narrow window on
-these axes, with only 1.1 degrees over the 60 degree bar of the re-check. The reference
+doc/tables/ota_recheck.rst. With the drawn units and Rz the design passes with 61.5 degrees
+at ff_hot and 125 C, and so do the larger Cc, the smaller tail and, by 0.02 degrees, the
+20 % larger tail current. Sixteen Cc units and a 1.5 um output stage lose the margin at
+ff_hot and 125 C, and a 0.75 um output stage loses the gain there, so the design sits inside
+a narrow window on these axes, with only 1.5 degrees over the 60 degree bar of the re-check. The reference
 reached a similar trade-off in its second iteration (section "Second iteration simulation"),
 with a larger Cc and a shorter output stage.
 
 Known limits
 ------------
 
-The unity-gain frequency at ss and 125 C is 35.6 MHz, 29 % under the 50 MHz that settling
+The unity-gain frequency at ss and 125 C is 36.8 MHz, 26 % under the 50 MHz that settling
 asks for. It was 45.7 MHz with the 3.6 kohm Rz, but part of that was the shelf described
 above, which lifted the crossing. Raising it by a larger tail current or a smaller Cc costs
 margin at ff_hot and 125 C (see the re-check table), so it is judged by the closed-loop

@@ -48,7 +48,7 @@ The Cc bottom plates sit on one m3 sheet, which joins the out column by an m3 st
 plates are joined by the generator's m4 stubs and an m4 bus above the array, which drops to
 the upper end of Rz through a via stack. The lower end of Rz goes to the first column by m2.
 The array is generated with ``bconnect 0``, because the generator's bottom-plate stubs end at
-the same height as the top-plate stubs (doc/ota_cc_plate_short.rst).
+the same height as the top-plate stubs (see "OTA Cc plates shorted by the generator's stubs").
 
 Ports
 -----
@@ -81,10 +81,10 @@ extracted OTA with a feedback factor of one in the 3.0 pF worst phase load (benc
 output servoed to vcm). The specification's margin row, ota_pm, stays with ota_stb in
 signoff/corbi.toml.
 
-The figures below are from ``signoff run signoff/ota.toml`` on the commit that added this
-note. DRC is clean in KLayout's deck and in Magic's full rules, antennas and density aside.
+The figures below are from one run of ``signoff run signoff/ota.toml``, which ended in
+SIGNOFF PASS. DRC is clean in KLayout's deck and in Magic's full rules, antennas and density aside.
 LVS matches with every size within 1 %. Magic's capacitance extraction gives 558 fF of wiring
-(ota.wiring_fF). The verdict was SIGNOFF PASS.
+(ota.wiring_fF).
 
 =========== ======= =========== ========= ============
 corner      temp, C gain (dB)   UGF (MHz) margin (deg)

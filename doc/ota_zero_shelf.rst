@@ -30,3 +30,7 @@ A shorter resistor costs margin at ff_hot and 125 C, where the zero moves above 
 pole: 1 um by 6 um gave 59.1 degrees in the open-loop re-check there, under its 60 degree
 bar, while 7 um gives 61.1 degrees. The re-check table after the change is
 doc/tables/ota_recheck.rst.
+
+The drawn resistor is the kit's 1.41 um res_high_po, 10.14 um long, which has the same
+2.6 kohm at tt, because the generators draw no 1 um width (see "OTA and bias", section
+"Sizing by gm/Id").

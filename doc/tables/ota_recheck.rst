@@ -9,11 +9,11 @@ Every point is in ota_recheck.csv.
 ============================================== ================ ============= =================== ============= ====================== ======
 design                                         lowest gain (dB) where         lowest margin (deg) where         UGF, ss at 125 C (MHz) result
 ============================================== ================ ============= =================== ============= ====================== ======
-Cc 18 units, output stage L = 1 um, tail 50 uA 67.3             ff_hot, 125 C 61.1                ff_hot, 125 C 35.6                   pass
-Cc scaled by 0.889 (16 units)                  67.3             ff_hot, 125 C 56.2                ff_hot, 125 C 38.4                   fail
-Cc scaled by 1.111 (20 units)                  67.3             ff_hot, 125 C 65.4                ff_hot, 125 C 33.2                   pass
-output stage L = 0.75 um, same W/L             64.9             ff_hot, 125 C 65.7                ff_hot, 125 C 35.7                   fail
-output stage L = 1.5 um, same W/L              68.9             ff_hot, 125 C 50.3                ff_hot, 125 C 34.1                   fail
-tail current scaled by 0.8                     66.9             ff_hot, 125 C 63.4                ff_hot, 125 C 29.8                   pass
-tail current scaled by 1.2                     67.5             ff_hot, 125 C 59.2                ff_hot, 125 C 41.2                   fail
+Cc 18 units, output stage L = 1 um, tail 50 uA 66.9             ff_hot, 125 C 61.5                ff_hot, 125 C 36.8                   pass
+Cc scaled by 0.889 (16 units)                  66.9             ff_hot, 125 C 56.5                ff_hot, 125 C 39.6                   fail
+Cc scaled by 1.111 (20 units)                  66.9             ff_hot, 125 C 65.8                ff_hot, 125 C 34.3                   pass
+output stage L = 0.75 um, same W/L             64.7             ff_hot, 125 C 65.9                ff_hot, 125 C 36.7                   fail
+output stage L = 1.5 um, same W/L              68.6             ff_hot, 125 C 50.5                ff_hot, 125 C 35.2                   fail
+tail current scaled by 0.8                     66.6             ff_hot, 125 C 63.4                ff_hot, 125 C 31.6                   pass
+tail current scaled by 1.2                     67.1             ff_hot, 125 C 60.0                ff_hot, 125 C 41.3                   pass
 ============================================== ================ ============= =================== ============= ====================== ======

@@ -123,6 +123,11 @@ the OTA against Cc, output-stage length and tail current at every corner, `make 
 and `make buffer-dc` record the switch on-resistance and the test buffer's input range, and
 `make sc-network` types out circuit/sc_network.spice from the coefficient script, and
 `make cpu-time` times one filter run at ss_cold with tie cells and with testctl's gates.
+`make layout` draws the OTA in Magic from the kit's device generators into
+build/layout/ota.gds, which signoff/ota.toml judges (DRC, LVS, extraction and an open-loop
+margin row on the extracted netlist). `make ota-variants` writes the simulated views of the
+OTA (circuit/ota_estimated.spice with estimated wire loads, benches/ota_sweep.spice for the
+re-check) from circuit/ota.spice.
 
 ## Sign-off
 
@@ -140,6 +145,7 @@ with tcllib and the sky130A PDK under PDK_ROOT.
 | benches | ngspice decks, one a bench, and their fixtures |
 | logic | testctl in SystemVerilog, its testbench and the synthesis scripts |
 | tools | Tcl scripts for coefficients, gm/Id tables, netlists and bench figures |
+| layout | Magic Tcl scripts that draw the layout from the kit's device generators |
 | tests | tests of the Tcl measurements, with their cases |
 | doc | design notes, the design review, design failures and recorded tables |
 | signoff | the configuration, the copy of the locked limits and the open list |
