@@ -102,6 +102,13 @@ ff_hot      125     66.8        36.1      61.4
 
 Every figure in this table is from ota_loop on the extracted netlist (build/extracted/ota.spice).
 
+The specification's row ota_pm was also run once outside CI with the extracted OTA in place
+of its schematic. A scratch copy of signoff/corbi.toml gave ota the layout key, and ota_stb
+ran at each corner at -40, 27 and 125 C, with the other leaves on their schematics. The
+lowest margin over both OTAs, both held phases and the three test-mux states was 77.3 degrees
+at tt (125 C), 83.8 degrees at ss_cold (125 C) and 74.0 degrees at ff_hot (125 C), against
+55. The same run on the schematic gave 79.2, 84.8 and 74.3 degrees.
+
 Simulated views
 ---------------
 

@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
-# writes build/layout/ota.gds and build/layout/ota.mag, top cell ota
+# usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 
 set output build/layout
 file mkdir $output
@@ -43,12 +42,11 @@ proc place {cell name x y} {
     select clear
 }
 
-# a row of two-finger MOS units, drain stripes outside and source stripe in the middle
-# units: list of {name drain source gate}, with "dummy" as the name for a dummy
-# tracks: source and drain nets on m2 over the diffusion, bottom up
-# gate_tracks: gate nets on m2 above the gate straps, bottom up
-# returns dict net -> list of {y left right} of every m2 track
+# a row of two-finger units with m2 tracks; units are {name drain source gate}
+# returns net -> list of {y left right}, one for each m2 track
 proc mos_row {cell kind width length x0 y0 pitch units tracks gate_tracks} {
+    # offsets copied from the kit's mos_device with botc 0: the gate contact sits poly_gap
+    # above the diffusion, stripes are length + 0.29 apart, and the cell is centred on its box
     if {$kind eq "p"} {set poly_gap 0.32} else {set poly_gap 0.275}
     set finger [expr {$length + 0.29}]
     set finger_width [expr {$width / 2.0}]
@@ -76,7 +74,6 @@ proc mos_row {cell kind width length x0 y0 pitch units tracks gate_tracks} {
     set left [expr {$x0 - $finger - 0.4}]
     set right [expr {$x0 + $pitch * ([llength $units] - 1) + $finger + 0.4}]
     set x $x0
-    set number 0
     foreach unit $units {
         lassign $unit name drain source gate
         if {$name eq "dummy"} {set name dummy_[incr ::dummy_count]}
@@ -187,6 +184,7 @@ dict set capacitor w 5
 dict set capacitor l 5
 dict set capacitor nx 6
 dict set capacitor ny 3
+# bconnect 0, because the bottom-plate stubs would end level with the top-plate stubs that the bus joins
 dict set capacitor bconnect 0
 set capacitor_cell [device_cell sky130_fd_pr__cap_mim_m3_1 $capacitor]
 
@@ -283,6 +281,8 @@ foreach net [dict keys $columns] {
 set resistor_x [expr {$spine_right + 3.0}]
 set resistor_y 11.0
 place $resistor_cell xzero $resistor_x $resistor_y
+
+# contact heads as the generator draws them, 2.1 um long past the body
 set pad_low [expr {($resistor_length - 0.16) / 2.0 + 0.025}]
 set pad_high [expr {$pad_low + 2.105}]
 set first_y [expr {$resistor_y - ($pad_low + $pad_high) / 2.0}]
@@ -295,6 +295,7 @@ lassign [dict get $column_span first] low high
 if {$first_y < $low} {dict set column_span first [list $first_y $high]}
 
 # compensation capacitor: 6 x 3 units, one m3 sheet under the bottom plates
+# the array spans 47.16 um by 18.6 um about its origin, and its top-plate stubs reach 0.6 um above it
 set capacitor_x [expr {$resistor_x + 29.0}]
 set capacitor_y 11.0
 place $capacitor_cell xcc $capacitor_x $capacitor_y
@@ -331,8 +332,6 @@ proc port_label {name layer x y index} {
     port make $index
 }
 
-set inp_top [lindex [dict get $pair_top_tracks inp] 0]
-set inn_top [lindex [dict get $pair_top_tracks inn] 0]
 port_label inp metal3 [dict get $columns inp] [lindex [dict get $column_span inp] 1] 1
 port_label inn metal3 [dict get $columns inn] [lindex [dict get $column_span inn] 1] 2
 port_label out metal3 [dict get $columns out] [lindex [dict get $column_span out] 0] 3
