@@ -34,6 +34,10 @@ driver are in the lower left, inside a p-tap ring on vss. Rz and the Cc array ar
 right, beside the second stage. Dummies have gate, source and drain on the ring's net, so LVS
 drops them.
 
+.. figure:: ota_layout.png
+
+   The drawn OTA, build/layout/ota.gds from ``make layout``, drawn by ``make layout-png``.
+
 Wiring
 ------
 

@@ -11,3 +11,8 @@ build/layout/ota.gds: layout/ota.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1
 	@test -s $@ || (cat build/layout/ota.log; echo "error: $@ was not written"; exit 1)
+
+# picture for the layout note, drawn by KLayout's python module
+.PHONY: layout-png
+layout-png: build/layout/ota.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/ota.gds doc/ota_layout.png
