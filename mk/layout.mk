@@ -1,4 +1,5 @@
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
