@@ -45,8 +45,8 @@ Inside a row, source and drain stripes are taken up to horizontal m2 tracks by v
 for each net. Each unit's two gate contacts are joined by an m1 strap, which a short m1 jog
 takes up to an m2 gate track above the row. A spine of vertical m3 columns between the left
 and right groups carries inp, inn, mirror, first, tail, ibias and out, and every m2 track
-ends at its own column with a via2. The ring nets (tail, vdd, vss) need no column. Their
-tracks get a via1 where they cross their own ring.
+ends at its own column with a via2. The tracks of a ring's own net (tail, vdd, vss) also get
+a via1 where they cross that ring, so vdd and vss need no column.
 
 The Cc bottom plates sit on one m3 sheet, which joins the out column by an m3 strap. The top
 plates are joined by the generator's m4 stubs and an m4 bus above the array, which drops to
