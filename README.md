@@ -125,6 +125,11 @@ and `make buffer-dc` record the switch on-resistance and the test buffer's input
 draws sc_network in Magic into build/layout (its sign-off is `signoff run signoff/sc_network.toml`),
 and
 `make cpu-time` times one filter run at ss_cold with tie cells and with testctl's gates.
+`make layout` draws the OTA in Magic from the kit's device generators into
+build/layout/ota.gds, which signoff/ota.toml judges (DRC, LVS, extraction and an open-loop
+margin row on the extracted netlist). `make ota-variants` writes the simulated views of the
+OTA (circuit/ota_estimated.spice with estimated wire loads, benches/ota_sweep.spice for the
+re-check) from circuit/ota.spice.
 
 ## Sign-off
 
@@ -143,6 +148,7 @@ with tcllib and the sky130A PDK under PDK_ROOT.
 | logic | testctl in SystemVerilog, its testbench and the synthesis scripts |
 | layout | Magic Tcl scripts of the drawn blocks and the common-centroid placement |
 | tools | Tcl scripts for coefficients, gm/Id tables, netlists and bench figures |
+| layout | Magic Tcl scripts that draw the layout from the kit's device generators |
 | tests | tests of the Tcl measurements, with their cases |
 | doc | design notes, the design review, design failures and recorded tables |
 | signoff | the configuration, the copy of the locked limits and the open list |
