@@ -26,6 +26,12 @@ lservo out servo 1e6
 vshift servo inn {out_shift}
 cservo inn vcm 1
 
+* one tail unit biased as the ota's own, for the tail's vdsat
+* The extracted ota renumbers its devices, so the bench reads vdsat from this copy, whose drain
+* follows the tail node.
+xtail_copy tail_copy ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=1.45 pd=11.16 ps=0.58
+btail tail_copy 0 v=v(xdut.tail)
+
 * worst phase load, fixed because it stands for the capacitor network at its high corner
 cload out 0 3.0p
 
@@ -33,7 +39,7 @@ cload out 0 3.0p
 op
 let idd = i(vota) * 1e6
 let tail_vsd = v(vdd) - v(xdut.tail)
-let tail_vdsat = abs(@m.xdut.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_vdsat = abs(@m.xtail_copy.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_margin = tail_vsd - tail_vdsat
 let iref_margin = v(vdd) - v(iref)
 let out_dc = v(out)
