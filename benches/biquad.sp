@@ -71,7 +71,7 @@ let phase_width_ns = min(width1, width2) / 1n
 meas tran clk_supply avg i(vdd_clk) from=5u to=7u
 let clkgen_ua = -clk_supply / 1u
 
-* vout read at the falling edge of clk, as in the filter bench
+* vout read where clk starts to rise, as in the filter bench
 wrdata filter.txt v(clk) v(vout) v(tone3)
 
 echo "nonoverlap_ns = $&nonoverlap_ns"

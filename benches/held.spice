@@ -30,7 +30,7 @@ xbuf bufin pad buf_en ib_buf vdd 0 testbuf
 cpad pad 0 20p
 rpad pad 0 1meg
 
-* the adc tracks vout while p1 is held
+* the adc clock follows the held phase, so the adc tracks vout in held p2 and rests on its reference in held p1
 xadc vout vcm_source clk_adc vdd 0 adc_load
 vadc clk_adc 0 {vdd*phase1}
 

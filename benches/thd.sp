@@ -1,4 +1,4 @@
-CORBI thd: 0.6 Vpp at 100 kHz on vout, read at the falling edge of clk
+CORBI thd: 0.6 Vpp at 100 kHz on vout, read where clk starts to rise
 .include benches/fixture.spice
 .include circuit/biquad.spice
 .include circuit/corbi.spice

@@ -1,7 +1,7 @@
 .subckt clkgen clk p1 p1b p1e p2 p2b p2e vdd vss
 
 * clock input
-* the phases lag clk by one delay cell so that the adc on vout, which samples on the fall of clk, is done before p1e opens
+* the phases lag clk by one delay cell so that the adc on vout, which samples on the rise of clk, is done before p2e opens
 xclk_delay clk vss vss vdd vdd clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
 xclk_bar clk_late vss vss vdd vdd clk_bar sky130_fd_sc_hd__inv_2
 xclk_true clk_bar vss vss vdd vdd clk_true sky130_fd_sc_hd__inv_2

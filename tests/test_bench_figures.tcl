@@ -50,11 +50,11 @@ proc run_figures {bench path} {
 set work [makeDirectory figures_work]
 set phase {{time} {phase_at $time}}
 
-# three tones; vout holds full amplitude while clk is high and half while it is low,
+# three tones; vout holds full amplitude while clk is low and half while it is high,
 # so a run read on the wrong edge loses 6 dB
 set tones {{time} {
     set pi [expr {acos(-1)}]
-    set held [expr {fmod($time - 10e-9, 125e-9) < 62.5e-9 ? 1.0 : 0.5}]
+    set held [expr {fmod($time - 72.5e-9, 125e-9) < 62.5e-9 ? 1.0 : 0.5}]
     expr {0.6 + $held * (0.05 * sin(2 * $pi * 50e3 * $time)
         + 0.025 * sin(2 * $pi * 500e3 * $time) + 0.0025 * sin(2 * $pi * 2e6 * $time))}
 }}
@@ -90,9 +90,9 @@ test filter-signs {a larger tone at 500 kHz and 2 MHz turns both figures over} -
 # a step of 1 mV within 5 ns of one read edge, early in the record and then late
 foreach {name moment} {drift_early 6.0e-6 drift_late 24.0e-6} {
     set jump [list {time} [string map [list MOMENT $moment] {
-        set edge [expr {MOMENT + 62.5e-9}]
+        set edge MOMENT
         expr {0.6 + ($time > $edge - 3e-9 && $time < $edge + 60e-9 ? 1e-3 : 0.0)
-            + ($time > 20e-6 && $time < 20.0625e-6 - 8e-9 ? 2e-3 : 0.0)}
+            + ($time > 20.0625e-6 && $time < 20.125e-6 - 8e-9 ? 2e-3 : 0.0)}
     }]]
     write_run [file join $work $name.txt] 25.2e-6 1e-9 [list $phase $jump $source]
 }
@@ -102,11 +102,11 @@ test filter-drift-worst {the largest late move is kept in either order} -body {
         [format %.2f [dict get [run_figures filter [file join $work drift_late.txt]] settle_drift_mv]]
 } -result {1.00 1.00}
 
-# the falling clk edge couples 5 mV onto a still vout from 0.3 ns into the edge: the read is
-# taken as clk starts to fall, so the drift must not see it (read at half level, it would be 5 mV)
+# the rising clk edge couples 5 mV onto a still vout from 0.3 ns into the edge: the read is
+# taken as clk starts to rise, so the drift must not see it (read at half level, it would be 5 mV)
 set kicked {{time} {
     set offset [expr {fmod($time, 125e-9)}]
-    expr {0.6 + ($offset > 62.8e-9 && $offset < 65e-9 ? 5e-3 : 0.0)}
+    expr {0.6 + ($offset > 0.3e-9 && $offset < 2.5e-9 ? 5e-3 : 0.0)}
 }}
 write_run [file join $work kicked.txt] 25.2e-6 0.25e-9 [list $phase $kicked $source]
 
@@ -128,7 +128,8 @@ test thd-known {known harmonics give their sum} -body {
 } -result {-39.96 0.600}
 
 # an exponential settling after each event, the second one slower
-# 4.61 us into 6 mV takes the next read edge, 4.69 us; the second final value lies 0.8 mV high
+# 4.61 us into 6 mV takes the next read edge, 4.625 us; the second final value lies 1.1 mV high,
+# so 9.69 us takes the read edge at 9.75 us
 set settling {{time} {
     if {$time < 2e-6} {
         return 0.0
@@ -143,8 +144,8 @@ write_run [file join $work startup.txt] 30e-6 5e-9 [list $phase $settling $sourc
 
 test startup-two-events {each event gets its own settling time} -body {
     set times [dict get [run_figures startup [file join $work startup.txt]] settle_us]
-    lmap value $times {format %.1f $value}
-} -result {4.7 9.8}
+    lmap value $times {format %.2f $value}
+} -result {4.63 9.75}
 
 # chip: pad at 0.98 of the source amplitude
 set pad {{time} {

@@ -5,9 +5,8 @@ source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval figures {}
 
-# read edges of the run: where clk starts to fall at the corbi pin, taken at 90 % of its top level.
-# The adc samples vout there; what the edge itself then couples onto vout is the adc's own
-# sampling pedestal, and the filter's switches move only after clkgen's delay.
+# read edges of the run: where clk starts to rise at the corbi pin, taken at 10 % of its top level.
+# The adc samples vout there, at the end of p2, before clkgen's delay lets any switch of the filter move.
 proc figures::read_edges {wave} {
     set high 0.0
     foreach value [dict get $wave phase] {
@@ -18,7 +17,7 @@ proc figures::read_edges {wave} {
     if {$high < 0.5} {
         error "the read phase never rises above 0.5 V"
     }
-    return [waveform::crossings [dict get $wave time] [dict get $wave phase] [expr {0.9 * $high}] fall]
+    return [waveform::crossings [dict get $wave time] [dict get $wave phase] [expr {0.1 * $high}] rise]
 }
 
 proc figures::sampled {wave name edges} {

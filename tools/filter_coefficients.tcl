@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Fleischer-Laker low-Q biquad with E-type damping, bilinear Butterworth low-pass.
-# Integrator 1 (v1) integrates in p2, integrator 2 (vout) integrates in p1, vout is read at the end of p1.
+# Integrator 1 (v1) integrates in p2, integrator 2 (vout) integrates in p1, vout is read at the end of p2.
 
 namespace eval filter {
     variable fs 8e6
@@ -10,6 +10,7 @@ namespace eval filter {
     variable unitsMax 40
     variable totalMax 160
     variable poleTolerance 0.01
+    variable readEdge p2
 }
 
 # complex arithmetic on {re im} pairs
@@ -103,17 +104,19 @@ proc filter::roundUnits {x} {
     expr {max(1, int(round($x)))}
 }
 
-# integrating caps ca and cb in units, branches rounded, closest 500 kHz gain wins
+# integrating caps ca and cb in units, branches rounded, closest 500 kHz gain at the read edge wins
 # K1 shares the unit count of K4, so the dc gain is exactly 1
+# K2 is held to the same 1 % as the pole ratios; left free, the search moves it by 13 % to buy 500 kHz gain
 proc filter::quantise {k} {
     variable unitsMin
     variable unitsMax
     variable totalMax
     variable poleTolerance
+    variable readEdge
     set best {}
     set bestCost 1e9
-    set target500 [gainDb 5e5 $k p1]
-    set target2m [gainDb 2e6 $k p1]
+    set target500 [gainDb 5e5 $k $readEdge]
+    set target2m [gainDb 2e6 $k $readEdge]
     for {set ca $unitsMin} {$ca <= $unitsMax} {incr ca} {
         for {set cb $unitsMin} {$cb <= $unitsMax} {incr cb} {
             set n4 [roundUnits [expr {[dict get $k K4]*$ca}]]
@@ -124,12 +127,13 @@ proc filter::quantise {k} {
             set e45 [expr {double($n4)*$n5/($ca*$cb)/[dict get $k K45] - 1}]
             set e6 [expr {double($n6)/$cb/[dict get $k K6] - 1}]
             set e2 [expr {double($n2)/$cb/[dict get $k K2] - 1}]
-            if {abs($e45) > $poleTolerance || abs($e6) > $poleTolerance || $total > $totalMax} {
+            if {abs($e45) > $poleTolerance || abs($e6) > $poleTolerance || abs($e2) > $poleTolerance
+                    || $total > $totalMax} {
                 continue
             }
             set trial [coefficients [dict create CA $ca CB $cb N1 $n4 N2 $n2 N4 $n4 N5 $n5 N6 $n6]]
-            set miss500 [expr {[gainDb 5e5 $trial p1] - $target500}]
-            set miss2m [expr {[gainDb 2e6 $trial p1] - $target2m}]
+            set miss500 [expr {[gainDb 5e5 $trial $readEdge] - $target500}]
+            set miss2m [expr {[gainDb 2e6 $trial $readEdge] - $target2m}]
             set cost [expr {abs($miss500) + 0.1*abs($miss2m) + 1e-5*$total}]
             if {$cost < $bestCost} {
                 set bestCost $cost
@@ -138,7 +142,7 @@ proc filter::quantise {k} {
         }
     }
     if {$best eq {}} {
-        error "no capacitor set meets the pole tolerance within $totalMax units"
+        error "no capacitor set meets the ratio tolerance within $totalMax units"
     }
     return $best
 }
