@@ -79,14 +79,14 @@ Findings
        switched one, which moves the 2 MHz attenuation to about 25 dB or 32 dB depending on
        the read edge.
      - medium
-     - The read edge is the falling edge of clk at the corbi pin, taken where clk starts to
-       fall, where the ADC samples; every filter bench reads vout there. The model is to
-       sample vin at both phase ends.
+     - The read edge is the rising edge of clk at the corbi pin, taken where clk starts to
+       rise, at the end of p2, where the ADC samples; every filter bench reads vout there.
+       The model is to sample vin at both phase ends.
      - filter and thd at each read edge once at tt; model against transistors at 2 MHz.
-     - At the rising edge of clk: +1.95 dB at 50 kHz, -5.58 dB at 500 kHz, 27.1 dB at
-       2 MHz, -33.8 dBc (filter and thd, tt, in a copy with the read edge turned over;
-       doc/read_edge.rst). The design stays on the falling edge. The model is not built
-       yet.
+     - At the end of p1: 27.8 dB at 2 MHz (filter, signoff run). At the end of p2: 24.9 dB
+       at tt, 24.9 dB at ss_cold and 25.0 dB at ff_hot, against 24.6 dB from the coefficient
+       script (filter, one schematic run a corner, doc/thd_adc_kick.rst). The first trial at
+       the end of p2 lost charge to the ADC (R17). The model is not built yet.
    * - R7
      - The OTA pair's tail meets the 100 mV headroom rule at ss_cold only with the well on
        the source and a low Vsg.
@@ -153,12 +153,44 @@ Findings
        capacitor OTA2 would drive about 4.8 pF and lose about 15 degrees, and the ADC's
        kick must settle before the read edge.
      - medium
-     - The ADC load is a 1 pF capacitor that tracks vout while clk is high and is reset to
-       the ADC's own reference while clk is low. It is in the 3.0 pF OTA load, in ota_stb
-       (held p1) and in every whole-filter bench. The project's row adc_kick_settled holds
-       the settling.
+     - The ADC load is a 1 pF capacitor that tracks vout in p2 and is reset to the ADC's
+       own reference in p1 (R14, R17). It is in the 3.0 pF OTA load, in ota_stb (held p2)
+       and in every whole-filter bench. The project's row adc_kick_settled holds the
+       settling.
      - ota_stb; filter, settle_drift_mv.
-     - OTA2 in held p1, with the ADC capacitor tracking, has the lowest margin of all held
-       states, 73.9 degrees at ff_hot and 125 C. The drift in the last 5 ns before the read
-       edge is 0.130 mV at tt, 0.104 mV at ss_cold and 0.219 mV at ff_hot, under the
+     - With the ADC tracking in p1, OTA2 in held p1 had the lowest margin of all held
+       states, 73.9 degrees at ff_hot and 125 C, and the drift in the last 5 ns before the
+       read edge was 0.130 mV at tt, 0.104 mV at ss_cold and 0.219 mV at ff_hot, under the
        0.6 mV row (ota_stb and filter, signoff run).
+       With the ADC moved to p2, OTA2 in held p2 has 89.2 degrees and in held p1 88.3 degrees
+       at tt and 27 C, where it had 100.8 and 81.5 degrees with the ADC in p1 (ota_stb, tt,
+       schematic, on this commit and on commit 9750213).
+   * - R14
+     - THD at tt was -56.2 dBc, almost all second harmonic. The ADC's switch opened at the
+       read edge and kicked vout by 2.05 mV at 0.30 V, and p1e opened 0.5 ns later, so both
+       integrators sampled the kick.
+     - high
+     - No filter capacitor is on vout when either ADC edge falls. The ADC tracks in p2 from
+       after p1 and p1e have opened and samples where clk starts to rise.
+     - thd at every corner, schematic and extracted; doc/thd_adc_kick.rst.
+     - -77.5 dBc at tt, -72.7 dBc at ss_cold and -73.7 dBc at ff_hot (thd, one schematic
+       run a corner). The extracted core is not drawn yet.
+   * - R17
+     - When the ADC's switch closes, its reset charge lands on vout. In the first trial at the
+       end of p2 it landed 0.5 ns before p1e ended the sampling of K4 and K6.
+     - high
+     - The ADC starts to track twelve kit delay cells after clk falls, 1.9 ns or more after p1
+       opens at every corner.
+     - The trial rerun at tt; filter and thd at every corner.
+     - Rerun: +1.90 dB at 50 kHz and -5.52 dB at 500 kHz (filter, tt, copy of commit
+       9750213). Fixed: -0.007 dB to -0.006 dB at 50 kHz and -3.10 dB to -3.09 dB at
+       500 kHz at the three corners (filter, one schematic run a corner).
+   * - R19
+     - An ADC edge early in p2 would sample the kicks of the filter's own late gates before
+       OTA2 settles them.
+     - medium
+     - The ADC samples at the end of p2, about 60 ns after p1 opens and 58 ns after its own
+       track start.
+     - filter at ss_cold and ff_hot with the new timing.
+     - Drift in the last 5 ns 0.37 mV at tt, 0.27 mV at ss_cold and 0.26 mV at ff_hot, most
+       of it vin moving vout through K2 (filter, one schematic run a corner).

@@ -1,26 +1,30 @@
 Read edge on the switching kick
 ===============================
 
+vout is read where clk starts to rise at the corbi pin, at 10 % of its top level, which is the
+end of p2 and the instant at which the ADC that follows the filter samples. The ADC tracks
+only in p2, from after p1 and p1e have opened, so neither of its edges falls while a filter
+capacitor is connected to vout. The timing and its figures are in the design note THD and
+the ADC's sampling kick. The read edge moved twice before, as follows.
+
+Read at the end of p1
+---------------------
+
 With vout read at the falling edge of p1, the whole filter at tt read +0.56 dB at 50 kHz, a
 mean output 47 mV under vcm, 51 mV of drift in the last 5 ns and -34 dBc of THD (filter and
 thd, tt). At that edge the K4, K5 and K6 gates open on vout and v1, and vout dips by about
 40 mV for 3 ns. The sample interpolated at half of p1 therefore fell inside the kick, and the
 kick depends on the signal.
 
-The read edge is now the falling edge of clk at the corbi pin, which is where the ADC that
-follows the filter samples vout. clkgen delays p1e by about 0.5 ns and p1 by about 1.3 ns
-behind that edge, so vout is read before any switch of the filter moves. Reading the same runs
-1.3 ns to 2 ns earlier gives -0.05 dB to +0.02 dB at 50 kHz, -2.92 dB at 500 kHz, 27.8 dB to
+The read edge then became the falling edge of clk at the corbi pin, where the ADC sampled
+vout while it tracked in p1. clkgen delays p1e by about 0.5 ns and p1 by about 1.3 ns behind
+that edge, so vout was read before any switch of the filter moved. Reading the same runs
+1.3 ns to 2 ns earlier gave -0.05 dB to +0.02 dB at 50 kHz, -2.92 dB at 500 kHz, 27.8 dB to
 28.0 dB at 2 MHz and -52.5 dBc to -56.5 dBc of THD.
 
-The other edge was run once (design review R6). With the ADC tracking while clk is low and
-vout read at the rising edge of clk, the end of p2, the whole filter at tt read +1.95 dB at
-50 kHz, -5.58 dB at 500 kHz, 27.1 dB at 2 MHz and 5.06 mV of drift in the last 5 ns, and
-THD was -33.8 dBc (filter and thd at tt, with the fixture's ADC phase and the read edge of
-tools/bench_figures.tcl turned over in a copy of the project). The coefficient script predicts
--3.11 dB at 500 kHz and 24.6 dB at 2 MHz for that edge with settled integrators, so the
-transistors do not settle there as the ADC takes its sample. The cause was not analysed
-further; the read edge stays at the falling edge of clk.
+At that edge THD stayed near -56 dBc at tt, because the ADC's switch opened 0.5 ns before p1e
+and K4 and K6 sampled its kick. The design note THD and the ADC's sampling kick keeps the
+decomposition.
 
 Read at the start of the clk edge
 ---------------------------------
@@ -34,10 +38,26 @@ half its level (the path of that coupling was not traced). The sample interpolat
 at the half-level crossing took part of it, and how much depended on the simulator's step.
 
 What the clk edge couples onto vout after the ADC's sample is the ADC's sampling pedestal,
-not the filter's settling. The read edge is therefore taken where clk starts to fall, at 90 %
-of its top level, before the edge disturbs vout and still before clkgen moves any switch of
-the filter. Read so, the same runs give -0.10 dB at 50 kHz, -2.88 dB at 500 kHz, 27.8 dB at
-2 MHz and 0.36 mV of drift at ff_hot, and -0.02 dB, -2.96 dB, 27.9 dB and 0.11 mV at
-ss_cold (filter at ss_cold, 2 ns largest step). The test filter-edge-kick holds the 90 %
-level: a 5 mV kick 0.3 ns into the edge reads as 5 mV of drift at half level and as none
-at 90 %.
+not the filter's settling. The read edge was therefore taken where clk starts to fall, at
+90 % of its top level. Read so, the same runs gave -0.10 dB at 50 kHz, -2.88 dB at 500 kHz,
+27.8 dB at 2 MHz and 0.36 mV of drift at ff_hot, and -0.02 dB, -2.96 dB, 27.9 dB and 0.11 mV
+at ss_cold (filter at ss_cold, 2 ns largest step). The rising edge is read at 10 % for the
+same reason, and the test filter-edge-kick holds it: a 5 mV kick 0.3 ns into the rising edge
+reads as 5 mV of drift at half level or at 90 %, and as none at 10 %.
+
+Read at the end of p2
+---------------------
+
+The other edge was first run once with the ADC tracking while clk was low and vout read at
+the rising edge of clk. The whole filter at tt read +1.95 dB at 50 kHz, -5.58 dB at 500 kHz,
+27.1 dB at 2 MHz and 5.06 mV of drift in the last 5 ns, and THD was -33.8 dBc (filter and
+thd at tt, with the fixture's ADC phase and the read edge of the bench figures turned over in
+a copy of the project). That ADC started to track at the falling edge of clk, and its reset
+charge reached vout 0.5 ns before p1e ended the sampling of K4 and K6. A rerun of that trial
+and the fix, an ADC that starts to track only after p1 and p1e have opened, are in the design
+note THD and the ADC's sampling kick.
+
+At the end of p2, vout has followed vin through K2 for half a period, so the coefficient
+script predicts -3.105 dB at 500 kHz and 24.6 dB at 2 MHz for this edge, against -2.98 dB and
+28.2 dB at the end of p1. The transistors read -3.09 dB and 24.9 dB at tt (filter, tt,
+schematic).

@@ -16,12 +16,17 @@ coefficients are the bilinear map of the analog Butterworth prototype, so the nu
 feeds the first integrator and an unswitched one feeds the second, which together place the
 double zero at half the clock rate.
 
-The first integrator (v1) integrates in p2 and the second (vout) in p1. The read edge is the
-falling edge of clk at the corbi pin, taken where clk starts to fall (90 % of its level): the
-ADC that follows samples vout there, and clkgen delays the early phase p1e by about 0.5 ns
-and the late phase p1 by about 1.3 ns behind it, so no switch of the filter moves before the
-sample is taken. Switches on vcm and the virtual grounds are NMOS and open on the early
-phases; switches on signal nodes are lvt transmission gates and open on the late phases.
+The first integrator (v1) integrates in p2 and the second (vout) in p1, so p2 is the second
+integrator's hold phase. The read edge is the rising edge of clk at the corbi pin, taken where
+clk starts to rise (10 % of its level), at the end of p2. The ADC that follows tracks vout in p2
+and samples it there, and clkgen delays p2e by about 0.7 ns and p2 by about 1.4 ns behind that
+edge, so no switch of the filter moves before the sample. The ADC must not start to track
+until p1 and p1e have opened (about 1.5 ns after clk falls at tt, 2.4 ns at ss_cold), so the
+charge of its sampling capacitor lands on vout while no filter capacitor samples it. In p2
+vout still follows vin through the unswitched K2 branch, which sets the attenuation at 2 MHz
+for this edge (24.6 dB from the coefficients). Switches on vcm and the virtual grounds are
+NMOS and open on the early phases; switches on signal nodes are lvt transmission gates and
+open on the late phases.
 
 A cascoded NMOS mirror takes the 10 uA reference and gives each OTA and the test buffer its
 own 10 uA. The test controller (SystemVerilog, synthesised to sky130_fd_sc_hd) synchronises
@@ -49,7 +54,7 @@ new gate eight cycles later.
 | pin | direction | function |
 |---|---|---|
 | vin | input | filter input, 0.3 V to 0.9 V about vcm, driven through 1 kohm |
-| vout | output | filter output, read as clk starts to fall; loaded by the ADC's 1 pF sampling capacitor |
+| vout | output | filter output, read as clk starts to rise (end of p2); loaded by the ADC's 1 pF sampling capacitor, which tracks from 4 ns after clk falls until clk rises |
 | vcm | input | signal ground, 0.6 V through 100 ohm |
 | iref | input | reference current, 10 uA into the pin |
 | clk | input | 8 MHz clock, 50 % duty |
@@ -96,6 +101,11 @@ row on transistors was met, and the model, logic and flow rows are open (signoff
 | OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.84 mV | tt | offset |
 | model gain, model against transistors | | not built | | rnm, model |
 | testctl bench, reset, flow slack and violations | | not built | | logic, reset, flow |
+
+The filter and thd rows above were read at the earlier read edge, where clk starts to fall.
+Their schematic figures at the end of p2, one run at each corner, are in the design note
+THD and the ADC's sampling kick (THD -72.7 dBc at worst, 24.9 dB at 2 MHz). No whole signoff
+run has been made at the new edge.
 
 Every bench that runs testctl's gates sets ngspice's reltol to 1e-4, since at the default the
 kit's flip-flops can change state on their own (doc/testctl_flop_upset.rst); the row
