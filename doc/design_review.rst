@@ -164,7 +164,9 @@ Findings
        0.6 mV row (ota_stb and filter, signoff run).
        With the ADC moved to p2, OTA2 in held p2 has 89.2 degrees and in held p1 88.3 degrees
        at tt and 27 C, where it had 100.8 and 81.5 degrees with the ADC in p1 (ota_stb, tt,
-       schematic, on this commit and on commit 9750213).
+       schematic, on commits 7358434 and 9750213). At ff_hot its lowest is 79.0 degrees, in
+       held p2 with the mux on vout at 125 C, and the lowest of all held states is 78.2
+       degrees (ota_stb, ff_hot, schematic).
    * - R14
      - THD at tt was -56.2 dBc, almost all second harmonic. The ADC's switch opened at the
        read edge and kicked vout by 2.05 mV at 0.30 V, and p1e opened 0.5 ns later, so both

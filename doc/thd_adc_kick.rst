@@ -201,7 +201,9 @@ Results after the fix, whole filter on the schematic, one run each (filter and t
 
 The same thd deck without the ADC on vout reads -77.8 dBc at tt (HD2 -79.5 dBc, HD3
 -84.3 dBc, thd at tt on a copy of the project with the ADC left out), so the ADC now costs
-0.3 dB of THD at tt.
+0.3 dB of THD at tt. v1, saved in the same thd run at tt and read at the same edge, carries
+HD2 of -95.0 dBc and THD of -85.0 dBc (a copy of the project with v1 written out), where it
+carried the HD2 of vout before the fix.
 
 Most of the drift is not settling. In p2 vout follows vin through the unswitched K2 branch,
 and the three 50 mV tones move it by up to 0.21 mV in 5 ns.
