@@ -9,7 +9,7 @@ namespace eval filter {
     variable unitsMin 26
     variable unitsMax 40
     variable totalMax 160
-    variable poleTolerance 0.01
+    variable ratioTolerance 0.01
     variable readEdge p2
 }
 
@@ -106,12 +106,12 @@ proc filter::roundUnits {x} {
 
 # integrating caps ca and cb in units, branches rounded, closest 500 kHz gain at the read edge wins
 # K1 shares the unit count of K4, so the dc gain is exactly 1
-# K2 is held to the same 1 % as the pole ratios; left free, the search moves it by 13 % to buy 500 kHz gain
+# K2 is held to 1 % like the pole ratios; left free, the search moves it by 13 % to buy 500 kHz gain
 proc filter::quantise {k} {
     variable unitsMin
     variable unitsMax
     variable totalMax
-    variable poleTolerance
+    variable ratioTolerance
     variable readEdge
     set best {}
     set bestCost 1e9
@@ -127,7 +127,7 @@ proc filter::quantise {k} {
             set e45 [expr {double($n4)*$n5/($ca*$cb)/[dict get $k K45] - 1}]
             set e6 [expr {double($n6)/$cb/[dict get $k K6] - 1}]
             set e2 [expr {double($n2)/$cb/[dict get $k K2] - 1}]
-            if {abs($e45) > $poleTolerance || abs($e6) > $poleTolerance || abs($e2) > $poleTolerance
+            if {abs($e45) > $ratioTolerance || abs($e6) > $ratioTolerance || abs($e2) > $ratioTolerance
                     || $total > $totalMax} {
                 continue
             }
