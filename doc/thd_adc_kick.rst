@@ -145,7 +145,10 @@ a copy of the project (schematic), measured at half the supply from the read poi
      - 0.59 ns
 
 The ADC's track start falls 1.9 ns or more after p1 opens at every corner. At ss_cold it
-comes before p2 closes, which is harmless because p2 puts no capacitor on vout.
+comes before p2 closes, which is harmless because p2 puts no capacitor on vout. At the
+crossings ss at 125 C (1.62 V) and ff at 1.62 V and 125 C, the same deck puts the track start
+4.89 ns and 5.10 ns after clk falls and the opening of p1 at 2.12 ns and 1.57 ns, and thd
+reads -75.7 dBc and -78.8 dBc there (one schematic run each, outside the signoff corners).
 
 With a 0.6 Vpp output the dump moves vout by up to +177 mV (at 0.3 V) or -146 mV (at
 0.9 V) just after tracking starts. Since cb holds the second integrator's charge and x2 is
