@@ -81,6 +81,13 @@ reltol 1e-4         0        0          0
 Neither holds the flops at ss_cold, so reltol 1e-4 stays for every bench that runs the gates.
 chip and startup now run testctl's RTL in Icarus through ngspice's d_cosim, with kit buffer
 cells between its outputs and the analog blocks (benches/testctl_rtl.spice), and run at the
-default tolerance. supply keeps the gates, because its figure must count the logic's current,
-and so does the short powerup bench, which follows the gates' outputs from the supply ramp
-through the end of reset.
+default tolerance. The short powerup bench keeps the gates at reltol 1e-4 and follows their
+outputs from the supply ramp through the end of reset.
+
+supply keeps the gates too, because its figure must count the logic's current. At reltol 1e-4
+it took 1133 s of CPU at tt (supply, schematic), over the plan's 10 minutes for one run, so it
+runs at the default tolerance behind a guard instead: the run stops with an error if any
+output of testctl rises above half the supply after reset, since a flop that changed state
+would change the current. At the default it took 531 s and read 0.412 mA, against 0.411 mA at
+1e-4, with every output under 0.5 mV (supply, tt, schematic). A copy of the project with tm0
+held high, so that testctl leaves normal mode, stopped with that error (supply, tt).
