@@ -175,7 +175,7 @@ Findings
      - No filter capacitor is on vout when either ADC edge falls. The ADC tracks in p2 from
        after p1 and p1e have opened and samples where clk starts to rise.
      - thd at every corner, schematic and extracted; doc/thd_adc_kick.rst.
-     - -77.5 dBc at tt, -72.7 dBc at ss_cold and -73.7 dBc at ff_hot (thd, one schematic
+     - -77.9 dBc at tt, -73.1 dBc at ss_cold and -75.4 dBc at ff_hot (thd, one schematic
        run a corner). The extracted core is not drawn yet.
    * - R17
      - When the ADC's switch closes, its reset charge lands on vout. In the first trial at the
@@ -194,5 +194,6 @@ Findings
      - The ADC samples at the end of p2, about 60 ns after p1 opens and 58 ns after its own
        track start.
      - filter at ss_cold and ff_hot with the new timing.
-     - Drift in the last 5 ns 0.37 mV at tt, 0.27 mV at ss_cold and 0.26 mV at ff_hot, most
-       of it vin moving vout through K2 (filter, one schematic run a corner).
+     - Drift in the last 5 ns 0.240 mV at tt, 0.234 mV at ss_cold and 0.222 mV at ff_hot,
+       most of it vin moving vout through K2 (filter, one schematic run a corner, vout held at
+       the last simulated point before the read edge).

@@ -61,3 +61,22 @@ At the end of p2, vout has followed vin through K2 for half a period, so the coe
 script predicts -3.105 dB at 500 kHz and 24.6 dB at 2 MHz for this edge, against -2.98 dB and
 28.2 dB at the end of p1. The transistors read -3.09 dB and 24.9 dB at tt (filter, tt,
 schematic).
+
+Simulator step across the read edge
+-----------------------------------
+
+With vout interpolated at the read edge, one of five mismatch samples at tt printed 0.70 mV
+of drift in the last 5 ns, over the 0.6 mV of the project's row adc_kick_settled (filter,
+tt, five samples, schematic). At that edge ngspice stepped from 0.58 ns to 0.69 ns after the
+pulse start, across the 10 % crossing of clk at 0.60 ns, and the second point already held
+3.3 mV of the ADC's own pedestal, which starts as the ADC's switch opens near half the clk
+level. The straight line between the two points put 0.54 mV of that pedestal on the read.
+The other edges of that run moved 0.25 mV at most, most of it vin through K2.
+
+The bench figures now take every signal at the last simulated point at or before each read
+edge. The corner of the clock's pulse source puts a simulated point at most about 0.6 ns
+before the crossing, and vout moves by less than 0.05 mV per ns in p2, so the held point lies
+within 0.03 mV of the sample. The same five
+runs then read 0.211 mV to 0.240 mV. The test filter-coarse-step holds it: on a 1 ns grid a
+5 mV kick that starts 0.4 ns into the edge reads as 0.5 mV when interpolated and as none
+when held.

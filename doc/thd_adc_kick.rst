@@ -5,7 +5,7 @@ The first whole-filter runs read vout where clk starts to fall, at the end of p1
 ADC that follows the filter took its sample. THD at tt was -56.2 dBc, 1.2 dB inside the
 specification's limit of -55 dBc, and almost all of it was second harmonic. The design now
 reads vout at the end of p2 instead, where no filter capacitor is connected to vout, and THD
-is -72.7 dBc or better at every corner.
+is -73.1 dBc or better at every corner.
 
 Decomposition
 -------------
@@ -148,7 +148,7 @@ The ADC's track start falls 1.9 ns or more after p1 opens at every corner. At ss
 comes before p2 closes, which is harmless because p2 puts no capacitor on vout. At the
 crossings ss at 125 C (1.62 V) and ff at 1.62 V and 125 C, the same deck puts the track start
 4.89 ns and 5.10 ns after clk falls and the opening of p1 at 2.12 ns and 1.57 ns, and thd
-reads -75.7 dBc and -78.8 dBc there (one schematic run each, outside the signoff corners).
+reads -78.7 dBc and -79.3 dBc there (one schematic run each, outside the signoff corners).
 
 With a 0.6 Vpp output the dump moves vout by up to +177 mV (at 0.3 V) or -146 mV (at
 0.9 V) just after tracking starts. Since cb holds the second integrator's charge and x2 is
@@ -156,7 +156,9 @@ held by the loop, nothing is lost, and vout moves by less than 0.09 mV in the la
 before the read edge (thd at tt, ss_cold and ff_hot).
 
 Results after the fix, whole filter on the schematic, one run each (filter and thd,
-``--samples 0``):
+``--samples 0``, circuit of commit 7358434). The figures are those of the bench post script
+that takes vout at the last simulated point at or before the read edge (see Read edge on the
+switching kick):
 
 .. list-table::
    :header-rows: 1
@@ -182,34 +184,36 @@ Results after the fix, whole filter on the schematic, one run each (filter and t
      - 25.0 dB
      - at least 22 dB
    * - drift in the last 5 ns
-     - 0.373 mV
-     - 0.274 mV
-     - 0.264 mV
+     - 0.240 mV
+     - 0.234 mV
+     - 0.222 mV
      - at most 0.6 mV
    * - THD
-     - -77.5 dBc
-     - -72.7 dBc
-     - -73.7 dBc
+     - -77.9 dBc
+     - -73.1 dBc
+     - -75.4 dBc
      - at most -55 dBc
    * - HD2
-     - -81.3 dBc
-     - -77.3 dBc
-     - -82.3 dBc
+     - -79.7 dBc
+     - -77.5 dBc
+     - -82.6 dBc
      -
    * - HD3
-     - -90.4 dBc
-     - -75.5 dBc
-     - -77.3 dBc
+     - -91.4 dBc
+     - -76.1 dBc
+     - -79.2 dBc
      -
 
 The same thd deck without the ADC on vout reads -77.8 dBc at tt (HD2 -79.5 dBc, HD3
--84.3 dBc, thd at tt on a copy of the project with the ADC left out), so the ADC now costs
-0.3 dB of THD at tt. v1, saved in the same thd run at tt and read at the same edge, carries
-HD2 of -95.0 dBc and THD of -85.0 dBc (a copy of the project with v1 written out), where it
-carried the HD2 of vout before the fix.
+-84.3 dBc, thd at tt on a copy of the project with the ADC left out), so the ADC no longer
+adds distortion. v1, saved in a thd run at tt and read at the same edge, carries HD2 of
+-95.1 dBc and THD of -85.0 dBc (a copy of the project with v1 written out), where it carried
+the HD2 of vout before the fix.
 
 Most of the drift is not settling. In p2 vout follows vin through the unswitched K2 branch,
-and the three 50 mV tones move it by up to 0.21 mV in 5 ns.
+and the three 50 mV tones move it by up to 0.21 mV in 5 ns. Five mismatch samples at tt read
+0.211 mV to 0.240 mV of drift, -3.100 dB to -3.089 dB at 500 kHz and -0.011 dB to
+-0.002 dB at 50 kHz (filter, tt, five samples).
 
 The 2 MHz attenuation at this edge
 ----------------------------------

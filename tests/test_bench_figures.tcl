@@ -114,6 +114,27 @@ test filter-edge-kick {a kick that starts within the clk edge is not read} -body
     format %.2f [dict get [run_figures filter [file join $work kicked.txt]] settle_drift_mv]
 } -result 0.00
 
+# ngspice may step straight across the clk edge: on a 1 ns grid the point after the read edge
+# already holds a 5 mV kick that starts 0.4 ns into the edge, which a straight line would read
+# as 0.5 mV
+set coarse {{time} {
+    set offset [expr {fmod($time, 125e-9)}]
+    expr {0.6 + ($offset > 0.4e-9 && $offset < 3e-9 ? 5e-3 : 0.0)}
+}}
+write_run [file join $work coarse.txt] 25.2e-6 1e-9 [list $phase $coarse $source]
+
+test filter-coarse-step {a kick after the read edge inside one simulator step is not read} -body {
+    format %.2f [dict get [run_figures filter [file join $work coarse.txt]] settle_drift_mv]
+} -result 0.00
+
+test sample-before {each instant takes the last point at or before it} -body {
+    waveform::sample_before {0.0 1.0 2.0 3.0} {5.0 10.0 20.0 30.0} {0.0 0.5 2.0 2.9 3.0}
+} -result {5.0 5.0 20.0 20.0 30.0}
+
+test sample-before-outside {an instant outside the waveform fails} -body {
+    waveform::sample_before {0.0 1.0 2.0} {5.0 10.0 20.0} {0.5 2.5}
+} -returnCodes error -match glob -result {*instant 2.5 lies outside the waveform*}
+
 # 0.3 V fundamental at 100 kHz with -40 dBc second and -60 dBc third
 set distorted {{time} {
     set pi [expr {acos(-1)}]

@@ -20,8 +20,11 @@ proc figures::read_edges {wave} {
     return [waveform::crossings [dict get $wave time] [dict get $wave phase] [expr {0.1 * $high}] rise]
 }
 
+# take the last simulated point at or before each read edge instead of interpolating: ngspice's
+# step across the clk edge can end inside the adc's own pedestal, and a straight line to it
+# would read part of that kick
 proc figures::sampled {wave name edges} {
-    return [waveform::sample [dict get $wave time] [dict get $wave $name] $edges]
+    return [waveform::sample_before [dict get $wave time] [dict get $wave $name] $edges]
 }
 
 proc figures::emit {name value} {
@@ -43,7 +46,7 @@ proc figures::filter {path} {
     emit atten_2m_db [waveform::db [expr {$gain(1) / $gain(40)}]]
 
     # late drift: how far vout still moves in the last 5 ns before each read edge
-    set early [sampled $wave vout [lmap edge $edges {expr {$edge - 5e-9}}]]
+    set early [waveform::sample [dict get $wave time] [dict get $wave vout] [lmap edge $edges {expr {$edge - 5e-9}}]]
     set drift 0.0
     foreach late $out before $early {
         set drift [expr {max($drift, abs($late - $before))}]

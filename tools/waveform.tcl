@@ -97,6 +97,25 @@ proc waveform::sample {times values instants} {
     return $result
 }
 
+# value at the last time point at or before each instant, for instants in rising order
+proc waveform::sample_before {times values instants} {
+    set count [llength $times]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set result {}
+    set index 0
+    foreach instant $instants {
+        if {$instant < $first || $instant > $last} {
+            error "instant $instant lies outside the waveform ($first to $last)"
+        }
+        while {$index < $count - 1 && [lindex $times [expr {$index + 1}]] <= $instant} {
+            incr index
+        }
+        lappend result [lindex $values $index]
+    }
+    return $result
+}
+
 # read edges inside [start, stop), exactly count of them
 proc waveform::window_edges {edges start stop count} {
     set inside {}

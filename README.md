@@ -104,7 +104,7 @@ row on transistors was met, and the model, logic and flow rows are open (signoff
 
 The filter and thd rows above were read at the earlier read edge, where clk starts to fall.
 Their schematic figures at the end of p2, one run at each corner, are in the design note
-THD and the ADC's sampling kick (THD -72.7 dBc at worst, 24.9 dB at 2 MHz). No whole signoff
+THD and the ADC's sampling kick (THD -73.1 dBc at worst, 24.9 dB at 2 MHz). No whole signoff
 run has been made at the new edge.
 
 Every bench that runs testctl's gates sets ngspice's reltol to 1e-4, since at the default the
