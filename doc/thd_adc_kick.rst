@@ -222,18 +222,19 @@ In p2 the charge that K2 passes into x2 moves vout by -K2 times the change of vi
 read at the end of p2 sees H(p2) = H(p1) e^(-jwT/2) - K2 (1 - e^(-jwT/2)), with H(p1) the
 response at the end of p1 and T the clock period. With the quantised units this gives
 -3.105 dB at 500 kHz and 24.57 dB at 2 MHz (the cont_p2_db column of
-tools/filter_coefficients.tcl), and the transistors read -3.09 dB and 24.9 dB at tt. A figure
-of 31.6 dB at 2 MHz has been quoted for this edge from the same equations. It is not
-reproduced by them, and no sign or half-period choice of the K2 term gives it (those give
-22.9 dB to 29.3 dB), so 24.6 dB stands.
+tools/filter_coefficients.tcl), and the transistors read -3.09 dB and 24.9 dB at tt. The design
+review of the changed plan quotes 31.6 dB at 2 MHz for this edge from the plan's equations.
+Those equations do not give it, nor does any sign or half-period choice of the K2 term (the
+four choices give 22.9 dB to 29.3 dB), so 24.6 dB stands.
 
 The margin of 2.9 dB is flat over the corners, and the 2 MHz figure barely depends on K2
-(24.55 dB for K2 10 % low or high). A read earlier in p2 would gain attenuation (27.5 dB
+(24.52 dB to 24.55 dB for K2 10 % low or high). A read earlier in p2 would gain attenuation (27.5 dB
 30 ns into p2, from the same equation) but needs an ADC clock built from a long delay chain,
 whose delay moves with the corner; it was not tried.
 
 Not run
 -------
 
-The extracted core, mismatch samples of the filter row, the chip and startup benches at the
-new edge, and the crossings outside the three corners were not run with this timing.
+With this timing the extracted core (not drawn yet), the chip, startup, supply and noise
+benches, ota_stb at ss_cold, and the filter bench at the crossings were not run. ota_stb ran
+at tt and ff_hot (see the design review table, R13).
