@@ -85,8 +85,9 @@ Findings
      - filter and thd at each read edge once at tt; model against transistors at 2 MHz.
      - At the end of p1: 27.8 dB at 2 MHz (filter, signoff run). At the end of p2: 24.9 dB
        at tt, 24.9 dB at ss_cold and 25.0 dB at ff_hot, against 24.6 dB from the coefficient
-       script (filter, one schematic run a corner, doc/thd_adc_kick.rst). The first trial at
-       the end of p2 lost charge to the ADC (R17). The model is not built yet.
+       script (filter, one schematic run a corner, in the design note THD and the ADC's
+       sampling kick). The first trial at the end of p2 lost charge to the ADC (R17). The
+       model is not built yet.
    * - R7
      - The OTA pair's tail meets the 100 mV headroom rule at ss_cold only with the well on
        the source and a low Vsg.
@@ -174,7 +175,8 @@ Findings
      - high
      - No filter capacitor is on vout when either ADC edge falls. The ADC tracks in p2 from
        after p1 and p1e have opened and samples where clk starts to rise.
-     - thd at every corner, schematic and extracted; doc/thd_adc_kick.rst.
+     - thd at every corner, schematic and extracted; the design note THD and the ADC's
+       sampling kick.
      - -77.9 dBc at tt, -73.1 dBc at ss_cold and -75.4 dBc at ff_hot (thd, one schematic
        run a corner). The extracted core is not drawn yet.
    * - R17
