@@ -167,7 +167,8 @@ Findings
        at tt and 27 C, where it had 100.8 and 81.5 degrees with the ADC in p1 (ota_stb, tt,
        schematic, on commits 7358434 and 9750213). At ff_hot its lowest is 79.0 degrees, in
        held p2 with the mux on vout at 125 C, and the lowest of all held states is 78.2
-       degrees (ota_stb, ff_hot, schematic).
+       degrees (ota_stb, ff_hot, schematic). At ss_cold the lowest is 90.2 degrees, and
+       OTA2's lowest is 91.0 degrees in held p1 at 125 C (ota_stb, ss_cold, schematic).
    * - R14
      - THD at tt was -56.2 dBc, almost all second harmonic. The ADC's switch opened at the
        read edge and kicked vout by 2.05 mV at 0.30 V, and p1e opened 0.5 ns later, so both

@@ -235,6 +235,8 @@ whose delay moves with the corner; it was not tried.
 Not run
 -------
 
-With this timing the extracted core (not drawn yet), the chip, startup, supply and noise
-benches, ota_stb at ss_cold, and the filter bench at the crossings were not run. ota_stb ran
-at tt and ff_hot (see the design review table, R13).
+With this timing the extracted core (not drawn yet), the chip, startup and supply benches,
+and the filter bench at the crossings were not run. ota_stb ran at every corner (see the
+design review table, R13). The noise estimate, which holds the ADC on vout in held p2 now,
+reads 466 uV at tt (noise, tt, schematic), against 577 uV with the ADC in held p1; it
+remains over the 200 uV stretch row, and ss_cold and ff_hot were not rerun.
