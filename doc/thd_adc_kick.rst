@@ -238,5 +238,5 @@ Not run
 With this timing the extracted core (not drawn yet), the chip, startup and supply benches,
 and the filter bench at the crossings were not run. ota_stb ran at every corner (see the
 design review table, R13). The noise estimate, which holds the ADC on vout in held p2 now,
-reads 466 uV at tt (noise, tt, schematic), against 577 uV with the ADC in held p1; it
+reads 466 uV at tt (noise, tt, schematic), against 577 uV with the ADC in held p1. It
 remains over the 200 uV stretch row, and ss_cold and ff_hot were not rerun.
