@@ -230,7 +230,7 @@ four choices give 22.9 dB to 29.3 dB), so 24.6 dB stands.
 The margin of 2.9 dB is flat over the corners, and the 2 MHz figure barely depends on K2
 (24.52 dB to 24.55 dB for K2 10 % low or high). A read earlier in p2 would gain attenuation (27.5 dB
 30 ns into p2, from the same equation) but needs an ADC clock built from a long delay chain,
-whose delay moves with the corner; it was not tried.
+whose delay moves with the corner. It was not tried.
 
 Not run
 -------
