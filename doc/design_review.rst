@@ -85,8 +85,9 @@ Findings
      - filter and thd at each read edge once at tt; model against transistors at 2 MHz.
      - At the end of p1: 27.8 dB at 2 MHz (filter, signoff run). At the end of p2: 24.9 dB
        at tt, 24.9 dB at ss_cold and 25.0 dB at ff_hot, against 24.6 dB from the coefficient
-       script (filter, one schematic run a corner, doc/thd_adc_kick.rst). The first trial at
-       the end of p2 lost charge to the ADC (R17). The model is not built yet.
+       script (filter, one schematic run a corner, in the design note THD and the ADC's
+       sampling kick). The first trial at the end of p2 lost charge to the ADC (R17). The
+       model is not built yet.
    * - R7
      - The OTA pair's tail meets the 100 mV headroom rule at ss_cold only with the well on
        the source and a low Vsg.
@@ -166,7 +167,8 @@ Findings
        at tt and 27 C, where it had 100.8 and 81.5 degrees with the ADC in p1 (ota_stb, tt,
        schematic, on commits 7358434 and 9750213). At ff_hot its lowest is 79.0 degrees, in
        held p2 with the mux on vout at 125 C, and the lowest of all held states is 78.2
-       degrees (ota_stb, ff_hot, schematic).
+       degrees (ota_stb, ff_hot, schematic). At ss_cold the lowest is 90.2 degrees, and
+       OTA2's lowest is 91.0 degrees in held p1 at 125 C (ota_stb, ss_cold, schematic).
    * - R14
      - THD at tt was -56.2 dBc, almost all second harmonic. The ADC's switch opened at the
        read edge and kicked vout by 2.05 mV at 0.30 V, and p1e opened 0.5 ns later, so both
@@ -174,8 +176,9 @@ Findings
      - high
      - No filter capacitor is on vout when either ADC edge falls. The ADC tracks in p2 from
        after p1 and p1e have opened and samples where clk starts to rise.
-     - thd at every corner, schematic and extracted; doc/thd_adc_kick.rst.
-     - -77.5 dBc at tt, -72.7 dBc at ss_cold and -73.7 dBc at ff_hot (thd, one schematic
+     - thd at every corner, schematic and extracted; the design note THD and the ADC's
+       sampling kick.
+     - -77.9 dBc at tt, -73.1 dBc at ss_cold and -75.4 dBc at ff_hot (thd, one schematic
        run a corner). The extracted core is not drawn yet.
    * - R17
      - When the ADC's switch closes, its reset charge lands on vout. In the first trial at the
@@ -194,5 +197,6 @@ Findings
      - The ADC samples at the end of p2, about 60 ns after p1 opens and 58 ns after its own
        track start.
      - filter at ss_cold and ff_hot with the new timing.
-     - Drift in the last 5 ns 0.37 mV at tt, 0.27 mV at ss_cold and 0.26 mV at ff_hot, most
-       of it vin moving vout through K2 (filter, one schematic run a corner).
+     - Drift in the last 5 ns 0.240 mV at tt, 0.234 mV at ss_cold and 0.222 mV at ff_hot,
+       most of it vin moving vout through K2 (filter, one schematic run a corner, vout held at
+       the last simulated point before the read edge).
