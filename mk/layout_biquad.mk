@@ -2,10 +2,9 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LAYOUT_DIR := build/layout
 
-.PHONY: layout layout-sc-network layout-png
+.PHONY: layout layout-sc-network layout-biquad layout-png
 
-# biquad.gds joins this target once layout/biquad.tcl places the drawn ota
-layout: $(LAYOUT_DIR)/sc_network.gds
+layout: $(LAYOUT_DIR)/sc_network.gds $(LAYOUT_DIR)/biquad.gds
 
 layout-sc-network: $(LAYOUT_DIR)/sc_network.gds
 
@@ -19,6 +18,16 @@ $(LAYOUT_DIR)/sc_network.gds: layout/sc_network.tcl layout/draw.tcl layout/place
 	@grep -E '^sc_network:' $(LAYOUT_DIR)/sc_network.log
 	@test -s $@ || { rm -f $@; echo "layout: $@ was not written"; exit 1; }
 
-# picture for the layout notes, drawn from the built GDS
-layout-png: $(LAYOUT_DIR)/sc_network.gds tools/layout_png.py
-	$(PYTHON_EXE) tools/layout_png.py $< doc/sc_network_layout.png 800
+layout-biquad: $(LAYOUT_DIR)/biquad.gds
+
+$(LAYOUT_DIR)/biquad.gds: layout/biquad.tcl layout/draw.tcl $(LAYOUT_DIR)/ota.gds $(LAYOUT_DIR)/sc_network.gds
+	rm -f $@
+	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/layout/biquad.tcl < /dev/null > biquad.log 2>&1 \
+	    || { tail -20 biquad.log; exit 1; }
+	@grep -E '^biquad_core:' $(LAYOUT_DIR)/biquad.log
+	@test -s $@ || { rm -f $@; echo "layout: $@ was not written"; exit 1; }
+
+# pictures for the layout notes, drawn from the built GDS
+layout-png: $(LAYOUT_DIR)/sc_network.gds $(LAYOUT_DIR)/biquad.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_DIR)/sc_network.gds doc/sc_network_layout.png 800
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_DIR)/biquad.gds doc/biquad_layout.png 900
