@@ -1,0 +1,67 @@
+CORBI biquad_core: three tones through the drawn core, phases from sources with clkgen's typical timing
+.include benches/fixture.spice
+.include circuit/biquad.spice
+
+.param amplitude=50m
+
+vdd vdd 0 {vdd}
+
+* references
+vvcm vcm_source 0 {vcm}
+rvcm vcm_source vcm 100
+iib1 ib1 0 {iref}
+rib1 ib1 0 10meg
+iib2 ib2 0 {iref}
+rib2 ib2 0 10meg
+
+* tones at 50 kHz, 500 kHz and 2 MHz, whole periods in the 20 us window
+vtone1 tone1 vcm_source sin(0 {amplitude} 50k)
+vtone2 tone2 tone1 sin(0 {amplitude} 500k)
+vtone3 tone3 tone2 sin(0 {amplitude} 2meg)
+rin tone3 vin 1k
+
+* clock and phases, each through a kit buffer
+* The 50 % points follow clkgen at tt (biquad bench): p1e falls 0.5 ns after clk, p1 1.3 ns after,
+* p2e and p2 rise 2.9 ns and 3.8 ns after it, and the rising edge of clk mirrors this with 0.7, 1.4,
+* 3.0 and 3.9 ns. Every source edge is 0.5 ns.
+xclock clk vdd 0 clk_drive
+vp1e p1e_raw 0 pulse(0 {vdd} 3.25n 0.5n 0.5n 59.5n 125n)
+vp1 p1_raw 0 pulse(0 {vdd} 4.15n 0.5n 0.5n 59.4n 125n)
+vp1b p1b_raw 0 pulse({vdd} 0 4.15n 0.5n 0.5n 59.4n 125n)
+vp2e p2e_raw 0 pulse(0 {vdd} 65.65n 0.5n 0.5n 59.8n 125n)
+vp2 p2_raw 0 pulse(0 {vdd} 66.55n 0.5n 0.5n 59.6n 125n)
+vp2b p2b_raw 0 pulse({vdd} 0 66.55n 0.5n 0.5n 59.6n 125n)
+xbuf_p1e p1e_raw 0 0 vdd vdd p1e sky130_fd_sc_hd__buf_4
+xbuf_p1 p1_raw 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_4
+xbuf_p1b p1b_raw 0 0 vdd vdd p1b sky130_fd_sc_hd__buf_4
+xbuf_p2e p2e_raw 0 0 vdd vdd p2e sky130_fd_sc_hd__buf_4
+xbuf_p2 p2_raw 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_4
+xbuf_p2b p2b_raw 0 0 vdd vdd p2b sky130_fd_sc_hd__buf_4
+
+xcore vin vcm v1 vout ib1 ib2 p1 p1b p1e p2 p2b p2e vdd 0 biquad_core
+
+* loads: adc sampling capacitor and the test mux inputs
+xadc vout vcm_source clk vdd 0 adc_load
+cmux_v1 v1 0 30f
+cmux_vout vout 0 30f
+
+.control
+save v(vdd) v(clk) v(vout) v(tone3) v(v1) v(p1e) v(p1) v(p2e) v(p2)
+tran 0.5n 25.2u 0 2n
+let half = v(vdd)[0] / 2
+
+* phase timing at the clk edge after 5 us, as the core saw it
+meas tran clk_fall when v(clk)=$&half fall=1 td=5u
+let before = clk_fall - 10n
+meas tran p1e_off when v(p1e)=$&half fall=1 td=$&before
+meas tran p1_off when v(p1)=$&half fall=1 td=$&before
+meas tran p2e_on when v(p2e)=$&half rise=1 td=$&before
+let early_lead_ns = (p1_off - p1e_off) / 1n
+let nonoverlap_ns = (p2e_on - p1_off) / 1n
+echo "early_lead_ns = $&early_lead_ns"
+echo "nonoverlap_ns = $&nonoverlap_ns"
+
+* vout read at the falling edge of clk, as in the filter bench
+wrdata filter.txt v(clk) v(vout) v(tone3)
+.endc
+.end
