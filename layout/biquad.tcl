@@ -75,13 +75,14 @@ dict set origin xnetwork [list [expr {-$networkLeft}] [expr {-$networkBottom}]]
 dict set master xnetwork sc_network
 set networkRight [expr {$networkRight - $networkLeft}]
 
-set columnNets {v1 x1 vout x2 vcm vss}
+# the virtual grounds x1 and x2 stand apart from v1 and vout, with vss and vcm between them
+set columnNets {v1 vout vss x1 vcm x2}
 set index 0
 foreach net $columnNets {
     dict set column $net [expr {$networkRight + 1.7 + $index*$pitch}]
     incr index
 }
-set otaX [expr {[dict get $column vss] + 1.5 - $otaLeft}]
+set otaX [expr {[dict get $column [lindex $columnNets end]] + 1.5 - $otaLeft}]
 
 # bottom channel: vdd rail level with the network's vdd pin, then v1
 lassign [at xnetwork vdd] vddX railY
@@ -90,7 +91,7 @@ set ota1Y [expr {$v1Level + 1.4 - $otaBottom}]
 
 # middle channel
 set middle [expr {$ota1Y + $otaTop + $level}]
-foreach net {ib1 vcm1 x1 vout} {
+foreach net {ib1 x1 vcm1 vout} {
     dict set track $net $middle
     set middle [expr {$middle + $level}]
 }

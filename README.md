@@ -122,8 +122,9 @@ runs its Icarus testbench, `make gmid` writes the gm/Id tables, `make ota-rechec
 the OTA against Cc, output-stage length and tail current at every corner, `make switch-sweep`
 and `make buffer-dc` record the switch on-resistance and the test buffer's input range, and
 `make sc-network` types out circuit/sc_network.spice from the coefficient script, `make layout`
-draws sc_network in Magic into build/layout (its sign-off is `signoff run signoff/sc_network.toml`),
-and
+draws the ota, sc_network and the biquad core that joins them in Magic into build/layout (their
+sign-off is `signoff run` on signoff/ota.toml, signoff/sc_network.toml and signoff/biquad.toml),
+`make layout-png` redraws the layout pictures in doc, and
 `make cpu-time` times one filter run at ss_cold with tie cells and with testctl's gates.
 
 ## Sign-off
