@@ -1,0 +1,129 @@
+Biquad core layout
+==================
+
+The biquad core joins the drawn capacitor network and two drawn OTAs. It is the top cell
+``biquad_core`` of ``build/layout/biquad.gds``, which ``layout/biquad.tcl`` writes in Magic
+from ``build/layout/sc_network.gds`` and ``build/layout/ota.gds`` (``make layout``). The
+script reads the size of each block from its bounding box and every pin from its port label,
+so the core follows either block when it changes. Wires are straight metal rectangles and
+vias from ``layout/draw.tcl``.
+
+The schematic of the drawn cell is the subcircuit ``biquad_core`` in ``circuit/biquad.spice``:
+sc_network and two ota, with the ports of ``biquad``. The subcircuit ``biquad`` in the same
+file repeats those three instances and adds the estimated wire loads (``cw_*``), so every
+schematic bench keeps its loads. LVS refuses ideal elements, which is why the loaded level
+cannot be the drawn cell. ``biquad`` repeats the instances instead of calling ``biquad_core``
+because the loads on x1 and x2 need those inner nets.
+
+Floor plan
+----------
+
+The network stands at the origin with its switch row and signal tracks at the bottom. A
+channel of six metal2 columns runs up its right side, and the two OTAs are stacked to the
+right of that channel, OTA1 below and OTA2 above, both in the orientation that
+``layout/ota.tcl`` draws. A horizontal channel lies below OTA1, between the two OTAs and above
+OTA2. Figures are for the layout of commit eb68654.
+
+=================== ============================ ==================================
+part                place (um)                   size (um)
+=================== ============================ ==================================
+xnetwork            0 to 147.8, 0 to 161.6       147.8 x 161.6
+metal2 columns      149.5 to 153.5, pitch 0.8    v1, vout, vss, x1, vcm, x2
+xota1               155.0 to 246.5, 9.7 to 59.8  91.5 x 50.1
+xota2               155.0 to 246.5, 64.2 to 114.3  91.5 x 50.1
+vdd strap           247.5 (metal2, 1 um wide)    from the rail to OTA2's bias ring
+core                0 to 248.5, 0 to 161.6       248.5 x 161.6 (40 163 um2)
+=================== ============================ ==================================
+
+The core fits the 250 um x 200 um budget. The corner above OTA2 (about 100 um x 45 um) is
+empty.
+
+Wiring
+------
+
+Each network track that leaves the network (x1, x2, v1, vout, vss, vcm) is continued on
+metal3 from its port to its own column, where a via drops it to metal2. The columns carry
+the nets up or down to the channels, and channel wires run on metal4 to the OTA pins. Each
+OTA pin is brought out of its cell by extending its metal3 spine column straight up (inp,
+inn, ibias) or down (out) into the nearest channel, where a via3 lands the metal4 wire.
+
+============= =================================================
+channel       metal4 wires, bottom up
+============= =================================================
+below OTA1    v1 (to OTA1 out)
+between       ib1, x1 (OTA1 inn), vcm (OTA1 inp), vout (OTA2 out)
+above OTA2    ib2, vcm (OTA2 inp), x2 (OTA2 inn)
+============= =================================================
+
+The column order and the middle channel keep the virtual grounds x1 and x2 apart from v1
+and vout, with vss or vcm between them. The bias wires ib1 and ib2 run right to the edge of
+the core.
+
+vss reaches each OTA's substrate ring on metal1 from the vss column, at the ring's port.
+vdd runs from the network's vdd pin on a metal1 rail (1.5 um wide) under OTA1 to a metal2
+strap right of the OTAs. A metal4 wire from the strap ends on a via stack at each OTA's vdd
+port, on the left bar of its PMOS bias ring. The vdd wires cross the bias rows on metal4,
+where the OTA has no metal4.
+
+Ports
+-----
+
+Every port is labelled in the top cell ``biquad_core``, in the order of the schematic.
+
+========================== ======== ==========================================
+port                       layer    place
+========================== ======== ==========================================
+vin, vcm, v1, vout         metal3   the network's port, left end of its track
+ib1, ib2                   metal4   right edge of the core
+p1 p1b p1e p2 p2b p2e      metal3   the network's port, left end of its strap
+vdd                        metal1   the network's vdd pin, start of the rail
+vss                        metal3   the network's port, left end of its track
+========================== ======== ==========================================
+
+Results
+-------
+
+From ``signoff run signoff/biquad.toml`` on the layout of commit eb68654 (SIGNOFF PASS).
+The configuration lists ota, sc_network and biquad_core, each with its layout, so DRC and
+LVS run on all three.
+
+===================================== ==========================================
+check                                 result
+===================================== ==========================================
+DRC, KLayout deck and Magic rules     no error (ota, sc_network, biquad_core)
+LVS, Magic and netgen                 match (ota, sc_network, biquad_core)
+extracted wiring capacitance          3150 fF for the core, 129 fF more than the
+                                      network (1905 fF) and two OTAs (558 fF each)
+===================================== ==========================================
+
+The row of this configuration, ``core_gain_500k``, runs the bench ``core``
+(``benches/biquad_core.sp``) on the extracted core. Three tones of 50 mV at 50 kHz, 500 kHz
+and 2 MHz enter through 1 kohm, and vout is read at the falling edge of clk with the ADC's
+1 pF load in place. The phases come from sources through kit buffers (sky130_fd_sc_hd__buf_4)
+at the timing that clkgen gives at tt, and each ibias pin sinks the 10 uA corner current from
+an ideal source. The limit is the specification's for the whole filter, -3.5 dB to -2.5 dB.
+
+========= ============ ============= ============= ==============
+corner    500 kHz (dB) 50 kHz (dB)   2 MHz (dB)    drift (mV)
+========= ============ ============= ============= ==============
+tt        -3.103       +0.041        28.29         0.130
+ss_cold   -2.955       -0.089        28.14         0.120
+ff_hot    -3.152       +0.079        28.37         0.270
+========= ============ ============= ============= ==============
+
+The same bench on the schematic of the core, at tt only, gives -2.922 dB at 500 kHz, -0.056 dB
+at 50 kHz and 27.88 dB at 2 MHz, close to the biquad bench with clkgen (-2.938 dB, -0.041 dB,
+27.89 dB). The layout therefore lowers the 500 kHz gain by about 0.18 dB at tt. The extracted
+network's K6 is higher than the schematic's (row k6_ratio of sc_network), which adds damping
+and lowers the gain near the corner. How the 0.18 dB splits between the network and the
+core's own wiring was not run. The core's wiring adds
+2 fF to 7 fF between signal nets (v1 to vout 6.1 fF, x1 to x2 6.8 fF, v1 to x2 2.1 fF), mostly
+from the metal3 tracks that run 66 um side by side from the network to the columns, and
+13 fF to 17 fF from each virtual ground to vcm. Mismatch was not simulated. corbi.toml does not
+simulate this extraction yet, so the whole-filter rows still run on the schematic.
+
+.. image:: biquad_layout.png
+   :width: 600
+
+The picture is drawn from ``build/layout/biquad.gds`` by ``tools/layout_png.py``
+(``make layout-png``).
