@@ -83,9 +83,9 @@ vss                        metal3   the network's port, left end of its track
 Results
 -------
 
-From ``signoff run signoff/biquad.toml`` on the layout of commit eb68654 (SIGNOFF PASS).
-The configuration lists ota, sc_network and biquad_core, each with its layout, so DRC and
-LVS run on all three.
+From ``signoff run signoff/biquad.toml`` in a clean clone of commit a2c1e72, after
+``make layout`` (SIGNOFF PASS). The layout is the one of commit eb68654. The configuration
+lists ota, sc_network and biquad_core, each with its layout, so DRC and LVS run on all three.
 
 ===================================== ==========================================
 check                                 result
@@ -94,7 +94,11 @@ DRC, KLayout deck and Magic rules     no error (ota, sc_network, biquad_core)
 LVS, Magic and netgen                 match (ota, sc_network, biquad_core)
 extracted wiring capacitance          3150 fF for the core, 129 fF more than the
                                       network (1905 fF) and two OTAs (558 fF each)
+core_swapped_inputs fault             caught by the LVS of biquad_core
 ===================================== ==========================================
+
+The planted fault lands OTA1's channel wires on the wrong inputs (x1 on inp, vcm on inn),
+which DRC accepts and the closed loop would turn into positive feedback.
 
 The row of this configuration, ``core_gain_500k``, runs the bench ``core``
 (``benches/biquad_core.sp``) on the extracted core. Three tones of 50 mV at 50 kHz, 500 kHz

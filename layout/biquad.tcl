@@ -14,6 +14,7 @@ proc bounds {cell} {
 }
 
 # centre of a port label in the cell's own coordinates
+# After a second load findlabel searches the previous cell unless the new top cell is selected first.
 proc pin {cell name} {
     load $cell
     select top cell
@@ -65,7 +66,6 @@ foreach name {vin vcm x1 v1 x2 vout p1 p1b p1e p2 p2b p2e vdd vss} {
 foreach name {inp inn out ibias vdd vss} {
     dict set pins ota $name [pin ota $name]
 }
-set otaHeight [expr {$otaTop - $otaBottom}]
 set pitch 0.8
 set level 1.0
 
