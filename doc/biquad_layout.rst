@@ -24,16 +24,16 @@ right of that channel, OTA1 below and OTA2 above, both in the orientation that
 ``layout/ota.tcl`` draws. A horizontal channel lies below OTA1, between the two OTAs and above
 OTA2. Figures are for the layout of commit eb68654.
 
-=================== ============================ ==================================
-part                place (um)                   size (um)
-=================== ============================ ==================================
-xnetwork            0 to 147.8, 0 to 161.6       147.8 x 161.6
-metal2 columns      149.5 to 153.5, pitch 0.8    v1, vout, vss, x1, vcm, x2
-xota1               155.0 to 246.5, 9.7 to 59.8  91.5 x 50.1
-xota2               155.0 to 246.5, 64.2 to 114.3  91.5 x 50.1
-vdd strap           247.5 (metal2, 1 um wide)    from the rail to OTA2's bias ring
-core                0 to 248.5, 0 to 161.6       248.5 x 161.6 (40 163 um2)
-=================== ============================ ==================================
+============== ============================= =================================
+part           place (um)                    size (um)
+============== ============================= =================================
+xnetwork       0 to 147.8, 0 to 161.6        147.8 x 161.6
+metal2 columns 149.5 to 153.5, pitch 0.8     v1, vout, vss, x1, vcm, x2
+xota1          155.0 to 246.5, 9.7 to 59.8   91.5 x 50.1
+xota2          155.0 to 246.5, 64.2 to 114.3 91.5 x 50.1
+vdd strap      247.5 (metal2, 1 um wide)     from the rail to OTA2's bias ring
+core           0 to 248.5, 0 to 161.6        248.5 x 161.6 (40 163 um2)
+============== ============================= =================================
 
 The core fits the 250 um x 200 um budget. The corner above OTA2 (about 100 um x 45 um) is
 empty.
@@ -107,24 +107,28 @@ and 2 MHz enter through 1 kohm, and vout is read at the falling edge of clk with
 at the timing that clkgen gives at tt, and each ibias pin sinks the 10 uA corner current from
 an ideal source. The limit is the specification's for the whole filter, -3.5 dB to -2.5 dB.
 
-========= ============ ============= ============= ==============
-corner    500 kHz (dB) 50 kHz (dB)   2 MHz (dB)    drift (mV)
-========= ============ ============= ============= ==============
-tt        -3.103       +0.041        28.29         0.130
-ss_cold   -2.955       -0.089        28.14         0.120
-ff_hot    -3.152       +0.079        28.37         0.270
-========= ============ ============= ============= ==============
+======= =============== ============== ==================== =====
+corner  gain at 500 kHz gain at 50 kHz attenuation at 2 MHz drift
+        (dB)            (dB)           (dB)                 (mV)
+======= =============== ============== ==================== =====
+tt      -3.103          +0.041         28.29                0.130
+ss_cold -2.955          -0.089         28.14                0.120
+ff_hot  -3.152          +0.079         28.37                0.270
+======= =============== ============== ==================== =====
 
-The same bench on the schematic of the core, at tt only, gives -2.922 dB at 500 kHz, -0.056 dB
-at 50 kHz and 27.88 dB at 2 MHz, close to the biquad bench with clkgen (-2.938 dB, -0.041 dB,
-27.89 dB). The layout therefore lowers the 500 kHz gain by about 0.18 dB at tt. The extracted
-network's K6 is higher than the schematic's (row k6_ratio of sc_network), which adds damping
-and lowers the gain near the corner. How the 0.18 dB splits between the network and the
-core's own wiring was not run. The core's wiring adds
-2 fF to 7 fF between signal nets (v1 to vout 6.1 fF, x1 to x2 6.8 fF, v1 to x2 2.1 fF), mostly
-from the metal3 tracks that run 66 um side by side from the network to the columns, and
-13 fF to 17 fF from each virtual ground to vcm. Mismatch was not simulated. corbi.toml does not
-simulate this extraction yet, so the whole-filter rows still run on the schematic.
+The drift is how far vout still moves in the last 5 ns before the read edge. The same bench
+on the schematic of the core (``signoff sim`` with ``--schematic``, tt only) gives -2.922 dB at
+500 kHz, -0.056 dB at 50 kHz and 27.88 dB at 2 MHz, close to the biquad bench with clkgen
+(-2.938 dB, -0.041 dB, 27.89 dB). The layout therefore lowers the 500 kHz gain by about
+0.18 dB at tt. The extracted network's K6 is higher than the schematic's (row k6_ratio of
+sc_network), which adds damping and lowers the gain near the corner. How the 0.18 dB splits
+between the network and the core's own wiring was not run.
+
+Beyond what sc_network and ota carry alone, the core's wiring adds 2 fF to 7 fF between
+signal nets (v1 to vout 6.1 fF, x1 to x2 6.8 fF, v1 to x2 2.1 fF), mostly where the metal3
+tracks run 66 um side by side from the network to the columns, and 13 fF to 17 fF from each
+virtual ground to vcm. Mismatch was not simulated. corbi.toml does not simulate this
+extraction yet, so the whole-filter rows still run on the schematic.
 
 .. image:: biquad_layout.png
    :width: 600
