@@ -180,6 +180,29 @@ Findings
        sampling kick.
      - -77.9 dBc at tt, -73.1 dBc at ss_cold and -75.4 dBc at ff_hot (thd, one schematic
        run a corner). The extracted core is not drawn yet.
+   * - R15
+     - testbuf held a 0 V source inside the product subcircuit, so that the stability bench
+       could break its loop there. It is an ideal element in the IP, and LVS refuses it once
+       the buffer is drawn.
+     - medium
+     - testbuf has a feedback input fb, which corbi ties to pad. buffer_stb breaks the loop
+       between pad and fb in the bench.
+     - buffer_stb at every corner and temperature.
+     - 77.2 degrees at worst at tt (125 C) on the schematic (buffer_stb, tt); the other
+       corners are in the README's results.
+   * - R16
+     - .ci/run took 101 minutes against the 30-minute aim, with CI refusing a landing at
+       120 minutes. chip (60 CPU minutes at tt) and the three startup runs, all with
+       testctl's gates at reltol 1e-4, set that time.
+     - high
+     - chip and startup run testctl's RTL in Icarus through d_cosim, with kit buffer cells
+       between its outputs and the analog blocks, at the default tolerance. testctl_alone
+       keeps the gates at every corner. chgtol 1e-16 and trtol 1 were tried first and let
+       the flops flip at ss_cold (doc/testctl_flop_upset.rst).
+     - doc/cpu_time.rst from one signoff run; .ci/run wall time.
+     - On the schematic, chip took 152 s of CPU at tt and startup 249 s at ss_cold (one run
+       each), against 60 minutes and about 33 minutes before; pad gain -0.0165 dB. The run
+       times with the extracted core and the .ci/run wall time are in doc/cpu_time.rst.
    * - R17
      - When the ADC's switch closes, its reset charge lands on vout. In the first trial at the
        end of p2 it landed 0.5 ns before p1e ended the sampling of K4 and K6.
@@ -190,6 +213,13 @@ Findings
      - Rerun: +1.90 dB at 50 kHz and -5.52 dB at 500 kHz (filter, tt, copy of commit
        9750213). Fixed: -0.007 dB to -0.006 dB at 50 kHz and -3.10 dB to -3.09 dB at
        500 kHz at the three corners (filter, one schematic run a corner).
+   * - R18
+     - The OTA load budget of 2.7 pF left out the ADC's 1 pF on OTA2 while it tracks.
+     - medium
+     - OTA sized for 3.0 pF; ota_stb holds the ADC on vout in the phase in which it tracks,
+       now held p2 (R13).
+     - ota_stb in each phase.
+     - See R13.
    * - R19
      - An ADC edge early in p2 would sample the kicks of the filter's own late gates before
        OTA2 settles them.
@@ -200,3 +230,25 @@ Findings
      - Drift in the last 5 ns 0.240 mV at tt, 0.234 mV at ss_cold and 0.222 mV at ff_hot,
        most of it vin moving vout through K2 (filter, one schematic run a corner, vout held at
        the last simulated point before the read edge).
+   * - R20
+     - With testctl in Icarus in every long bench, the supply row would miss the logic's
+       current, and no run would show the gates' real state through the supply ramp.
+     - medium
+     - supply keeps the gate netlist, at the default tolerance behind a guard that stops the
+       run if any output of testctl leaves its reset level. The powerup bench runs the gates
+       at reltol 1e-4 with the blocks they drive from the start of the supply ramp through
+       the end of reset, and the project's row testctl_powerup asks that no output stands
+       above half the supply once the supply is over 1 V.
+     - supply; powerup, release_supply_v.
+     - 0.412 mA at tt with every testctl output under 0.5 mV (supply, schematic, 531 s of
+       CPU); a copy with tm0 held high stopped with the guard's error. The outputs follow the
+       supply at about two thirds of it until it reaches 0.62 V and then stay low
+       (powerup, tt, schematic, 355 s).
+   * - R21
+     - At 10 CPU minutes a run, the 18 whole-circuit transients alone fill 23 minutes of
+       8 cores before the layout checks and the flow.
+     - low
+     - 4 CPU minutes a run on the schematic and 5 with the extracted core; CI in 30 minutes
+       on the schematic and 40 at most with the extracted core.
+     - doc/cpu_time.rst from one signoff run; .ci/run wall time.
+     - See doc/cpu_time.rst.
