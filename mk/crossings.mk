@@ -1,23 +1,28 @@
 # each block's shortest bench once at the crossings that the specification's ranges allow,
-# outside CI; the passive crossings come from signoff/crossings/crossings.toml
+# outside CI; the passive crossings come from signoff/crossings/crossings.toml.
+# make -j5 crossings runs the five side by side.
 CROSSINGS_DIR := build/crossings
 CROSSINGS_BENCHES := ota_ac ota_stb buffer_stb testpath switch_sweep testctl_alone biquad
 CROSSINGS_CONFIG := signoff/crossings/crossings.toml
+CROSSINGS_JOBS ?= 2
+
+crossing_args_slow_cold := $(CONFIG) --corner ss_cold
+crossing_args_slow_hot := $(CONFIG) --corner ss_cold --at temp=125
+crossing_args_fast_hot_low := $(CONFIG) --corner ff_hot --at vdd=1.62
+crossing_args_ss_passive_low := $(CROSSINGS_CONFIG) --corner ss_passive_low
+crossing_args_ff_passive_high := $(CROSSINGS_CONFIG) --corner ff_passive_high
+
+CROSSINGS := slow_cold slow_hot fast_hot_low ss_passive_low ff_passive_high
 
 .PHONY: crossings
 
-crossings: logic
+# a crossing where a row misses still writes its log, which the table reports
+$(CROSSINGS_DIR)/%.log: logic layout
 	@mkdir -p $(CROSSINGS_DIR)
-	-$(SIGNOFF) sim -j 4 --samples 0 --out $(CROSSINGS_DIR)/slow_cold $(CONFIG) $(CROSSINGS_BENCHES) \
-	    --corner ss_cold > $(CROSSINGS_DIR)/slow_cold.log 2>&1
-	-$(SIGNOFF) sim -j 4 --samples 0 --out $(CROSSINGS_DIR)/slow_hot $(CONFIG) $(CROSSINGS_BENCHES) \
-	    --corner ss_cold --at temp=125 > $(CROSSINGS_DIR)/slow_hot.log 2>&1
-	-$(SIGNOFF) sim -j 4 --samples 0 --out $(CROSSINGS_DIR)/fast_hot_low $(CONFIG) $(CROSSINGS_BENCHES) \
-	    --corner ff_hot --at vdd=1.62 > $(CROSSINGS_DIR)/fast_hot_low.log 2>&1
-	-$(SIGNOFF) sim -j 4 --samples 0 --out $(CROSSINGS_DIR)/ss_passive_low $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) \
-	    --corner ss_passive_low > $(CROSSINGS_DIR)/ss_passive_low.log 2>&1
-	-$(SIGNOFF) sim -j 4 --samples 0 --out $(CROSSINGS_DIR)/ff_passive_high $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) \
-	    --corner ff_passive_high > $(CROSSINGS_DIR)/ff_passive_high.log 2>&1
+	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 0 --out $(CROSSINGS_DIR)/$* \
+	    $(firstword $(crossing_args_$*)) $(CROSSINGS_BENCHES) $(wordlist 2,9,$(crossing_args_$*)) > $@ 2>&1
+
+crossings: $(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing).log)
 	tclsh tools/crossings_table.tcl doc/tables/crossings.rst \
 	    "ss, 1.62 V, -40 C, res and cap high" $(CROSSINGS_DIR)/slow_cold.log \
 	    "ss, 1.62 V, 125 C, res and cap high" $(CROSSINGS_DIR)/slow_hot.log \
@@ -25,3 +30,30 @@ crossings: logic
 	    "ss, 1.62 V, -40 C, res and cap low" $(CROSSINGS_DIR)/ss_passive_low.log \
 	    "ff, 1.98 V, 125 C, res and cap high" $(CROSSINGS_DIR)/ff_passive_high.log
 	cat doc/tables/crossings.rst
+
+# corner_gain and offset with 30 mismatch samples at tt and ss_cold, outside CI, which keeps the
+# locked sample counts. The filter runs on the schematic (--schematic), since one extracted run
+# takes about 15 CPU minutes.
+MISMATCH_DIR := build/mismatch_30
+
+.PHONY: mismatch-30
+
+mismatch-30: logic layout
+	@mkdir -p $(MISMATCH_DIR) doc/tables
+	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --schematic --out $(MISMATCH_DIR)/filter $(CONFIG) filter \
+	    --corner tt,ss_cold > $(MISMATCH_DIR)/filter.log 2>&1
+	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --out $(MISMATCH_DIR)/offset $(CONFIG) offset \
+	    --corner tt,ss_cold > $(MISMATCH_DIR)/offset.log 2>&1
+	{ echo "Mismatch, 30 samples"; \
+	  echo "===================="; \
+	  echo; \
+	  echo "Made by \`\`make mismatch-30\`\`: the filter bench on the schematic and the offset bench on the"; \
+	  echo "extracted OTA, 30 fixed-seed mismatch samples at tt and at ss_cold, as signoff sim tabled them."; \
+	  echo; \
+	  echo "::"; \
+	  echo; \
+	  sed 's/^/    /' $(MISMATCH_DIR)/filter/spec/table.md; \
+	  echo; \
+	  sed 's/^/    /' $(MISMATCH_DIR)/offset/spec/table.md; \
+	} > doc/tables/mismatch_30.rst
+	cat doc/tables/mismatch_30.rst
