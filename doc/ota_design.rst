@@ -120,8 +120,8 @@ Results
 -------
 
 Every figure below is from ota_ac on the schematic with estimated wire loads
-(circuit/ota_estimated.spice, one run at each corner, units as drawn, Rz of 1.41 um by
-10.14 um), in a 3.0 pF load, with the output servoed to 0.6 V. The margin is read open-loop,
+(the schematic of ota with the loads of benches/ota_sweep.spice, one run at each corner, units
+as drawn, Rz of 1.41 um by 10.14 um), before signoff/corbi.toml took the extracted ota, in a 3.0 pF load, with the output servoed to 0.6 V. The margin is read open-loop,
 with a feedback factor of one; the margin in each held phase load is the ota_stb row. The
 same figures on the extracted layout are in "OTA layout".
 

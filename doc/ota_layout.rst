@@ -116,7 +116,7 @@ at tt (125 C), 83.8 degrees at ss_cold (125 C) and 74.0 degrees at ff_hot (125 C
 Simulated views
 ---------------
 
-LVS refuses ideal elements, so circuit/ota.spice holds the kit's devices alone. Until
-signoff/corbi.toml simulates the extracted OTA, it takes circuit/ota_estimated.spice, the same
-subcircuit with the estimated wire loads. ``make ota-variants`` writes that file and
-benches/ota_sweep.spice, the copy with the re-check parameters, from circuit/ota.spice.
+LVS refuses ideal elements, so circuit/ota.spice holds the kit's devices alone, and
+signoff/corbi.toml simulates the extracted OTA in every row. ``make ota-variants`` writes
+benches/ota_sweep.spice, the copy with the re-check parameters and estimated wire loads, from
+circuit/ota.spice.

@@ -10,8 +10,7 @@ signoff/corbi.toml still simulates the schematic and needs the estimated loads, 
 specification requires until the extracted layout takes their place.
 
 Fix. circuit/ota.spice holds only the kit's devices, so LVS and extraction read it.
-tools/ota_variants.tcl writes circuit/ota_estimated.spice, the same subcircuit with the wire
-loads, which signoff/corbi.toml names as the schematic of ota. It also writes
-benches/ota_sweep.spice, the copy with the re-check parameters (cc_scale, l_out, tail_scale),
+signoff/corbi.toml simulates the extracted ota, whose wiring capacitance takes the place of
+the estimated loads. tools/ota_variants.tcl writes benches/ota_sweep.spice, the copy with the re-check parameters (cc_scale, l_out, tail_scale),
 which the product subcircuit no longer takes. A load is written only for a net that some
 device reaches, because a node held by a capacitor alone has no operating point.

@@ -14,11 +14,11 @@ proc line_of {text prefix} {
     return ""
 }
 
-test variants-estimated {the estimated view keeps the devices and adds every wire load} -body {
-    set text [variants::estimated [variants::read_body $cases/ota_variants_small.spice]]
-    list [line_of $text .subckt] [line_of $text xzero] [line_of $text cw_out] \
-        [line_of $text cw_tail] [llength [regexp -all -inline -line {^cw_} $text]]
-} -result {{.subckt ota inp inn out ibias vdd vss} {xzero first zero vss sky130_fd_pr__res_high_po_1p41 l=10.14} {cw_out out vss 15f} {cw_tail tail vss 10f} 8}
+test variants-loads {the re-check copy keeps the devices and adds every wire load} -body {
+    set text [variants::sweep [variants::read_body $cases/ota_variants_small.spice]]
+    list [line_of $text xzero] [line_of $text cw_out] [line_of $text cw_tail] \
+        [llength [regexp -all -inline -line {^cw_} $text]]
+} -result {{xzero first zero vss sky130_fd_pr__res_high_po_1p41 l=10.14} {cw_out out vss 15f} {cw_tail tail vss 10f} 8}
 
 test variants-sweep-tail {tail width, areas and perimeter follow tail_scale, length stays} -body {
     line_of [variants::sweep [variants::read_body $cases/ota_variants_small.spice]] xtail1
@@ -34,9 +34,8 @@ test variants-sweep-untouched {the pair and Rz are not scaled, Cc follows cc_sca
 } -result {{xpair_plus1 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=1.25 nf=2 ad=4.35 as=2.175 pd=16.16 ps=0.58} {xzero first zero vss sky130_fd_pr__res_high_po_1p41 l=10.14} {xcc1 zero out sky130_fd_pr__cap_mim_m3_1 w={5*cc_scale} l=5}}
 
 test variants-absent-net {no wire load is put on a net that no instance reaches} -body {
-    set text [variants::estimated [variants::read_body $cases/ota_variants_no_driver.spice]]
-    list [line_of $text cw_first] [line_of $text cw_zero] [line_of $text cw_tail]
-} -result {{} {cw_zero zero vss 6f} {cw_tail tail vss 10f}}
+    join [variants::load_lines [variants::read_body $cases/ota_variants_no_driver.spice]] |
+} -result {cw_tail tail vss 10f|cw_zero zero vss 6f|cw_out out vss 15f|cw_ibias ibias vss 8f}
 
 test variants-no-driver {a netlist without an output driver fails} -body {
     variants::sweep [variants::read_body $cases/ota_variants_no_driver.spice]
@@ -54,16 +53,13 @@ test variants-missing {a missing netlist fails} -body {
     variants::read_body $cases/no_such_ota.spice
 } -returnCodes error -match glob -result "*is missing"
 
-test variants-committed {the committed views are what the script writes now} -body {
+test variants-committed {the committed re-check copy is what the script writes now} -body {
     set body [variants::read_body $root/circuit/ota.spice]
-    set channel [open $root/circuit/ota_estimated.spice]
-    set estimated [read $channel]
-    close $channel
     set channel [open $root/benches/ota_sweep.spice]
     set sweep [read $channel]
     close $channel
-    list [expr {$estimated eq [variants::estimated $body]}] [expr {$sweep eq [variants::sweep $body]}]
-} -result {1 1}
+    expr {$sweep eq [variants::sweep $body]}
+} -result 1
 
 cleanupTests
 exit [expr {$::tcltest::numTests(Failed) > 0}]
