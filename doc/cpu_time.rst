@@ -1,65 +1,82 @@
 CPU time
 ========
 
-The plan budgets 4 CPU minutes, one ngspice thread, for one 25 us whole-circuit transient at
-one corner, so that CI ends in 30 minutes on 8 cores (design review R10). The figures below
-are user CPU seconds of single-thread runs on this machine, from ``/usr/bin/time``.
+The plan budgets one ngspice thread and 4 CPU minutes for a 25 us whole-circuit transient on
+the schematic, 5 minutes with the extracted core, no run over 10 minutes, and CI in 30 minutes
+on 8 cores with the schematic or 40 minutes at most with the extracted core (design review
+R10, R16 and R21).
 
-One filter run at ss_cold
--------------------------
+testctl in the long benches
+---------------------------
 
-``make cpu-time`` runs the filter bench (25.2 us, kit tie cells on testctl's outputs) and
-filter_gates (the same deck with testctl's synthesised gate netlist) at ss_cold with no
-mismatch samples.
+The kit's flip-flops need reltol 1e-4 in ngspice to hold their state
+(doc/testctl_flop_upset.rst), and at that tolerance chip took 60 CPU minutes at tt and the
+three startup runs set a CI time of 101 minutes. chip and startup now run testctl's RTL in
+Icarus through d_cosim (benches/testctl_rtl.spice) at the default tolerance, and keep the
+analog benches' trtol of 7 with ``set xtrtol=7``, since ngspice otherwise cuts trtol to 1 for
+any XSPICE device. supply keeps the gates at the default tolerance behind a guard, and the
+short powerup bench keeps them at 1e-4.
 
-=================================== ============== ===========================================
-run                                 user CPU (s)   note
-=================================== ============== ===========================================
-filter, tie cells                   287            4.8 minutes, 19 % over the 4 minute budget
-filter_gates, testctl's 61 cells    1654           5.8 times the tie-cell run
-=================================== ============== ===========================================
+One run each, single thread, on the schematic before the core was drawn (``signoff sim``,
+user CPU from ``/usr/bin/time``):
 
-The first filter_gates run was stopped by the bench's 30 minute time-out with 1607 s used,
-while the machine ran other benches; the bench now has a 90 minute time-out and the figure
-above is from the rerun. Both runs gave the same filter figures within 0.015 dB.
+=========================== ========= ================ ============================
+bench                       corner    user CPU (s)     note
+=========================== ========= ================ ============================
+chip, RTL, trtol cut to 1   tt        286              pad gain -0.0147 dB
+chip, RTL, xtrtol 7         tt        152              pad gain -0.0165 dB
+startup, RTL                ss_cold   249              was about 2000 s with gates
+supply, gates at 1e-4       tt        1133             0.411 mA
+supply, gates at default    tt        531              0.412 mA, guard met
+powerup, gates at 1e-4      tt        355              3.5 us
+filter, max step 2 ns       ss_cold   184              schematic
+filter, max step 5 ns       ss_cold   176              same figures within 0.002 dB
+=========================== ========= ================ ============================
 
-The gate netlist costs more than the whole analog core, since each of its flip-flops switches
-on every clock edge with the kit's full cell models. This is why only chip, startup and supply
-include it, as R10 planned.
+On the schematic every whole-circuit run but supply met the plan's 4 minutes, and supply met
+the 10 minute ceiling.
 
-Whole-circuit benches with the gates
-------------------------------------
+With the extracted core
+-----------------------
 
-One run each at tt unless named, single thread, on the circuit with the 2.6 kohm Rz:
+Once signoff/corbi.toml simulates the extracted ota and sc_network, each whole-circuit run
+costs about 2.4 times as much per time point: the extracted OTA has 100 transistors (its units
+split into fingers, and 26 shorted dummies) where the schematic has 37, and the network's
+switches become 39 fingers from 16 devices. The time points are the same within 2 % (a 3 us
+filter run at tt: 7767 accepted points extracted, 7855 on the schematic, 121 s against 51 s
+of elapsed time from ngspice's rusage).
 
-========================= =========== ============== ===========
-bench                     length (us) user CPU (s)   corner
-========================= =========== ============== ===========
-supply                    7           401            tt
-chip                      17.2        998            tt
-startup                   30          1963           ss_cold
-========================= =========== ============== ===========
+ngspice's bypass option halves the extracted run (64 s for the same 3 us) but moves THD at tt
+from -80.0 dBc to -65.5 dBc and the 50 kHz gain by 0.0025 dB (filter and thd at tt,
+extracted, a copy of the project), so it is not used: THD must come from the circuit, not
+from skipped device evaluations.
 
-Since then every bench with the gates runs at reltol 1e-4, which keeps the kit's flip-flops
-from changing state on their own in ngspice (doc/testctl_flop_upset.rst). The chip bench with
-both pins moving took 60 minutes of CPU time at tt (two runs on copies of the project, each
-sharing the machine with three other runs), about 3.6 times the 998 s above. The other
-figures in this table are from the default tolerance and were not retaken; filter_gates and
-``make cpu-time`` were not rerun either.
+The signoff run inside the .ci/run of commit 0f3abbe on a clean clone gives these wall times
+for each run, from its folder's file times (``make cpu-time``, tools/run_times.tcl). Up to
+eight runs of corbi.toml shared the 8 cores with the runs of biquad.toml and with two niced
+sweeps outside CI, so a run's CPU time is at most its wall time:
 
-The whole signoff run
----------------------
+====================== =================== ============ ====== =============
+bench                  longest run         seconds      runs   total (s)
+====================== =================== ============ ====== =============
+filter                 ss_cold             1196         8      8985
+startup                ss_cold             1113         3      2993
+supply                 tt                  912          1      912
+thd                    ss_cold             876          3      2366
+chip                   tt                  606          1      606
+powerup                tt                  472          1      472
+testctl_alone          ss_cold             162          3      444
+ota_stb                ss_cold, 125 C      72           9      408
+core (biquad.toml)     ff_hot              434          3      1244
+====================== =================== ============ ====== =============
 
-``signoff run signoff/corbi.toml`` on commit c6c11f1 took 2186 s (36 minutes) of wall time
-on 8 cores, against the plan's 30 minutes for all of CI. The three startup runs and chip, all
-with the gates, set that time; when it was looked at 20 minutes in, every other bench had
-ended. .ci/run prints its own time on its last line.
+Every other bench took under 5 s a run. That .ci/run took 2400 s (40 minutes) of wall time,
+against 40 minutes at most with the extracted core. The per-run budgets of 5 minutes and
+10 minutes are missed by every whole-circuit bench with the extracted core, and stand on the
+open list (signoff/pending).
 
-With the gates at reltol 1e-4, one .ci/run of commit 21189ce on a clean clone with an empty
-HOME took 6043 s (101 minutes) on 8 cores, of which the signoff run took 6036 s. Watched
-every ten minutes, chip at tt ended after about an hour, the startup run at ff_hot after
-about 85 minutes, and the startup runs at tt and ss_cold last, by 100 minutes.
-
-Both budgets are missed and stand on the open list (signoff/pending). Ways to recover them,
-not tried yet: a shorter startup transient (every corner settles within 3.1 us of the 20 us
-allowed) and a larger time step while the test pins are still.
+Three ways to recover them were tried: testctl's RTL in place of its gates in chip and
+startup (kept), a 5 ns maximum step (4 % faster, not kept), and ngspice's bypass (twice as
+fast, rejected for its THD error). Not tried: layouts with fewer and wider fingers and dummy
+gates drawn as poly over field rather than as transistors, which would cut the extracted
+transistor count.
