@@ -40,8 +40,10 @@ MISMATCH_DIR := build/mismatch_30
 
 mismatch-30: logic layout
 	@mkdir -p $(MISMATCH_DIR) doc/tables
-	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --schematic --out $(MISMATCH_DIR)/filter $(CONFIG) filter \
-	    --corner tt,ss_cold > $(MISMATCH_DIR)/filter.log 2>&1
+	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --schematic --out $(MISMATCH_DIR)/filter_tt $(CONFIG) filter \
+	    --corner tt > $(MISMATCH_DIR)/filter_tt.log 2>&1 & \
+	$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --schematic --out $(MISMATCH_DIR)/filter_ss_cold $(CONFIG) filter \
+	    --corner ss_cold > $(MISMATCH_DIR)/filter_ss_cold.log 2>&1; wait
 	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --out $(MISMATCH_DIR)/offset $(CONFIG) offset \
 	    --corner tt,ss_cold > $(MISMATCH_DIR)/offset.log 2>&1
 	{ echo "Mismatch, 30 samples"; \
@@ -52,7 +54,9 @@ mismatch-30: logic layout
 	  echo; \
 	  echo "::"; \
 	  echo; \
-	  sed 's/^/    /' $(MISMATCH_DIR)/filter/spec/table.md; \
+	  sed 's/^/    /' $(MISMATCH_DIR)/filter_tt/spec/table.md; \
+	  echo; \
+	  sed 's/^/    /' $(MISMATCH_DIR)/filter_ss_cold/spec/table.md; \
 	  echo; \
 	  sed 's/^/    /' $(MISMATCH_DIR)/offset/spec/table.md; \
 	} > doc/tables/mismatch_30.rst
