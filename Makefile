@@ -8,11 +8,11 @@ export TMPDIR ?= /tmp
 all: logic test
 
 # the main job: the whole filter at one corner, printing its figures
-filter: logic
+filter: logic layout
 	$(SIGNOFF) sim $(CONFIG) filter --corner $(CORNER)
 
 # any one bench while designing: make bench BENCH=thd CORNER=ss_cold
-bench: logic
+bench: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:

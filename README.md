@@ -72,49 +72,80 @@ new gate eight cycles later.
 
 A tester sets the code, waits at least 4 us after the last pin change and measures the pad.
 
+## Layout
+
+The biquad core, two OTAs beside the common-centroid capacitor array with its dummy ring and
+switch row, is drawn by Magic Tcl scripts from the kit's device generators (layout/). It
+measures 248.5 um x 161.6 um. The OTA is 91.5 um x 50.2 um, with its lvt input pair
+common-centroid with dummies in its own n-well on the tail, and sc_network is 147.8 um x
+161.6 um. Each passes DRC and LVS in its own configuration, and signoff/corbi.toml simulates
+the extracted ota and sc_network in every row. The wires between them stay estimated loads in
+circuit/biquad.spice. Notes: doc/ota_layout.rst, doc/sc_network_layout.rst and
+doc/biquad_layout.rst.
+
+![biquad core](doc/biquad_layout.png)
+
+## Key parameters
+
+| parameter | value |
+|---|---|
+| response | second-order Butterworth low-pass, bilinear, 500 kHz cutoff |
+| clock | 8 MHz, two non-overlapping phases with early and late edges |
+| supply | 1.62 V to 1.98 V, -40 C to 125 C |
+| capacitors | 148 units of 5 um x 5 um cap_mim_m3_1 (ca 33, cb 38, k1 9, k2 2, k4 9, k5 29, k6 28) |
+| OTA | two-stage Miller, lvt PMOS pair, about 205 uA, Cc 0.92 pF, Rz 2.6 kohm |
+| read edge | where clk starts to rise, end of p2 |
+| test pad | 20 pF, 2 V/us buffer, high impedance in normal mode |
+
 ## Results
 
-Every figure is from the `signoff run signoff/corbi.toml` inside one .ci/run of commit
-21189ce on a clean clone, on the schematic with junction areas and estimated wire loads (no
-block is drawn yet), worst over tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot
-(ff, 1.98 V, 125 C, res and cap low). The verdict of that run was SIGNOFF OPEN: every binding
-row on transistors was met, and the model, logic and flow rows are open (signoff/pending).
+Every figure is from the `signoff run` of each configuration inside one .ci/run of commit
+0f3abbe on a clean clone, worst over tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and
+ff_hot (ff, 1.98 V, 125 C, res and cap low). "Extracted" means the drawn ota and sc_network
+were extracted (capacitance only) and the other blocks simulated from their schematics with
+estimated wire loads. The verdicts were SIGNOFF PASS for ota, sc_network and biquad. corbi
+printed SIGNOFF FAIL, because its planted resistor fault was not caught: the fault's build did
+not redraw the OTA that corbi.toml simulates extracted. The build now redraws it, and one run
+of ota_stb on the patched copy at ss_cold misses ota_pm (50.2 deg at -40 C). Every binding row
+was met; only the rows on the open list (signoff/pending) were open.
 
-| row | limit | worst | where | bench |
-|---|---|---|---|---|
-| OTA DC gain | at least 65 dB | 67.3 dB | ff_hot, 125 C | ota_ac |
-| OTA phase margin, each held phase, mux open and closed | at least 55 deg | 73.9 deg | ff_hot, 125 C | ota_stb |
-| gain at 50 kHz | -0.5 dB to 0.5 dB | -0.105 dB | ff_hot | filter |
-| gain at 500 kHz | -3.5 dB to -2.5 dB | -2.87 dB (-2.96 dB at ss_cold) | ff_hot | filter |
-| gain at 500 kHz, 5 mismatch samples | -3.5 dB to -2.5 dB | -2.92 dB | tt | filter |
-| attenuation at 2 MHz | at least 22 dB | 27.8 dB | ff_hot | filter |
-| THD, 0.6 Vpp at 100 kHz | at most -55 dBc | -56.2 dBc | tt | thd |
-| start-up settling | at most 20 us | 3.06 us | ff_hot | startup |
-| supply current, buffer off | at most 1.6 mA | 0.411 mA | tt | supply |
-| input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | -0.0147 dB | tt | chip |
-| test-path gain error | at most 1 % | 0.19 % | ff_hot | testpath |
-| test buffer phase margin | at least 55 deg | 74.1 deg | ff_hot, 125 C | buffer_stb |
-| vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.660 V | ss_cold | filter |
-| vout drift in the last 5 ns before the read edge (own row) | at most 0.6 mV | 0.219 mV | ff_hot | filter |
-| wrong output edges of testctl's gates against the RTL (own row) | none | none | every corner | testctl_alone |
-| output noise, estimate from .noise (stretch) | at most 200 uV | 637 uV, missed | ff_hot | noise |
-| OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.84 mV | tt | offset |
-| model gain, model against transistors | | not built | | rnm, model |
-| testctl bench, reset, flow slack and violations | | not built | | logic, reset, flow |
+| row | limit | worst | where | netlist | bench |
+|---|---|---|---|---|---|
+| OTA DC gain, output at 0.6 V | at least 65 dB | 66.8 dB | ff_hot, 125 C | extracted | ota_ac |
+| OTA phase margin, each held phase, mux open and closed | at least 55 deg | 75.6 deg | ff_hot, 125 C | extracted | ota_stb |
+| gain at 50 kHz | -0.5 dB to 0.5 dB | -0.013 dB | ff_hot | extracted | filter |
+| gain at 500 kHz | -3.5 dB to -2.5 dB | -3.104 dB | ss_cold | extracted | filter |
+| gain at 500 kHz, 5 mismatch samples | -3.5 dB to -2.5 dB | -3.108 dB | tt | extracted | filter |
+| attenuation at 2 MHz | at least 22 dB | 25.0 dB | ss_cold | extracted | filter |
+| THD, 0.6 Vpp at 100 kHz | at most -55 dBc | -70.6 dBc | ss_cold | extracted | thd |
+| start-up settling | at most 20 us | 3.25 us | ff_hot | extracted | startup |
+| supply current, buffer off | at most 1.6 mA | 0.433 mA | tt | extracted | supply |
+| input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | 0.0003 dB | tt | extracted | chip |
+| test-path gain error | at most 1 % | 0.19 % | ff_hot | schematic | testpath |
+| test buffer phase margin | at least 55 deg | 74.1 deg | ff_hot, 125 C | schematic | buffer_stb |
+| vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.660 V | ss_cold | extracted | filter |
+| vout drift in the last 5 ns before the read edge (own row) | at most 0.6 mV | 0.224 mV | tt | extracted | filter |
+| wrong output edges of testctl's gates against the RTL (own row) | none | none | every corner | schematic | testctl_alone |
+| supply above which testctl's outputs stay low at power-up (own row) | at most 1.0 V | 0.616 V | tt | schematic | powerup |
+| OTA open-loop margin in 3.0 pF (ota.toml) | at least 55 deg | 61.4 deg | ff_hot, 125 C | extracted | ota_loop |
+| K6 ratio of the arrays (sc_network.toml) | 0.7346 to 0.7494 | 0.7487 | ff_hot | extracted | sc_ratio |
+| core gain at 500 kHz (biquad.toml) | -3.5 dB to -2.5 dB | -3.109 dB | ss_cold | extracted core | core |
+| output noise, estimate from .noise (stretch) | at most 200 uV | 508 uV, missed | ff_hot | extracted | noise |
+| OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.97 mV | tt | extracted | offset |
+| model gain, model against transistors | | not built | | | rnm, model |
+| testctl bench, reset, flow slack and violations | | not built | | | logic, reset, flow |
 
-The filter and thd rows above were read at the earlier read edge, where clk starts to fall.
-Their schematic figures at the end of p2, one run at each corner, are in the design note
-THD and the ADC's sampling kick (THD -73.1 dBc at worst, 24.9 dB at 2 MHz). No whole signoff
-run has been made at the new edge.
+The filter is read at the end of p2 (doc/thd_adc_kick.rst), which gives 24.6 dB at 2 MHz from
+the coefficients, against 28.1 dB for a held input. The noise figure is a held-phase .noise
+estimate that integrates each OTA's wideband noise in unity gain up to 1 GHz; a sampled output
+folds that noise differently, and no transient noise run has checked by how much. It stays
+on the open list.
 
-Every bench that runs testctl's gates sets ngspice's reltol to 1e-4, since at the default the
-kit's flip-flops can change state on their own (doc/testctl_flop_upset.rst); the row
-testctl_gate_sequence checks the gates alone at every corner.
-
-That .ci/run took 6043 s (101 minutes) of wall time on 8 cores, set by the startup runs with
-the gates. The noise figure is a held-phase .noise estimate that integrates each OTA's
-wideband noise in unity gain up to 1 GHz; a sampled output folds that noise differently, and
-no transient noise run has checked by how much. It stays on the open list.
+That .ci/run took 2400 s (40 minutes) of wall time on 8 cores, with the four configurations
+run side by side. The longest single runs were the filter at ss_cold (1196 s) and startup at
+ss_cold (1113 s), over the plan's 10 minutes a run, which stands on the open list
+(doc/cpu_time.rst). The crossings and 30-sample mismatch runs outside CI are in
+doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
 
 ## Commands
 
@@ -126,29 +157,30 @@ The tests, which .ci/run calls:
 
     make test
 
-Other targets: `make bench BENCH=thd CORNER=ss_cold` runs any bench at one corner,
-`make signoff` runs every row, `make logic` synthesises the test controller, `make logic-sim`
-runs its Icarus testbench, `make gmid` writes the gm/Id tables, `make ota-recheck` re-checks
-the OTA against Cc, output-stage length and tail current at every corner, `make switch-sweep`
-and `make buffer-dc` record the switch on-resistance and the test buffer's input range, and
-`make sc-network` types out circuit/sc_network.spice from the coefficient script, `make layout`
-draws the ota, sc_network and the biquad core that joins them in Magic into build/layout (their
-sign-off is `signoff run` on signoff/ota.toml, signoff/sc_network.toml and signoff/biquad.toml),
-`make layout-png` redraws the layout pictures in doc, and
-`make cpu-time` times one filter run at ss_cold with tie cells and with testctl's gates.
-`make layout` draws the OTA in Magic from the kit's device generators into
-build/layout/ota.gds, which signoff/ota.toml judges (DRC, LVS, extraction and an open-loop
-margin row on the extracted netlist). `make ota-variants` writes the simulated views of the
-OTA (circuit/ota_estimated.spice with estimated wire loads, benches/ota_sweep.spice for the
-re-check) from circuit/ota.spice.
+| target | what it does |
+|---|---|
+| `make bench BENCH=thd CORNER=ss_cold` | any bench at one corner |
+| `make signoff` | every configuration in signoff/ |
+| `make logic` | synthesises testctl and compiles its RTL for d_cosim |
+| `make logic-sim` | testctl's Icarus testbench |
+| `make layout` | draws ota, sc_network and the biquad core into build/layout |
+| `make layout-png`, `make layout-png-ota` | redraw the layout pictures in doc |
+| `make crossings` | each block's shortest bench at the five crossings (run with -j5) |
+| `make mismatch-30` | corner_gain and offset with 30 samples at tt and ss_cold |
+| `make cpu-time` | wall time of each run of the last signoff run of corbi.toml |
+| `make cpu-time-gates` | one filter run at ss_cold with tie cells and with testctl's gates |
+| `make gmid`, `make ota-recheck`, `make ota-variants` | gm/Id tables, the OTA re-check over Cc, output length and tail current, and its sweep copy |
+| `make switch-sweep`, `make buffer-dc` | switch on-resistance and the test buffer's input range |
+| `make sc-network` | types out circuit/sc_network.spice from the coefficient script |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this design flow, which runs every bench
 at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the open list,
-signoff/pending, which CI prints. The project also needs ngspice, Yosys, Icarus Verilog, Tcl
-with tcllib and the sky130A PDK under PDK_ROOT.
+signoff/pending, which CI prints. The project also needs ngspice (with its Icarus
+co-simulation library), Yosys, Icarus Verilog, Magic, KLayout's Python module, Tcl with tcllib
+and the sky130A PDK under PDK_ROOT.
 
 ## Layout of the repository
 
@@ -157,9 +189,8 @@ with tcllib and the sky130A PDK under PDK_ROOT.
 | circuit | one subcircuit a file: ota, sc_network, bias, clkgen, testmux, testbuf, then biquad and corbi |
 | benches | ngspice decks, one a bench, and their fixtures |
 | logic | testctl in SystemVerilog, its testbench and the synthesis scripts |
-| layout | Magic Tcl scripts of the drawn blocks and the common-centroid placement |
-| tools | Tcl scripts for coefficients, gm/Id tables, netlists and bench figures |
-| layout | Magic Tcl scripts that draw the layout from the kit's device generators |
-| tests | tests of the Tcl measurements, with their cases |
+| layout | Magic Tcl scripts that draw the blocks from the kit's device generators |
+| tools | Tcl scripts for coefficients, gm/Id tables, netlists, bench figures and tables |
+| tests | tests of the Tcl measurements, with their cases and planted faults |
 | doc | design notes, the design review, design failures and recorded tables |
-| signoff | the configuration, the copy of the locked limits and the open list |
+| signoff | the configurations, the copy of the locked limits and the open list |
