@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, and again
 later for two cases found in the plan and the specification (R12 and R13). Each finding is
 listed with its failing case, severity, fix and the test or run that covers it. Results name
-the run that made them. All figures are on the schematic. "Signoff run" names one
-``signoff run signoff/corbi.toml`` of the circuit at commit c6c11f1, every bench at tt,
-ss_cold and ff_hot, which ended SIGNOFF OPEN.
+the run that made them, and whether it was on the schematic or on the extracted core.
+"Signoff run" without a commit names one ``signoff run signoff/corbi.toml`` of the circuit at
+commit c6c11f1 on the schematic, every bench at tt, ss_cold and ff_hot, which ended SIGNOFF
+OPEN.
 
 Findings
 --------
@@ -169,6 +170,9 @@ Findings
        held p2 with the mux on vout at 125 C, and the lowest of all held states is 78.2
        degrees (ota_stb, ff_hot, schematic). At ss_cold the lowest is 90.2 degrees, and
        OTA2's lowest is 91.0 degrees in held p1 at 125 C (ota_stb, ss_cold, schematic).
+       With the extracted ota and sc_network the lowest of all held states is 75.6 degrees,
+       at ff_hot and 125 C, and the drift is 0.224 mV at worst (ota_stb and filter, signoff
+       run of commit 0f3abbe).
    * - R14
      - THD at tt was -56.2 dBc, almost all second harmonic. The ADC's switch opened at the
        read edge and kicked vout by 2.05 mV at 0.30 V, and p1e opened 0.5 ns later, so both
@@ -179,7 +183,8 @@ Findings
      - thd at every corner, schematic and extracted; the design note THD and the ADC's
        sampling kick.
      - -77.9 dBc at tt, -73.1 dBc at ss_cold and -75.4 dBc at ff_hot (thd, one schematic
-       run a corner). The extracted core is not drawn yet.
+       run a corner). With the extracted ota and sc_network, -80.0 dBc at tt, -70.6 dBc at
+       ss_cold and -73.7 dBc at ff_hot (thd, signoff run of commit 0f3abbe).
    * - R15
      - testbuf held a 0 V source inside the product subcircuit, so that the stability bench
        could break its loop there. It is an ideal element in the IP, and LVS refuses it once
@@ -188,8 +193,8 @@ Findings
      - testbuf has a feedback input fb, which corbi ties to pad. buffer_stb breaks the loop
        between pad and fb in the bench.
      - buffer_stb at every corner and temperature.
-     - 77.2 degrees at worst at tt (125 C) on the schematic (buffer_stb, tt); the other
-       corners are in the README's results.
+     - 74.1 degrees at worst, at ff_hot and 125 C (buffer_stb, schematic, signoff run of
+       commit 0f3abbe).
    * - R16
      - .ci/run took 101 minutes against the 30-minute aim, with CI refusing a landing at
        120 minutes. chip (60 CPU minutes at tt) and the three startup runs, all with
@@ -201,8 +206,9 @@ Findings
        the flops flip at ss_cold (doc/testctl_flop_upset.rst).
      - doc/cpu_time.rst from one signoff run; .ci/run wall time.
      - On the schematic, chip took 152 s of CPU at tt and startup 249 s at ss_cold (one run
-       each), against 60 minutes and about 33 minutes before; pad gain -0.0165 dB. The run
-       times with the extracted core and the .ci/run wall time are in doc/cpu_time.rst.
+       each), against 60 minutes and about 33 minutes before; pad gain -0.0165 dB. With the
+       extracted ota and sc_network, .ci/run of commit 0f3abbe took 2400 s (40 minutes) on
+       8 cores, and chip read 0.0003 dB (doc/cpu_time.rst).
    * - R17
      - When the ADC's switch closes, its reset charge lands on vout. In the first trial at the
        end of p2 it landed 0.5 ns before p1e ended the sampling of K4 and K6.
@@ -251,4 +257,7 @@ Findings
      - 4 CPU minutes a run on the schematic and 5 with the extracted core; CI in 30 minutes
        on the schematic and 40 at most with the extracted core.
      - doc/cpu_time.rst from one signoff run; .ci/run wall time.
-     - See doc/cpu_time.rst.
+     - Met on the schematic but for supply (531 s). With the extracted core every
+       whole-circuit run takes 10 to 20 minutes (filter at ss_cold 1196 s of wall time in the
+       .ci/run of commit 0f3abbe), because the extracted OTA and network carry 2.4 times the
+       device work per time point. The budget is open (signoff/pending, doc/cpu_time.rst).
