@@ -2,7 +2,7 @@
 # outside CI; the passive crossings come from signoff/crossings/crossings.toml.
 # make -j5 crossings runs the five side by side.
 CROSSINGS_DIR := build/crossings
-CROSSINGS_BENCHES := ota_ac ota_stb buffer_stb testpath switch_sweep testctl_alone biquad
+CROSSINGS_BENCHES := ota_ac ota_stb buffer_stb testpath testctl_alone biquad
 CROSSINGS_CONFIG := signoff/crossings/crossings.toml
 CROSSINGS_JOBS ?= 2
 
@@ -22,13 +22,24 @@ $(CROSSINGS_DIR)/%.log: logic layout
 	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 0 --out $(CROSSINGS_DIR)/$* \
 	    $(firstword $(crossing_args_$*)) $(CROSSINGS_BENCHES) $(wordlist 2,9,$(crossing_args_$*)) > $@ 2>&1
 
-crossings: $(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing).log)
+# the switch sweep probes the switches' devices by name, which the extracted network renumbers
+$(CROSSINGS_DIR)/%_switches.log: logic layout
+	@mkdir -p $(CROSSINGS_DIR)
+	-$(SIGNOFF) sim -j 1 --samples 0 --schematic --out $(CROSSINGS_DIR)/$*_switches \
+	    $(firstword $(crossing_args_$*)) switch_sweep $(wordlist 2,9,$(crossing_args_$*)) > $@ 2>&1
+
+crossings: $(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing).log $(CROSSINGS_DIR)/$(crossing)_switches.log)
 	tclsh tools/crossings_table.tcl doc/tables/crossings.rst \
-	    "ss, 1.62 V, -40 C, res and cap high" $(CROSSINGS_DIR)/slow_cold.log \
-	    "ss, 1.62 V, 125 C, res and cap high" $(CROSSINGS_DIR)/slow_hot.log \
-	    "ff, 1.62 V, 125 C, res and cap low" $(CROSSINGS_DIR)/fast_hot_low.log \
-	    "ss, 1.62 V, -40 C, res and cap low" $(CROSSINGS_DIR)/ss_passive_low.log \
-	    "ff, 1.98 V, 125 C, res and cap high" $(CROSSINGS_DIR)/ff_passive_high.log
+	    "ss, 1.62 V, -40 C, res and cap high" $(CROSSINGS_DIR)/slow_cold.log biquad \
+	    "ss, 1.62 V, 125 C, res and cap high" $(CROSSINGS_DIR)/slow_hot.log biquad \
+	    "ff, 1.62 V, 125 C, res and cap low" $(CROSSINGS_DIR)/fast_hot_low.log biquad \
+	    "ss, 1.62 V, -40 C, res and cap low" $(CROSSINGS_DIR)/ss_passive_low.log biquad \
+	    "ff, 1.98 V, 125 C, res and cap high" $(CROSSINGS_DIR)/ff_passive_high.log biquad \
+	    "Switches, ss, 1.62 V, -40 C, res and cap high" $(CROSSINGS_DIR)/slow_cold_switches.log switch_sweep \
+	    "Switches, ss, 1.62 V, 125 C, res and cap high" $(CROSSINGS_DIR)/slow_hot_switches.log switch_sweep \
+	    "Switches, ff, 1.62 V, 125 C, res and cap low" $(CROSSINGS_DIR)/fast_hot_low_switches.log switch_sweep \
+	    "Switches, ss, 1.62 V, -40 C, res and cap low" $(CROSSINGS_DIR)/ss_passive_low_switches.log switch_sweep \
+	    "Switches, ff, 1.98 V, 125 C, res and cap high" $(CROSSINGS_DIR)/ff_passive_high_switches.log switch_sweep
 	cat doc/tables/crossings.rst
 
 # corner_gain and offset with 30 mismatch samples at tt and ss_cold, outside CI, which keeps the

@@ -12,9 +12,9 @@ sc-network:
 # on-resistance of the signal gates at tt, ss_cold and ss at 125 C, recorded as a table
 switch-sweep:
 	@mkdir -p $(SWITCH_DIR) doc/tables
-	$(SIGNOFF) sim $(CONFIG) switch_sweep --corner tt > $(SWITCH_DIR)/tt.txt
-	$(SIGNOFF) sim $(CONFIG) switch_sweep --corner ss_cold > $(SWITCH_DIR)/ss_cold.txt
-	$(SIGNOFF) sim $(CONFIG) switch_sweep --corner ss_cold --at temp=125 > $(SWITCH_DIR)/ss_hot.txt
+	$(SIGNOFF) sim --schematic $(CONFIG) switch_sweep --corner tt > $(SWITCH_DIR)/tt.txt
+	$(SIGNOFF) sim --schematic $(CONFIG) switch_sweep --corner ss_cold > $(SWITCH_DIR)/ss_cold.txt
+	$(SIGNOFF) sim --schematic $(CONFIG) switch_sweep --corner ss_cold --at temp=125 > $(SWITCH_DIR)/ss_hot.txt
 	@for run in tt ss_cold ss_hot; do \
 	    grep -Eq 'ron_c_ns=[-0-9.eE+]+' $(SWITCH_DIR)/$$run.txt || { echo "switch-sweep: no ron_c_ns in $(SWITCH_DIR)/$$run.txt"; exit 1; }; \
 	done

@@ -1,10 +1,11 @@
 # doc/tables/crossings.rst from the logs of make crossings
-# usage: tclsh tools/crossings_table.tcl OUTPUT LABEL LOG ?LABEL LOG ...?
+# usage: tclsh tools/crossings_table.tcl OUTPUT LABEL LOG BENCHES ?LABEL LOG BENCHES ...?
+# BENCHES lists, with commas, the benches without a row whose figure lines are reported
 
 namespace eval crossings {}
 
-# rows as signoff sim prints them, and the figure lines of the benches that have no row
-proc crossings::read_log {path} {
+# rows as signoff sim prints them, and the figure lines of the named benches that have no row
+proc crossings::read_log {path benches} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -17,7 +18,11 @@ proc crossings::read_log {path} {
                 error "$path: cannot read the row line '$line'"
             }
             lappend rows [list $name $status $value $unit $limit [string trim $where]]
-        } elseif {[regexp {^(biquad|switch_sweep) ([^:]+): (.+)$} $line -> bench where values]} {
+        } elseif {[regexp {^([a-z0-9_]+) ([^:]+): (.+)$} $line -> bench where values]
+                && $bench in $benches} {
+            if {![regexp {^[a-z0-9_]+=[-+0-9.eE]+(, [a-z0-9_]+=[-+0-9.eE]+)*$} $values]} {
+                error "$path: $bench did not print its figures: $values"
+            }
             lappend figures [list $bench [string trim $where] [string map {", " " "} $values]]
         }
     }
@@ -30,10 +35,12 @@ proc crossings::read_log {path} {
 proc crossings::write_table {output runs} {
     set lines {}
     lappend lines "Crossings" "=========" ""
-    lappend lines "Schematic, made by ``make crossings``: each block's shortest bench once at each crossing," \
-        "with no mismatch sample. A row's figure is its worst over the temperatures the row names." ""
-    foreach {label path} $runs {
-        lassign [read_log $path] rows figures
+    lappend lines "Made by ``make crossings``: each block's shortest bench once at each crossing, with" \
+        "no mismatch sample, on the extracted ota and sc_network as signoff/corbi.toml simulates" \
+        "them, and the switch sweep on the schematic, since it probes the switches' devices by name." \
+        "A row's figure is its worst over the temperatures the row names." ""
+    foreach {label path benches} $runs {
+        lassign [read_log $path [split $benches ,]] rows figures
         lappend lines $label [string repeat - [string length $label]] ""
         if {[llength $rows] > 0} {
             lappend lines ".. list-table::" "   :header-rows: 1" "" \
@@ -55,8 +62,8 @@ proc crossings::write_table {output runs} {
 }
 
 proc crossings::main {arguments} {
-    if {[llength $arguments] < 3 || [llength $arguments] % 2 != 1} {
-        error "usage: crossings_table.tcl OUTPUT LABEL LOG ?LABEL LOG ...?"
+    if {[llength $arguments] < 4 || [llength $arguments] % 3 != 1} {
+        error "usage: crossings_table.tcl OUTPUT LABEL LOG BENCHES ?LABEL LOG BENCHES ...?"
     }
     write_table [lindex $arguments 0] [lrange $arguments 1 end]
 }
