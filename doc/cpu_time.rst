@@ -71,7 +71,13 @@ core (biquad.toml)     ff_hot              434          3      1244
 ====================== =================== ============ ====== =============
 
 Every other bench took under 5 s a run. That .ci/run took 2400 s (40 minutes) of wall time,
-against 40 minutes at most with the extracted core. The per-run budgets of 5 minutes and
+against 40 minutes at most with the extracted core.
+
+A second .ci/run, of commit 4953f1c, ran while the crossings and the 30-sample mismatch runs
+(about eight more ngspice processes) shared the machine. It took 3476 s, and thd at ss_cold
+and the three startup runs passed the 30 minute time-out (supply took 1781 s and thd at tt
+1474 s). The whole-circuit benches now have a 60 minute time-out, which a run alone on the
+machine (20 minutes at most in the first .ci/run) stays well inside. The per-run budgets of 5 minutes and
 10 minutes are missed by every whole-circuit bench with the extracted core, and stand on the
 open list (signoff/pending).
 

@@ -208,7 +208,9 @@ Findings
      - On the schematic, chip took 152 s of CPU at tt and startup 249 s at ss_cold (one run
        each), against 60 minutes and about 33 minutes before; pad gain -0.0165 dB. With the
        extracted ota and sc_network, .ci/run of commit 0f3abbe took 2400 s (40 minutes) on
-       8 cores, and chip read 0.0003 dB (doc/cpu_time.rst).
+       8 cores, and chip read 0.0003 dB (doc/cpu_time.rst). A second .ci/run, of commit
+       4953f1c, with sweeps sharing the machine, took 3476 s and timed out four runs at
+       30 minutes; the long benches now have a 60 minute time-out.
    * - R17
      - When the ADC's switch closes, its reset charge lands on vout. In the first trial at the
        end of p2 it landed 0.5 ns before p1e ended the sampling of K4 and K6.

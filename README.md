@@ -103,11 +103,15 @@ Every figure is from the `signoff run` of each configuration inside one .ci/run 
 0f3abbe on a clean clone, worst over tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and
 ff_hot (ff, 1.98 V, 125 C, res and cap low). "Extracted" means the drawn ota and sc_network
 were extracted (capacitance only) and the other blocks simulated from their schematics with
-estimated wire loads. The verdicts were SIGNOFF PASS for ota, sc_network and biquad. corbi
-printed SIGNOFF FAIL, because its planted resistor fault was not caught: the fault's build did
-not redraw the OTA that corbi.toml simulates extracted. The build now redraws it, and one run
-of ota_stb on the patched copy at ss_cold misses ota_pm (50.2 deg at -40 C). Every binding row
-was met; only the rows on the open list (signoff/pending) were open.
+estimated wire loads. The verdicts were SIGNOFF PASS for ota, sc_network and biquad. Every
+binding row of corbi was met and only the rows on the open list (signoff/pending) were open,
+but corbi printed SIGNOFF FAIL, because its planted resistor fault was not caught: the fault's
+build did not redraw the OTA that corbi.toml simulates extracted. The build now redraws it.
+
+A second .ci/run, of commit 4953f1c, caught that fault (faults PASS) and printed the same
+figures for every row that finished, but ended SIGNOFF FAIL on time-outs: thd at ss_cold and the three startup
+runs passed the 30 minute limit while two sweeps outside CI shared the machine. The
+whole-circuit benches now have a 60 minute time-out. No .ci/run has been made since.
 
 | row | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
@@ -141,8 +145,9 @@ estimate that integrates each OTA's wideband noise in unity gain up to 1 GHz; a 
 folds that noise differently, and no transient noise run has checked by how much. It stays
 on the open list.
 
-That .ci/run took 2400 s (40 minutes) of wall time on 8 cores, with the four configurations
-run side by side. The longest single runs were the filter at ss_cold (1196 s) and startup at
+The first .ci/run took 2400 s (40 minutes) of wall time on 8 cores, with the four
+configurations run side by side, and the second 3476 s (58 minutes) with the sweeps beside
+it. In the first, the longest single runs were the filter at ss_cold (1196 s) and startup at
 ss_cold (1113 s), over the plan's 10 minutes a run, which stands on the open list
 (doc/cpu_time.rst). The crossings and 30-sample mismatch runs outside CI are in
 doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
