@@ -42,3 +42,15 @@ buffer-dc:
 	  echo "=========================== ============"; \
 	} > doc/tables/buffer_dc.rst
 	cat doc/tables/buffer_dc.rst
+
+# the benches of the rows logic_bench, logic_reset, flow_slack and flow_violations, outside signoff
+.PHONY: logic-bench logic-reset flow
+
+logic-bench:
+	tclsh tools/icarus_bench.tcl failures logic/corbi_tb.f +model_params=model/nominal.params
+
+logic-reset:
+	tclsh tools/icarus_bench.tcl unknown_outputs logic/testctl_reset_tb.f
+
+flow:
+	tclsh tools/testctl_flow.tcl

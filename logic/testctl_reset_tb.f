@@ -1,0 +1,3 @@
+logic/timescale.sv
+logic/testctl.sv
+logic/testctl_reset_tb.sv

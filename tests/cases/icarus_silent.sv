@@ -1,0 +1,3 @@
+module icarus_silent;
+    initial $finish;
+endmodule
