@@ -59,6 +59,9 @@ kit's SPICE subcircuits. Benches that do not need the controller use circuit/tes
 which holds the four outputs low with conb_1 tie cells. ``make logic-sim`` runs the Icarus
 testbench logic/testctl_tb.sv through the four codes, two skewed pin changes and an
 asynchronous reset, and fails on any unknown output or broken sequence rule.
+The self-checking bench around the corbi-level model, the reset test and the OpenROAD flow of
+testctl are described in the notes Corbi-level model and logic benches, and Test controller
+through the OpenROAD flow.
 
 The gate netlist was run once in ngspice at tt outside the benches, with the pins changed 70 ns
 apart from 00 to 11 and later to 10. sel_vcm closed 1.65 us (13.2 cycles) after the last pin

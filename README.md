@@ -137,7 +137,15 @@ whole-circuit benches now have a 60 minute time-out. No .ci/run has been made si
 | output noise, estimate from .noise (stretch) | at most 200 uV | 508 uV, missed | ff_hot | extracted | noise |
 | OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.97 mV | tt | extracted | offset |
 | model gain, model against transistors | | not built | | | rnm, model |
-| testctl bench, reset, flow slack and violations | | not built | | | logic, reset, flow |
+| testctl bench around the corbi-level model | none failed | 0 of 1220 checks | tt | RTL and model (stand-in filter model) | logic |
+| unknown outputs of testctl after reset | none | 0 of 1708 samples | tt | RTL | reset |
+| testctl slack, setup and hold, slow and fast Liberty | at least 0 ns | 0.102 ns | fast, hold | routed | flow |
+| testctl router and antenna violations | none | 0 | | routed | flow |
+
+The four testctl rows come from one `signoff sim` run of each of the benches logic, reset
+and flow, not from a .ci/run. The logic bench ran against a stand-in filter model with the
+interface of biquad_model, since the filter model was not yet in the project
+(the notes Corbi-level model and logic benches, and Test controller through the OpenROAD flow).
 
 The filter is read at the end of p2 (doc/thd_adc_kick.rst), which gives 24.6 dB at 2 MHz from
 the coefficients, against 28.1 dB for a held input. The noise figure is a held-phase .noise
@@ -168,6 +176,8 @@ The tests, which .ci/run calls:
 | `make signoff` | every configuration in signoff/ |
 | `make logic` | synthesises testctl and compiles its RTL for d_cosim |
 | `make logic-sim` | testctl's Icarus testbench |
+| `make logic-bench`, `make logic-reset` | the self-checking bench around the corbi-level model, and testctl's reset test |
+| `make flow` | testctl through the stock OpenROAD flow, with its slack and violations |
 | `make layout` | draws ota, sc_network and the biquad core into build/layout |
 | `make layout-png`, `make layout-png-ota` | redraw the layout pictures in doc |
 | `make crossings` | each block's shortest bench at the five crossings (run with -j5) |
@@ -184,8 +194,8 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the open list,
 signoff/pending, which CI prints. The project also needs ngspice (with its Icarus
-co-simulation library), Yosys, Icarus Verilog, Magic, KLayout's Python module, Tcl with tcllib
-and the sky130A PDK under PDK_ROOT.
+co-simulation library), Yosys, Icarus Verilog, Magic, KLayout's Python module, Tcl with tcllib,
+the sky130A PDK under PDK_ROOT, and OpenROAD with its stock flow scripts under FLOW_HOME.
 
 ## Layout of the repository
 
@@ -193,7 +203,8 @@ and the sky130A PDK under PDK_ROOT.
 |---|---|
 | circuit | one subcircuit a file: ota, sc_network, bias, clkgen, testmux, testbuf, then biquad and corbi |
 | benches | ngspice decks, one a bench, and their fixtures |
-| logic | testctl in SystemVerilog, its testbench and the synthesis scripts |
+| logic | testctl in SystemVerilog, its testbenches, the synthesis scripts and the OpenROAD flow settings |
+| model | the corbi-level real-number model and its test-path model |
 | layout | Magic Tcl scripts that draw the blocks from the kit's device generators |
 | tools | Tcl scripts for coefficients, gm/Id tables, netlists, bench figures and tables |
 | tests | tests of the Tcl measurements, with their cases and planted faults |
