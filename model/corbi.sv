@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module corbi_model (
     input  real  vin,
     output real  vout,

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module testpath_model #(
     parameter real SLEW_V_PER_US  = 2.0,
     parameter real UNITY_GAIN_MHZ = 5.0,
