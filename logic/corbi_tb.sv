@@ -114,12 +114,8 @@ module corbi_tb;
 
     // the node on the pad, or a pad that is left alone in normal mode
     task automatic expect_pad(input string name);
-        real start;
-        realtime began;
         logic stayed_off;
         logic [1:0] other;
-        began = $realtime;
-        start = pad;
         stayed_off = 1'b1;
         while ($realtime - last_pin_change < WAIT_NS) begin
             #(1.0);
