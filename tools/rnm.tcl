@@ -1,0 +1,289 @@
+# command benches of the model: block runs of ota and sc_network at the corner, the model's
+# parameters from them, the model in Icarus on the filter bench's record and, for the model
+# bench, the whole filter on transistors on a short record beside it
+# usage: tclsh tools/rnm.tcl rnm|model
+
+source [file join [file dirname [file normalize [info script]]] model.tcl]
+
+namespace eval rnm {
+    # wire loads that circuit/biquad.spice and circuit/corbi.spice add outside the extracted cells
+    variable outside_wire {x1 5e-15 x2 5e-15 v1 25e-15 vout 25e-15}
+
+    # the adc's sampling capacitor in benches/fixture.spice
+    variable adc_size 22
+
+    # OTAs measured at once, one for each phase load
+    variable loads {1_int 1_hold 2_int 2_hold}
+
+    # the model bench's CPU time is summed over this many repeats of its short record,
+    # because one record takes about as long as the timer's resolution
+    variable repeats 20
+}
+
+proc rnm::env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc rnm::emit {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# one ngspice run in the bench's folder; returns its log and CPU time
+proc rnm::ngspice {deck} {
+    set log [file rootname $deck].log
+    set status [catch {exec /usr/bin/time -f "cpu_seconds %U %S" ngspice -b $deck -o $log 2>@1} output]
+    set text ""
+    if {[file readable $log]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+    }
+    if {$status} {
+        error "ngspice failed on [file tail $deck]: $output\n[string range $text end-2000 end]"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error|.*\mfailed\M|.*timestep too small|.*singular matrix)} $line]} {
+            error "ngspice reported a problem on [file tail $deck]: $line"
+        }
+    }
+    if {![regexp {cpu_seconds (\S+) (\S+)} $output -> user system]} {
+        error "no CPU time from ngspice on [file tail $deck]"
+    }
+    return [list $text [expr {$user + $system}]]
+}
+
+proc rnm::figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        error "the run printed no $name"
+    }
+    return $value
+}
+
+proc rnm::header {title} {
+    set lines [list $title]
+    lappend lines ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"
+    return $lines
+}
+
+proc rnm::write {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    puts $channel ".end"
+    close $channel
+}
+
+# unit and adc capacitors, and the OTA input capacitance with the output held at vcm.
+# The input pin sees the pair's gate to its tail and to the mirror diode; in the integrator the
+# other input is the virtual ground, whose drain node moves little, so this stands for both.
+proc rnm::capacitors {} {
+    variable adc_size
+    set lines [header "CORBI rnm: unit and adc capacitors, OTA input capacitance"]
+    lappend lines \
+        "vunit unit_top 0 dc 0 ac 1" \
+        "xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5" \
+        "vadc adc_top 0 dc 0 ac 1" \
+        "xadc adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=$adc_size l=$adc_size" \
+        "vsupply vdd 0 {vdd}" \
+        "vcommon vcm 0 {vcm}" \
+        "vinput inp 0 dc {vcm} ac 1" \
+        "ibias ib 0 {iref}" \
+        "xdut inp inn out ib vdd 0 ota" \
+        "lservo out inn 1e6" \
+        "cservo inn vcm 1" \
+        "cload out 0 1p" \
+        ".control" \
+        "op" \
+        "let out_dc = v(out) - v(vcm)" \
+        "echo \"out_offset_v = \$&out_dc\"" \
+        "ac lin 1 1meg 1meg" \
+        "let unit = abs(imag(i(vunit)))/(2*pi*1e6)" \
+        "let adc = abs(imag(i(vadc)))/(2*pi*1e6)" \
+        "let input = abs(imag(i(vinput)))/(2*pi*1e6)" \
+        "echo \"unit_f = \$&unit\"" \
+        "echo \"adc_f = \$&adc\"" \
+        "echo \"cin_f = \$&input\"" \
+        ".endc"
+    write capacitors.sp $lines
+    set text [lindex [ngspice capacitors.sp] 0]
+    if {abs([figure $text out_offset_v]) > 0.02} {
+        error "the OTA output sits [figure $text out_offset_v] V from vcm in the capacitance run"
+    }
+    dict create unit [figure $text unit_f] adc [figure $text adc_f] cin [figure $text cin_f]
+}
+
+# open-loop gain of one OTA a phase load, output servoed to vcm as in benches/ota_ac.sp
+proc rnm::otas {phase_loads} {
+    variable loads
+    set lines [header "CORBI rnm: OTA gain and unity-gain frequency in each phase load"]
+    lappend lines "vsupply vdd 0 {vdd}" "vcommon vcm 0 {vcm}" "vinput inp 0 dc {vcm} ac 1"
+    foreach name $loads {
+        lappend lines \
+            "ibias_$name ib_$name 0 {iref}" \
+            "xota_$name inp inn_$name out_$name ib_$name vdd 0 ota" \
+            "lservo_$name out_$name inn_$name 1e6" \
+            "cservo_$name inn_$name vcm 1" \
+            [format "cload_%s out_%s 0 %.6g" $name $name [dict get $phase_loads $name]]
+    }
+    lappend lines ".control" "op"
+    foreach name $loads {
+        lappend lines "let offset_$name = v(out_$name) - v(vcm)" "echo \"offset_$name = \$&offset_$name\""
+    }
+    lappend lines "ac dec 40 1 10g"
+    foreach name $loads {
+        lappend lines \
+            "let gain_$name = db(v(out_$name)/(v(inp) - v(inn_$name)))" \
+            "meas ac dc_$name find gain_$name at=10" \
+            "meas ac ugf_$name when gain_$name=0" \
+            "echo \"gain_$name = \$&dc_$name\"" \
+            "echo \"ugf_$name = \$&ugf_$name\""
+    }
+    lappend lines ".endc"
+    write otas.sp $lines
+    set text [lindex [ngspice otas.sp] 0]
+    set result [dict create]
+    foreach name $loads {
+        if {abs([figure $text offset_$name]) > 0.02} {
+            error "OTA $name sits [figure $text offset_$name] V from vcm"
+        }
+        dict set result gain_$name [figure $text gain_$name]
+        dict set result ugf_$name [figure $text ugf_$name]
+    }
+    return $result
+}
+
+# block runs at the corner, then the parameter file
+proc rnm::parameters {path} {
+    variable outside_wire
+    set capacitors [capacitors]
+    set network [model::network_capacitance [env SIGNOFF_NETLIST] [dict get $capacitors unit]]
+    set cin [dict get $capacitors cin]
+
+    set params [dict create]
+    foreach {name array} {ca_f ca cb_f cb c1_f k1 c2_f k2 c4_f k4 c5_f k5 c6_f k6} {
+        dict set params $name [dict get $network $array]
+    }
+    dict set params cx1_f [expr {[dict get $network quiet_x1] + [dict get $outside_wire x1] + $cin}]
+    dict set params cx2_f [expr {[dict get $network quiet_x2] + [dict get $outside_wire x2] + $cin}]
+    dict set params cr14_f [dict get $network quiet_right14]
+    dict set params cr56_f [dict get $network quiet_right56]
+    dict set params phase_s $model::phase_s
+
+    set cv1 [expr {[dict get $network load_v1] + [dict get $outside_wire v1]}]
+    set cvout [expr {[dict get $network load_vout] + [dict get $outside_wire vout]}]
+    set phase_loads [model::phase_loads $params $cv1 $cvout [dict get $capacitors adc]]
+    set otas [otas $phase_loads]
+    foreach name {1_int 1_hold 2_int 2_hold} {
+        lassign [split $name _] ota phase
+        dict set params gain${ota}_${phase}_db [dict get $otas gain_$name]
+        dict set params ugf${ota}_${phase}_hz [dict get $otas ugf_$name]
+    }
+
+    model::write_params $path $params [list "from block runs of ota and sc_network at [env SIGNOFF_CORNER]"]
+
+    emit unit_ff [expr {1e15 * [dict get $capacitors unit]}]
+    emit cin_ff [expr {1e15 * $cin}]
+    foreach array {ca cb k1 k2 k4 k5 k6} {
+        emit units_$array [dict get $network units_$array]
+    }
+    foreach name {ca_f cb_f c1_f c2_f c4_f c5_f c6_f cx1_f cx2_f cr14_f cr56_f} {
+        emit [string range $name 0 end-2]_ff [expr {1e15 * [dict get $params $name]}]
+    }
+    foreach name {1_int 1_hold 2_int 2_hold} {
+        lassign [split $name _] ota phase
+        emit load${ota}_${phase}_pf [expr {1e12 * [dict get $phase_loads $name]}]
+        emit gain${ota}_${phase}_db [dict get $params gain${ota}_${phase}_db]
+        emit ugf${ota}_${phase}_mhz [expr {1e-6 * [dict get $params ugf${ota}_${phase}_hz]}]
+    }
+    emit k6_ratio [expr {[dict get $params c6_f] / [dict get $params cb_f]}]
+    return $params
+}
+
+# the whole filter on transistors, the filter bench's circuit with the short two-tone record
+proc rnm::transistors {} {
+    set lines [header "CORBI model: 500 kHz and 2 MHz tones read where clk starts to rise"]
+    foreach file {benches/fixture.spice circuit/biquad.spice circuit/corbi.spice circuit/testctl_ties.spice} {
+        lappend lines ".include [file join $model::root $file]"
+    }
+    lassign [lindex $model::short_tones 0] f1 a1
+    lassign [lindex $model::short_tones 1] f2 a2
+    lappend lines \
+        "vdd vdd 0 {vdd}" \
+        "vtone1 source tone2 sin(0 $a1 $f1)" \
+        "vtone2 tone2 0 sin({vcm} $a2 $f2)" \
+        "rin source vin 1k" \
+        "vrst rst_n 0 {vdd}" \
+        "vtm0 tm0 0 0" \
+        "vtm1 tm1 0 0" \
+        "xdut vin vout vcm iref clk rst_n tm0 tm1 pad vdd 0 corbi" \
+        "xsurround vcm iref clk vout pad vdd 0 surround" \
+        ".option method=gear" \
+        ".control" \
+        "save v(clk) v(vout) v(source)" \
+        "tran 0.5n $model::short_stop 0 2n" \
+        "wrdata whole.txt v(clk) v(vout) v(source)" \
+        ".endc"
+    write whole.sp $lines
+    lassign [ngspice whole.sp] text cpu
+    return [list [model::short_figures whole.txt] $cpu]
+}
+
+proc rnm::main {bench} {
+    variable repeats
+    if {$bench ni {rnm model}} {
+        error "usage: rnm.tcl rnm|model"
+    }
+    cd [env SIGNOFF_DIR]
+    set vcm [env SIGNOFF_VCM]
+
+    parameters model.params
+    set compiled [model::compile .]
+
+    set cpu [model::run $compiled model.params $model::filter_tones $model::filter_stop filter.txt 2.5 $vcm]
+    dict for {name value} [model::filter_figures filter.txt] {
+        emit $name $value
+    }
+    emit model_cpu_s $cpu
+    if {$bench eq "rnm"} {
+        return
+    }
+
+    set model_cpu 0.0
+    for {set run 0} {$run < $repeats} {incr run} {
+        set model_cpu [expr {$model_cpu + [model::run $compiled model.params $model::short_tones \
+            $model::short_stop short.txt 2.5 $vcm]}]
+    }
+    set model_cpu [expr {$model_cpu / $repeats}]
+    set model_gains [model::short_figures short.txt]
+    lassign [transistors] transistor_gains transistor_cpu
+
+    set model_500k [dict get $model_gains gain_500k_db]
+    set model_2m [dict get $model_gains gain_2m_db]
+    set transistor_500k [dict get $transistor_gains gain_500k_db]
+    set transistor_2m [dict get $transistor_gains gain_2m_db]
+    emit model_gain_500k_db $model_500k
+    emit transistor_gain_500k_db $transistor_500k
+    emit model_gain_2m_db $model_2m
+    emit transistor_gain_2m_db $transistor_2m
+    emit error_db [expr {abs($model_500k - $transistor_500k)}]
+    emit error_2m_db [expr {abs($model_2m - $transistor_2m)}]
+    emit model_short_cpu_s $model_cpu
+    emit transistor_cpu_s $transistor_cpu
+    if {$model_cpu <= 0} {
+        error "the model's CPU time on the short record reads zero"
+    }
+    emit speedup [expr {$transistor_cpu / $model_cpu}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1 || [catch {rnm::main [lindex $argv 0]} message]} {
+        if {[llength $argv] != 1} {
+            set message "usage: rnm.tcl rnm|model"
+        }
+        puts stderr "rnm: $message"
+        exit 1
+    }
+}
