@@ -172,8 +172,20 @@ proc model::network_capacitance {netlist unit_f} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
-    if {![regexp -nocase {\n\.subckt\s+sc_network\s[^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
-        error "$netlist holds no sc_network"
+    set body {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.subckt\s+sc_network\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 2
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {$inside != 2} {
+        error "$netlist holds no complete sc_network"
     }
 
     set pairs [dict create]
@@ -183,7 +195,7 @@ proc model::network_capacitance {netlist unit_f} {
         dict set wiring $name 0.0
     }
     set wire [dict create]
-    foreach line [split $body "\n"] {
+    foreach line $body {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0 || [string match {[*+.]*} [lindex $fields 0]]} {
             continue
