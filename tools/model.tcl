@@ -259,6 +259,11 @@ proc model::network_capacitance {netlist unit_f} {
     return $result
 }
 
+# gap between the model's gain and the transistors' gain, in dB
+proc model::agreement {model transistors} {
+    expr {abs($model - $transistors)}
+}
+
 proc model::lookup {table key} {
     expr {[dict exists $table $key] ? [dict get $table $key] : 0.0}
 }

@@ -268,8 +268,8 @@ proc rnm::main {bench} {
     emit transistor_gain_500k_db $transistor_500k
     emit model_gain_2m_db $model_2m
     emit transistor_gain_2m_db $transistor_2m
-    emit error_db [expr {abs($model_500k - $transistor_500k)}]
-    emit error_2m_db [expr {abs($model_2m - $transistor_2m)}]
+    emit error_db [model::agreement $model_500k $transistor_500k]
+    emit error_2m_db [model::agreement $model_2m $transistor_2m]
     emit model_short_cpu_s $model_cpu
     emit transistor_cpu_s $transistor_cpu
     if {$model_cpu <= 0} {
