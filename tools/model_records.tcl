@@ -51,6 +51,43 @@ proc records::sweep {compiled params name tones bins} {
     return [model::tone_gains $table $start $stop $count $bins]
 }
 
+# amplitude of every bin from 1 to just under nyquist, as bin level pairs
+proc records::spectrum {samples} {
+    set result {}
+    for {set bin 1} {2 * $bin < [llength $samples]} {incr bin} {
+        lappend result $bin [waveform::amplitude $samples $bin]
+    }
+    return $result
+}
+
+# levels in dB relative to the carrier's bin; an empty bin reads -400 dB
+proc records::relative {levels carrier_bin} {
+    if {![dict exists $levels $carrier_bin] || [dict get $levels $carrier_bin] <= 0} {
+        error "the carrier at bin $carrier_bin is missing or zero"
+    }
+    set carrier [dict get $levels $carrier_bin]
+    set result {}
+    dict for {bin level} $levels {
+        lappend result $bin [expr {$level > 0 ? 20 * log10($level / $carrier) : -400.0}]
+    }
+    return $result
+}
+
+# the highest bin outside the skipped ones, as {bin dB}
+proc records::largest_other {relative skip} {
+    set best {}
+    dict for {bin dbc} $relative {
+        if {$bin in $skip} continue
+        if {$best eq {} || $dbc > [lindex $best 1]} {
+            set best [list $bin $dbc]
+        }
+    }
+    if {$best eq {}} {
+        error "no bin outside the tones"
+    }
+    return $best
+}
+
 proc records::main {corner params run} {
     variable fs
     variable count
@@ -97,22 +134,14 @@ proc records::main {corner params run} {
     set out [figures::sampled $wave vout $edges]
     set mean [waveform::mean $out]
     set out [lmap value $out {expr {$value - $mean}}]
-    set carrier [waveform::amplitude $out $tone_bin]
-    set spur 0.0
-    set spur_bin 0
+    set levels [spectrum $out]
     set channel [open [file join $folder spectrum_bins_$corner.txt] w]
-    for {set bin 1} {2 * $bin < $spectrum_count} {incr bin} {
-        set level [waveform::amplitude $out $bin]
-        puts $channel [format "%.6g %.3f" [expr {$bin * $fs / $spectrum_count}] \
-            [expr {20 * log10(max($level, 1e-300) / $carrier)}]]
-        if {$bin != $tone_bin && $bin != $adjacent_bin && $level > $spur} {
-            set spur $level
-            set spur_bin $bin
-        }
+    foreach {bin dbc} [relative $levels $tone_bin] {
+        puts $channel [format "%.6g %.3f" [expr {$bin * $fs / $spectrum_count}] $dbc]
     }
     close $channel
-    set adjacent_dbc [waveform::db [expr {[waveform::amplitude $out $adjacent_bin] / $carrier}]]
-    set spur_dbc [expr {$spur > 0 ? 20 * log10($spur / $carrier) : -400.0}]
+    set adjacent_dbc [dict get [relative $levels $tone_bin] $adjacent_bin]
+    lassign [largest_other [relative $levels $tone_bin] [list $tone_bin $adjacent_bin]] spur_bin spur_dbc
 
     # table
     set lines {}
