@@ -177,6 +177,8 @@ The tests, which .ci/run calls:
 | `make gmid`, `make ota-recheck`, `make ota-variants` | gm/Id tables, the OTA re-check over Cc, output length and tail current, and its sweep copy |
 | `make switch-sweep`, `make buffer-dc` | switch on-resistance and the test buffer's input range |
 | `make sc-network` | types out circuit/sc_network.spice from the coefficient script |
+| `make model-params` | writes model/nominal.params from the unit counts with an ideal OTA |
+| `make model-records CORNER=tt` | the rnm bench at the corner, then the model's frequency response, image response and spectrum (doc/tables/model_tt.rst) |
 
 ## Sign-off
 
@@ -194,6 +196,7 @@ and the sky130A PDK under PDK_ROOT.
 | circuit | one subcircuit a file: ota, sc_network, bias, clkgen, testmux, testbuf, then biquad and corbi |
 | benches | ngspice decks, one a bench, and their fixtures |
 | logic | testctl in SystemVerilog, its testbench and the synthesis scripts |
+| model | the real-number model of the biquad, its tone testbench and its nominal parameters |
 | layout | Magic Tcl scripts that draw the blocks from the kit's device generators |
 | tools | Tcl scripts for coefficients, gm/Id tables, netlists, bench figures and tables |
 | tests | tests of the Tcl measurements, with their cases and planted faults |
