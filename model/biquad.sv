@@ -27,7 +27,16 @@ module biquad_model (
     real x1, x2;
     logic ready = 1'b0;
 
+    // vin as OTA 2's output sees it in each phase, through the loop's pole
+    real tau2_int, tau2_hold;
+    real vin_seen_int, vin_seen_hold;
+    real vin_last;
+    real update_time;
+
     localparam real PI = 3.14159265358979323846;
+
+    // vin is taken as a straight line between updates up to a clock period apart, else as held
+    localparam real RAMP_LIMIT = 125e-9;
 
     string params_path;
 
@@ -111,6 +120,8 @@ module biquad_model (
         residue1_hold = residue(ugf1_hold, ca / (ca + cx1));
         residue2_int = residue(ugf2_int, (cb + c6) / (cb + c2 + c5 + c6 + cx2 + cr56));
         residue2_hold = residue(ugf2_hold, cb / (cb + c2 + cx2));
+        tau2_int = (cb + c2 + c5 + c6 + cx2 + cr56) / (2.0 * PI * ugf2_int * (cb + c6));
+        tau2_hold = (cb + c2 + cx2) / (2.0 * PI * ugf2_hold * cb);
 
         // start from rest at vcm
         q1 = 0.0;
@@ -120,10 +131,33 @@ module biquad_model (
         x2 = 0.0;
         v1_start = 0.0;
         vout_start = 0.0;
+        vin_last = vin - vcm;
+        vin_seen_int = vin_last;
+        vin_seen_hold = vin_last;
+        update_time = $realtime * 1e-9;
         v1 = vcm;
         vout = vcm;
         ready = 1'b1;
     end
+
+    // a single pole driven by start + ramp t for span seconds
+    function automatic real pole(input real seen, input real start, input real ramp,
+                                 input real span, input real tau);
+        return start + ramp * (span - tau) + (seen - start + ramp * tau) * $exp(-span / tau);
+    endfunction
+
+    task automatic follow_vin();
+        real now, span, ramp;
+        now = $realtime * 1e-9;
+        span = now - update_time;
+        if (span > 0.0) begin
+            ramp = span <= RAMP_LIMIT ? (vin - vcm - vin_last) / span : 0.0;
+            vin_seen_int = pole(vin_seen_int, vin_last, ramp, span, tau2_int);
+            vin_seen_hold = pole(vin_seen_hold, vin_last, ramp, span, tau2_hold);
+            update_time = now;
+        end
+        vin_last = vin - vcm;
+    endtask
 
     // settled outputs from the charge balance, x = -v/gain at the virtual ground
 
@@ -155,13 +189,15 @@ module biquad_model (
     // end of p1 (falling clk): vin sampled onto k1, vout onto k4, p1e opens right56 and right14
     always @(negedge clk) if (ready) begin : end_of_p1
         real u, v1_end, vout_end;
+        follow_vin();
         u = vin - vcm;
 
         v1_end = v1_held();
         v1_end = v1_end + (v1_start - v1_end) * residue1_hold;
         x1 = (q1 + ca * v1_end) / (ca + cx1);
 
-        vout_end = vout_integrated(u, v1_end);
+        // the output lags vin through k2, and x2 holds the difference
+        vout_end = vout_integrated(vin_seen_int, v1_end);
         vout_end = vout_end + (vout_start - vout_end) * residue2_int;
         x2 = (q2 + (cb + c6) * vout_end + c2 * u + c5 * v1_end) / (cb + c2 + c5 + c6 + cx2 + cr56);
 
@@ -172,19 +208,20 @@ module biquad_model (
         v1_start = v1_end;
         vout_start = vout_end;
         v1 = vcm + v1_transfer();
-        vout = vcm + vout_held(u);
+        vout = vcm + vout_held(vin_seen_hold);
     end
 
     // end of p2 (rising clk, the read edge): vin seen by k2 at this instant
     always @(posedge clk) if (ready) begin : end_of_p2
         real u, v1_end, vout_end;
+        follow_vin();
         u = vin - vcm;
 
         v1_end = v1_transfer();
         v1_end = v1_end + (v1_start - v1_end) * residue1_int;
         x1 = (q1 + q14 + ca * v1_end) / (ca + cx1 + c1 + c4 + cr14);
 
-        vout_end = vout_held(u);
+        vout_end = vout_held(vin_seen_hold);
         vout_end = vout_end + (vout_start - vout_end) * residue2_hold;
         x2 = (q2 + cb * vout_end + c2 * u) / (cb + c2 + cx2);
 
@@ -200,10 +237,11 @@ module biquad_model (
 
     // between the edges vout follows the continuous vin through k2, as the circuit does
     always @(vin) if (ready) begin
+        follow_vin();
         if (clk === 1'b0)
-            vout = vcm + vout_held(vin - vcm);
+            vout = vcm + vout_held(vin_seen_hold);
         else if (clk === 1'b1)
-            vout = vcm + vout_integrated(vin - vcm, v1 - vcm);
+            vout = vcm + vout_integrated(vin_seen_int, v1 - vcm);
     end
 
 endmodule

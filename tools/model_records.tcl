@@ -46,7 +46,7 @@ proc records::sweep {compiled params name tones bins} {
     variable count
     variable fs
     set table [file join $::records::folder $name.txt]
-    model::run $compiled $params $tones [stop $count] $table 62.5
+    model::run $compiled $params $tones [stop $count] $table 2.5
     set stop [expr {$start + $count / $fs}]
     return [model::tone_gains $table $start $stop $count $bins]
 }
@@ -127,7 +127,7 @@ proc records::main {corner params run} {
     set adjacent_bin [expr {int(round(2e6 * $spectrum_count / $fs))}]
     set table [file join $folder spectrum_$corner.txt]
     model::run $compiled $params [list [list [expr {$tone_bin * $fs / $spectrum_count}] 0.3] \
-        [list [expr {$adjacent_bin * $fs / $spectrum_count}] 0.1]] [stop $spectrum_count] $table 62.5
+        [list [expr {$adjacent_bin * $fs / $spectrum_count}] 0.1]] [stop $spectrum_count] $table 2.5
     set wave [waveform::read_columns $table {phase vout source}]
     set edges [waveform::window_edges [figures::read_edges $wave] $start \
         [expr {$start + $spectrum_count / $fs}] $spectrum_count]

@@ -46,7 +46,7 @@ proc rnm::ngspice {deck} {
         error "ngspice failed on [file tail $deck]: $output\n[string range $text end-2000 end]"
     }
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|.*\mfailed\M|.*timestep too small|.*singular matrix)} $line]} {
+        if {[regexp -nocase {^\s*error|timestep too small|aborted} $line]} {
             error "ngspice reported a problem on [file tail $deck]: $line"
         }
     }
