@@ -147,8 +147,9 @@ proc records::main {corner params run} {
     set lines {}
     set title "Model records at $corner"
     lappend lines $title [string repeat = [string length $title]] ""
-    lappend lines "Made by \`\`make model-records CORNER=$corner\`\` on the real-number model with the" \
-        "parameters of $run. Gains are of vout read at the read edge over vin." ""
+    lappend lines "Made by tools/model_records.tcl, which \`\`make model-records CORNER=$corner\`\` calls, on" \
+        "the real-number model with the parameters of $run." \
+        "Gains are of vout read at the read edge over vin." ""
     lappend lines "Frequency response" "------------------" ""
     lappend lines "The whole sweep, $count read samples a run, is in build/model/response_$corner.txt." ""
     lappend lines "========== =========" "f (kHz)    gain (dB)" "========== ========="
