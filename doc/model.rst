@@ -142,7 +142,7 @@ Results
 -------
 
 Every figure below comes from ``signoff sim signoff/corbi.toml BENCH --corner X --samples 0``
-at the commit that added the model's lag, with the extracted ota and sc_network. rnm's
+at commit 76fbb95, with the extracted ota and sc_network. rnm's
 gain is relative to 50 kHz on the filter bench's record. The model bench's gains are absolute,
 on its short record, and its transistor runs also hold the schematics of bias, clkgen,
 testmux and testbuf.
@@ -182,10 +182,11 @@ Records
 records with its parameters: the frequency response from 10 kHz to 3.99 MHz in 10 kHz bins
 (build/model/response_CORNER.txt, lines of frequency in Hz and gain in dB), the image
 response to inputs at 8 MHz - f and 8 MHz + f read at f, and a 4096-sample spectrum. Each
-writes doc/tables/model_CORNER.rst, or the failure if a run fails. Above 2 MHz the
-response rises again (-22.6 dB at 3.99 MHz), and the images near the clock pass with under
-1 dB of loss at low f, because the switched branch samples vin at the end of p1 and the
-unswitched branch sees it at the read edge.
+writes doc/tables/model_CORNER.rst, or the failure if a run fails. The tables for tt,
+ss_cold and ff_hot hold the parameters of the rnm runs above. Above 2 MHz the response rises
+again (-23.0 dB to -23.3 dB at 3.99 MHz), and images near the clock pass with about 0.93 dB of
+loss at low f. The filter gives no image rejection of its own, because both of its input
+branches sample vin.
 
 Planted fault
 -------------
@@ -193,6 +194,7 @@ Planted fault
 tests/faults/integrating_caps_swapped.patch stores ca and cb the wrong way round in the
 coefficient script, so ca gets 38 units and cb 33. The netlist and the layout are both
 rebuilt from it and agree, so LVS passes. The rnm bench reads the swapped arrays from the
-extraction, and its 500 kHz gain falls to -4.43 dB (rnm, tt, patched copy) against
+extraction, and its 500 kHz gain falls to -4.42 dB (rnm, tt, patched copy of commit
+76fbb95) against
 -3.5 dB to -2.5 dB. One unit more or less in k6 moves the gain by only 0.3 dB to 0.5 dB, which
 the row cannot tell from the design.
