@@ -136,7 +136,8 @@ whole-circuit benches now have a 60 minute time-out. No .ci/run has been made si
 | core gain at 500 kHz (biquad.toml) | -3.5 dB to -2.5 dB | -3.109 dB | ss_cold | extracted core | core |
 | output noise, estimate from .noise (stretch) | at most 200 uV | 508 uV, missed | ff_hot | extracted | noise |
 | OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.97 mV | tt | extracted | offset |
-| model gain, model against transistors | | not built | | | rnm, model |
+| model gain at 500 kHz, parameters from block runs | -3.5 dB to -2.5 dB | -3.139 dB | ff_hot, signoff sim | model on extracted blocks | rnm |
+| model against transistors, gain at 500 kHz | at most 0.3 dB | 0.037 dB | ff_hot, signoff sim | model and extracted | model |
 | testctl bench, reset, flow slack and violations | | not built | | | logic, reset, flow |
 
 The filter is read at the end of p2 (doc/thd_adc_kick.rst), which gives 24.6 dB at 2 MHz from
