@@ -1,5 +1,3 @@
-// Every voltage inside the model is taken about vcm, and every charge is the charge that the
-// capacitors hold on the side of the virtual-ground node named.
 module biquad_model (
     input  logic clk,   // p1 while high, p2 while low
     input  real  vin,
@@ -18,7 +16,7 @@ module biquad_model (
     // settling residue of each OTA in each phase
     real residue1_int, residue1_hold, residue2_int, residue2_hold;
 
-    // state
+    // state, with voltages taken about vcm and charges on the virtual-ground side of each plate
     real q1;        // x1 with ca and cx1
     real q14;       // right14 with k1 and k4, sampled at the end of p1
     real q2;        // x2 with cb, k2 and cx2

@@ -1,6 +1,3 @@
-// Drives biquad_model with a sum of tones and writes what it reads as a wrdata table
-// (time clk time vout time vin), two rows at each clock edge, so the bench scripts can read it
-// as they read an ngspice run.
 module biquad_tb;
 
     localparam real PERIOD = 125.0;   // ns, 8 MHz
@@ -54,6 +51,8 @@ module biquad_tb;
             $fatal(1, "biquad_tb: %s holds no tone", tones_path);
     endtask
 
+    // rows as ngspice's wrdata writes them (time clk time vout time vin), so the bench scripts
+    // find the read edge in a 1 ns clk ramp and take the row just before it
     task automatic write_row(input real time_ns, input real clock);
         $fdisplay(table_file, "%.6e %.4f %.6e %.12e %.6e %.12e",
             time_ns * 1e-9, clock, time_ns * 1e-9, vout, time_ns * 1e-9, source(time_ns));
