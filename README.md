@@ -136,16 +136,12 @@ whole-circuit benches now have a 60 minute time-out. No .ci/run has been made si
 | core gain at 500 kHz (biquad.toml) | -3.5 dB to -2.5 dB | -3.109 dB | ss_cold | extracted core | core |
 | output noise, estimate from .noise (stretch) | at most 200 uV | 508 uV, missed | ff_hot | extracted | noise |
 | OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.97 mV | tt | extracted | offset |
-| model gain, model against transistors | | not built | | | rnm, model |
+| model gain at 500 kHz, parameters from block runs | -3.5 dB to -2.5 dB | -3.139 dB | ff_hot, signoff sim | model on extracted blocks | rnm |
+| model against transistors, gain at 500 kHz | at most 0.3 dB | 0.037 dB | ff_hot, signoff sim | model and extracted | model |
 | testctl bench around the corbi-level model | none failed | 0 of 1220 checks | tt | RTL and model (stand-in filter model) | logic |
 | unknown outputs of testctl after reset | none | 0 of 1708 samples | tt | RTL | reset |
 | testctl slack, setup and hold, slow and fast Liberty | at least 0 ns | 0.102 ns | fast, hold | routed | flow |
 | testctl router and antenna violations | none | 0 | | routed | flow |
-
-The four testctl rows come from one `signoff sim` run of each of the benches logic, reset
-and flow, not from a .ci/run. The logic bench ran against a stand-in filter model with the
-interface of biquad_model, since the filter model was not yet in the project
-(the notes Corbi-level model and logic benches, and Test controller through the OpenROAD flow).
 
 The filter is read at the end of p2 (doc/thd_adc_kick.rst), which gives 24.6 dB at 2 MHz from
 the coefficients, against 28.1 dB for a held input. The noise figure is a held-phase .noise
@@ -187,6 +183,8 @@ The tests, which .ci/run calls:
 | `make gmid`, `make ota-recheck`, `make ota-variants` | gm/Id tables, the OTA re-check over Cc, output length and tail current, and its sweep copy |
 | `make switch-sweep`, `make buffer-dc` | switch on-resistance and the test buffer's input range |
 | `make sc-network` | types out circuit/sc_network.spice from the coefficient script |
+| `make model-params` | writes model/nominal.params from the unit counts with an ideal OTA |
+| `make model-records CORNER=tt` | the rnm bench at the corner, then the model's frequency response, image response and spectrum (doc/tables/model_tt.rst) |
 
 ## Sign-off
 
@@ -204,7 +202,7 @@ the sky130A PDK under PDK_ROOT, and OpenROAD with its stock flow scripts under F
 | circuit | one subcircuit a file: ota, sc_network, bias, clkgen, testmux, testbuf, then biquad and corbi |
 | benches | ngspice decks, one a bench, and their fixtures |
 | logic | testctl in SystemVerilog, its testbenches, the synthesis scripts and the OpenROAD flow settings |
-| model | the corbi-level real-number model and its test-path model |
+| model | the real-number model: the biquad, the test path, the corbi level, a tone testbench and the nominal parameters |
 | layout | Magic Tcl scripts that draw the blocks from the kit's device generators |
 | tools | Tcl scripts for coefficients, gm/Id tables, netlists, bench figures and tables |
 | tests | tests of the Tcl measurements, with their cases and planted faults |
