@@ -191,10 +191,11 @@ branches sample vin.
 Planted fault
 -------------
 
-tests/faults/integrating_caps_swapped.patch stores ca and cb the wrong way round in the
-coefficient script, so ca gets 38 units and cb 33. The netlist and the layout are both
-rebuilt from it and agree, so LVS passes. The rnm bench reads the swapped arrays from the
-extraction, and its 500 kHz gain falls to -4.42 dB (rnm, tt, patched copy of commit
-76fbb95) against
--3.5 dB to -2.5 dB. One unit more or less in k6 moves the gain by only 0.3 dB to 0.5 dB, which
-the row cannot tell from the design.
+tests/faults/k5_count_slip.patch types k5's unit count from n4 instead of n5 in the
+coefficient script, so k5 gets 9 units in place of 29. The ratio check ran on n5 before the
+slip, so the script still types out the netlist, the layout script draws the same 9 units and
+LVS passes. The rnm bench reads the short array from the extraction, and its 500 kHz gain falls
+to -14.8 dB (rnm, tt, patched copy of commit 81577e2 with the model merged) against -3.5 dB to
+-2.5 dB. One unit more or less in k6 moves the gain by only 0.3 dB to 0.5 dB, which the row
+cannot tell from the design. Storing ca and cb the wrong way round was also tried on a copy
+and gives -4.42 dB, but it changes two counts rather than one.
