@@ -1,5 +1,5 @@
 # figures of the whole-circuit benches from vout sampled at the read edge
-# usage: tclsh tools/bench_figures.tcl filter|thd|startup|chip|testctl_alone|powerup ?waveform file?
+# usage: tclsh tools/bench_figures.tcl filter|response|thd|startup|chip|testctl_alone|powerup ?waveform file?
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -52,6 +52,19 @@ proc figures::filter {path} {
         set drift [expr {max($drift, abs($late - $before))}]
     }
     emit settle_drift_mv [expr {1000.0 * $drift}]
+}
+
+# eleven tones on 50 kHz bins of 160 samples, each output against the source at its own bin
+proc figures::response {path} {
+    set wave [waveform::read_columns $path {phase vout source}]
+    set edges [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
+    set out [sampled $wave vout $edges]
+    set in [sampled $wave source $edges]
+
+    foreach bin {1 4 8 10 12 16 24 30 40 60 70} {
+        set gain [expr {[waveform::amplitude $out $bin] / [waveform::amplitude $in $bin]}]
+        emit gain_${bin}_db [waveform::db $gain]
+    }
 }
 
 # 100 kHz over two periods after 5 us: bin 2 of 160 samples
@@ -150,10 +163,10 @@ proc figures::powerup {path} {
 
 proc figures::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: bench_figures.tcl filter|thd|startup|chip|testctl_alone|powerup ?waveform file?"
+        error "usage: bench_figures.tcl filter|response|thd|startup|chip|testctl_alone|powerup ?waveform file?"
     }
     set bench [lindex $arguments 0]
-    if {$bench ni {filter thd startup chip testctl_alone powerup}} {
+    if {$bench ni {filter response thd startup chip testctl_alone powerup}} {
         error "unknown bench $bench"
     }
     if {[llength $arguments] == 2} {
