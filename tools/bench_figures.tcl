@@ -1,5 +1,5 @@
 # figures of the whole-circuit benches from vout sampled at the read edge
-# usage: tclsh tools/bench_figures.tcl filter|response|thd|startup|chip|testctl_alone|powerup ?waveform file?
+# usage: tclsh tools/bench_figures.tcl filter|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -65,6 +65,19 @@ proc figures::response {path} {
         set gain [expr {[waveform::amplitude $out $bin] / [waveform::amplitude $in $bin]}]
         emit gain_${bin}_db [waveform::db $gain]
     }
+}
+
+# rms of vout at 200 read edges from 5 us, about their mean, with only the injected noise driving it
+proc figures::noise_check {path} {
+    set wave [waveform::read_columns $path {phase vout source}]
+    set edges [waveform::window_edges [read_edges $wave] 5e-6 30e-6 200]
+    set out [sampled $wave vout $edges]
+    set mean [waveform::mean $out]
+    set sum 0.0
+    foreach value $out {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    emit out_noise_uvrms [expr {1e6 * sqrt($sum / [llength $out])}]
 }
 
 # 100 kHz over two periods after 5 us: bin 2 of 160 samples
@@ -163,10 +176,10 @@ proc figures::powerup {path} {
 
 proc figures::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: bench_figures.tcl filter|response|thd|startup|chip|testctl_alone|powerup ?waveform file?"
+        error "usage: bench_figures.tcl filter|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?"
     }
     set bench [lindex $arguments 0]
-    if {$bench ni {filter response thd startup chip testctl_alone powerup}} {
+    if {$bench ni {filter response noise_check thd startup chip testctl_alone powerup}} {
         error "unknown bench $bench"
     }
     if {[llength $arguments] == 2} {

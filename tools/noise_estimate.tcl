@@ -1,11 +1,14 @@
 # sampled output noise of the biquad at the read edge, an estimate from .noise and kT/C
-# usage: tclsh tools/noise_estimate.tcl          (as the noise bench, under signoff)
-#        tclsh tools/noise_estimate.tcl LOG NETLIST TEMP_C   (recompute from a finished run)
+# usage: tclsh tools/noise_estimate.tcl ?check?   (as the noise or noise_check_held bench, under signoff)
+#        tclsh tools/noise_estimate.tcl LOG NETLIST TEMP_C ?check?   (recompute from a finished run)
+# check replaces the otas' own noise by the 10 kohm sources of benches/noise_check_held.spice and
+# leaves out kT/C, to compare with the transient of bench noise_check
 
 namespace eval noise {
     variable boltzmann 1.380649e-23
     variable cycles 400
     variable sources {switch_k14 switch_k56 ota1_p1 ota1_p2 ota2_p1 ota2_p2}
+    variable devices {sampled {ota1 {.xota1. .xbias.} ota2 {.xota2. .xbias.}} check {ota1 rinject1 ota2 rinject2}}
 }
 
 # unit capacitors of sc_network, counted by the nets on their plates
@@ -240,14 +243,15 @@ proc noise::group_variance {devices patterns} {
 
 # the otas' own noise at their inputs in each held phase, and the x-node parasitic from the
 # ratio of output to input noise in the hold phase, where only the feedback cap (and k2) load x
-proc noise::ota_noise {analyses counts unit} {
+proc noise::ota_noise {analyses counts unit {mode sampled}} {
+    variable devices
     foreach label {x1_p1 v1_p1 x1_p2 x2_p1 x2_p2 vout_p2} {
         if {![dict exists $analyses $label]} {
             error "analysis $label is missing from the noise log"
         }
     }
-    set ota1 {.xota1. .xbias.}
-    set ota2 {.xota2. .xbias.}
+    set ota1 [dict get $devices $mode ota1]
+    set ota2 [dict get $devices $mode ota2]
     set variance [dict create \
         ota1_p1 [group_variance [dict get $analyses x1_p1] $ota1] \
         ota1_p2 [group_variance [dict get $analyses x1_p2] $ota1] \
@@ -268,13 +272,18 @@ proc noise::emit {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc noise::report {log netlist temp_c unit} {
+proc noise::report {log netlist temp_c unit {mode sampled}} {
     set counts [capacitors $netlist]
-    set ota [ota_noise [parse_log $log] $counts $unit]
+    set ota [ota_noise [parse_log $log] $counts $unit $mode]
     set caps [farads $counts $unit [dict get $ota cp1] [dict get $ota cp2]]
     set parts [budget $caps $temp_c $ota]
 
-    puts "estimate of the sampled output noise at the read edge (kT/C and held-phase .noise), not a noise simulation"
+    if {$mode eq "check"} {
+        set parts [dict remove $parts switch_k14 switch_k56]
+        puts "estimate for the injected 10 kohm sources alone, without kT/C, to compare with bench noise_check"
+    } else {
+        puts "estimate of the sampled output noise at the read edge (kT/C and held-phase .noise), not a noise simulation"
+    }
     puts [format "unit capacitor %.2f fF, x1 parasitic %.0f fF, x2 parasitic %.0f fF" \
         [expr {$unit * 1e15}] [expr {[dict get $caps cp1] * 1e15}] [expr {[dict get $caps cp2] * 1e15}]]
     set total 0.0
@@ -287,16 +296,20 @@ proc noise::report {log netlist temp_c unit} {
 }
 
 # the held leaves in each phase, with .noise read at both otas' inputs and outputs
-proc noise::write_deck {path root header netlist} {
+proc noise::write_deck {path root header netlist {mode sampled}} {
     set channel [open $path w]
     puts $channel "CORBI noise: held-phase .noise of each ota and the unit capacitor"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
     puts $channel ".include $root/benches/fixture.spice"
     puts $channel ".param phase1=1 tap=0"
-    puts $channel ".include $root/benches/held.spice"
-    puts $channel "vtie1 inn1 x1 0"
-    puts $channel "vtie2 inn2 x2 0"
+    if {$mode eq "check"} {
+        puts $channel ".include $root/benches/noise_check_held.spice"
+    } else {
+        puts $channel ".include $root/benches/held.spice"
+        puts $channel "vtie1 inn1 x1 0"
+        puts $channel "vtie2 inn2 x2 0"
+    }
     puts $channel "vunit unit_top 0 dc 0 ac 1"
     puts $channel "xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
     puts $channel ".option sparse"
@@ -333,7 +346,7 @@ proc noise::unit_from_log {path} {
     return $unit
 }
 
-proc noise::bench {} {
+proc noise::bench {{mode sampled}} {
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
         if {![info exists env($name)]} {
@@ -344,7 +357,7 @@ proc noise::bench {} {
     set dir $env(SIGNOFF_DIR)
     set deck [file join $dir noise_held.sp]
     set log [file join $dir noise_held.log]
-    write_deck $deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+    write_deck $deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $mode
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "ngspice failed on $deck: $message"
     }
@@ -354,18 +367,23 @@ proc noise::bench {} {
     if {[regexp -line -nocase {^error.*$} $text line]} {
         error "ngspice reported: $line"
     }
-    report $log $env(SIGNOFF_NETLIST) $env(SIGNOFF_TEMP) [unit_from_log $log]
+    report $log $env(SIGNOFF_NETLIST) $env(SIGNOFF_TEMP) [unit_from_log $log] $mode
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
+        set mode sampled
+        if {[lindex $argv end] eq "check"} {
+            set mode check
+            set argv [lrange $argv 0 end-1]
+        }
         if {[llength $argv] == 3} {
             lassign $argv log netlist temp
-            noise::report $log $netlist $temp [noise::unit_from_log $log]
+            noise::report $log $netlist $temp [noise::unit_from_log $log] $mode
         } elseif {[llength $argv] == 0} {
-            noise::bench
+            noise::bench $mode
         } else {
-            error "usage: noise_estimate.tcl ?LOG NETLIST TEMP_C?"
+            error "usage: noise_estimate.tcl ?LOG NETLIST TEMP_C? ?check?"
         }
     } message]} {
         puts stderr "noise_estimate: $message"
