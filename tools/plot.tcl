@@ -141,12 +141,12 @@ proc plot::line {figureName points color label {dash {}}} {
     }
 }
 
-proc plot::markers {figureName points color label} {
+proc plot::markers {figureName points color label {radius 4}} {
     upvar 1 $figureName figure
     foreach point $points {
         lassign $point px py
-        add figure [format "<circle cx=\"%.1f\" cy=\"%.1f\" r=\"4\" fill=\"%s\"/>" \
-            [x $figure $px] [y $figure $py] $color]
+        add figure [format "<circle cx=\"%.1f\" cy=\"%.1f\" r=\"%.1f\" fill=\"%s\"/>" \
+            [x $figure $px] [y $figure $py] $radius $color]
     }
     if {$label ne ""} {
         dict lappend figure legend [list $label $color marker {}]
@@ -310,9 +310,10 @@ proc plot::response {out runs} {
     foreach dir $runs {
         set corner [file tail $dir]
         set color [lindex $colors $index]
-        set points [response_points [read_figures [run_file $dir run.log]]]
+        set points [response_points [read_figures [run_file $dir post.log]]]
+        # markers shrink from corner to corner, so points that coincide stay visible
         line figure $points $color ""
-        markers figure $points $color "$corner, transistors"
+        markers figure $points $color "$corner, transistors" [expr {6.5 - 1.5 * $index}]
 
         set model [file join build model response_$corner.txt]
         if {[file readable $model]} {
@@ -330,7 +331,7 @@ proc plot::thd {out dir} {
     set wave [waveform::read_columns [run_file $dir thd.txt] {phase vout source}]
     set edges [waveform::window_edges [figures::read_edges $wave] 5e-6 25e-6 160]
     set spectrum [spectrum_dbc [figures::sampled $wave vout $edges] 2]
-    set figures [read_figures [run_file $dir run.log]]
+    set figures [read_figures [run_file $dir post.log]]
     set title "CORBI output spectrum, 0.6 Vpp at 100 kHz, [file tail $dir] (extracted core)"
     if {[dict exists $figures thd_dbc]} {
         append title [format ", THD %.1f dBc" [dict get $figures thd_dbc]]
