@@ -9,7 +9,7 @@ namespace eval plot {
     variable height 500
     variable left 80
     variable right 30
-    variable top 45
+    variable top 60
     variable bottom 60
     variable colors {#1f5fa8 #c8402a #2a8a3e #7a4fa0 #b07d12}
 }
@@ -166,7 +166,7 @@ proc plot::stems {figureName points color} {
 }
 
 # a labelled vertical marker, such as an event in time
-proc plot::event {figureName at label} {
+proc plot::event {figureName at label {row 0}} {
     variable top
     variable height
     variable bottom
@@ -175,7 +175,7 @@ proc plot::event {figureName at label} {
     add figure [format "<line x1=\"%.1f\" y1=\"%d\" x2=\"%.1f\" y2=\"%d\" stroke=\"#777777\" stroke-opacity=\"1\" stroke-dasharray=\"5,4\"/>" \
         $column $top $column [expr {$height - $bottom}]]
     add figure [format "<text x=\"%.1f\" y=\"%d\" font-size=\"13\" fill=\"#444444\">%s</text>" \
-        [expr {$column + 4}] [expr {$top + 16}] [escape $label]]
+        [expr {$column + 4}] [expr {$top + 16 + 18 * $row}] [escape $label]]
 }
 
 proc plot::ticks {low high scale} {
@@ -250,14 +250,18 @@ proc plot::svg {figure} {
 
     # titles
     append out [format "<text x=\"%d\" y=\"%d\" font-size=\"16\" text-anchor=\"middle\">%s</text>\n" \
-        [expr {$width / 2}] 26 [escape [dict get $figure title]]]
+        [expr {$width / 2}] 24 [escape [dict get $figure title]]]
     append out [format "<text x=\"%d\" y=\"%d\" font-size=\"14\" text-anchor=\"middle\">%s</text>\n" \
         [expr {($left + $plotRight) / 2}] [expr {$height - 16}] [escape [dict get $figure xlabel]]]
-    append out [format "<text x=\"18\" y=\"%d\" font-size=\"14\" text-anchor=\"middle\" transform=\"rotate(-90 18 %d)\">%s</text>\n" \
-        [expr {($top + $plotBottom) / 2}] [expr {($top + $plotBottom) / 2}] [escape [dict get $figure ylabel]]]
+    # ImageMagick's own renderer drops rotated text, so the y label sits above its axis
+    append out [format "<text x=\"10\" y=\"%d\" font-size=\"14\">%s</text>\n" \
+        [expr {$top - 10}] [escape [dict get $figure ylabel]]]
 
-    # legend, top right inside the frame
+    # legend, top right inside the frame unless the figure asks for the bottom
     set row [expr {$top + 20}]
+    if {[dict exists $figure legend_at] && [dict get $figure legend_at] eq "bottom"} {
+        set row [expr {$plotBottom - 20 * [llength [dict get $figure legend]] + 8}]
+    }
     foreach entry [dict get $figure legend] {
         lassign $entry text color kind dash
         set start [expr {$plotRight - 250}]
@@ -336,40 +340,47 @@ proc plot::thd {out dir} {
     if {[dict exists $figures thd_dbc]} {
         append title [format ", THD %.1f dBc" [dict get $figures thd_dbc]]
     }
-    set figure [figure $title "frequency (Hz)" "level (dBc)" {0 4e6} {-120 5}]
-    stems figure [lmap point $spectrum {list [expr {[lindex $point 0] * 50e3}] [lindex $point 1]}] #1f5fa8
+    set figure [figure $title "frequency (MHz)" "level (dBc)" {0 4} {-120 5}]
+    stems figure [lmap point $spectrum {list [expr {[lindex $point 0] * 0.05}] [lindex $point 1]}] #1f5fa8
     write $figure $out
 }
 
-# vout through the supply ramp and the overload of one startup run
+# vout through the supply ramp and the overload of one startup run: the value at each read
+# edge, over the band that vout covers within each 20 ns
 proc plot::startup {out dir} {
     set wave [waveform::read_columns [run_file $dir startup.txt] {phase vout source}]
     set times [dict get $wave time]
     set values [dict get $wave vout]
 
-    # keep the lowest and highest point of each 20 ns slot, so the clock ripple still shows
-    set points {}
+    set band {}
     set slot -1
     foreach time $times value $values {
         set this [expr {int($time / 20e-9)}]
         if {$this != $slot} {
             if {$slot >= 0} {
-                lappend points {*}[lsort -real -index 1 [list [list $lowTime $low] [list $highTime $high]]]
+                lappend band [list [expr {$slot * 0.02}] $low] [list [expr {$slot * 0.02 + 0.01}] $high]
             }
             set slot $this
-            lassign [list $value $time $value $time] low lowTime high highTime
+            set low $value
+            set high $value
         }
-        if {$value < $low} { lassign [list $value $time] low lowTime }
-        if {$value > $high} { lassign [list $value $time] high highTime }
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
     }
-    set points [lsort -real -index 0 $points]
+
+    set edges [figures::read_edges $wave]
+    set read [lmap edge $edges value [figures::sampled $wave vout $edges] {
+        list [expr {$edge * 1e6}] $value
+    }]
 
     set figure [figure "CORBI start-up and overload, [file tail $dir] (extracted core)" \
-        "time (us)" "vout (V)" {0 30} {0 1.8}]
-    line figure [lmap point $points {list [expr {[lindex $point 0] * 1e6}] [lindex $point 1]}] #1f5fa8 "vout"
-    event figure 2 "supply up"
+        "time (us)" "vout (V)" {0 30} {0 1.2}]
+    dict set figure legend_at bottom
+    line figure $band #b8c8e0 "vout, continuous"
+    line figure $read #1f5fa8 "vout at the read edge"
+    event figure 2 "supply ramp ends"
     event figure 14 "vin to vdd"
-    event figure 16 "release"
+    event figure 16 "vin released" 1
     write $figure $out
 }
 

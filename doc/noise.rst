@@ -1,0 +1,121 @@
+Output noise
+============
+
+The output noise of CORBI is the noise of vout as the ADC samples it, where clk starts to rise at
+the end of p2. ngspice has no periodic noise analysis and its devices are silent in a transient,
+so the figure is an estimate, built from kT/C and from .noise of the held circuit. The bench
+noise prints it as ``out_noise_uvrms`` and says in its log that it is an estimate.
+
+Method
+------
+
+Two kinds of source are counted. Each switched capacitor group leaves kT/C on its capacitors
+whenever its switches open. K1 and K4 share their right plate, so they are taken together as
+one charge of variance kT (C1 + C4) per phase, and K5 and K6 likewise. Each group is sampled
+once in each phase, so it puts a charge of variance 2 kT C into its integrator each clock
+period. Each OTA adds its own noise at its inverting input (x1 or x2) in each phase. That noise
+is taken from .noise of the leaves held in the phase, as in the stability bench, integrated
+from 10 Hz to 1 GHz. Only the devices of the OTA and the bias block count, because the switches'
+share is already in kT/C. Its variance is then the sampled variance at the end of that phase,
+since the integration covers the OTA's closed-loop bandwidth in that phase's load.
+
+Each source enters the charge equations of the two integrators at its own point. Integrator 1
+(v1) integrates in p2 and integrator 2 (vout) in p1, and K2 couples vin into x2 in both phases.
+The equations include a parasitic capacitance on x1 and on x2, which is found from the ratio of
+an OTA's output noise to its input noise in its hold phase. tools/noise_estimate.tcl runs the
+equations for a unit impulse of each source and sums the squares of vout at the read edges.
+By Parseval's theorem, this sum is the integral of the squared transfer over the first Nyquist
+band, so each source's output variance is its sampled variance times that sum. The same
+equations, driven by a continuous vin, give the coefficient script's response at the read edge
+to within 0.001 dB, which a test holds.
+
+The OTA terms are treated as white from one sample to the next, which is not exact for their
+1/f part. That part is about a tenth of their power (73 uV of the 229 uV of OTA2 in p2 at tt).
+
+Results
+-------
+
+The noise bench on the extracted ota and sc_network, with the other blocks on their
+schematics, gives the following (bench noise at tt, ss_cold and ff_hot, commit 9c0215d).
+Each source is its share at vout in uVrms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - kT/C of K1 and K4
+     - 71.4
+     - 58.5
+     - 88.8
+   * - kT/C of K5 and K6
+     - 56.4
+     - 46.2
+     - 70.1
+   * - OTA1 in p1 (hold)
+     - 149.6
+     - 132.1
+     - 175.8
+   * - OTA1 in p2 (integrating)
+     - 165.9
+     - 176.6
+     - 181.1
+   * - OTA2 in p1 (integrating)
+     - 132.4
+     - 120.6
+     - 152.0
+   * - OTA2 in p2 (hold, read edge)
+     - 277.3
+     - 236.4
+     - 332.2
+   * - total
+     - 390.7
+     - 353.1
+     - 458.2
+
+The stretch row output noise (at most 200 uVrms) is missed at every corner, by a factor of
+about 2. The capacitors' kT/C alone comes to 91 uV at tt, within the plan's budget of 160 uV.
+The OTAs' share is 380 uV at tt, against a planned 120 uV. It is set by each OTA's wideband
+input noise over a closed-loop bandwidth of several tens of megahertz, and OTA2's noise in its
+hold phase reaches vout directly at the read edge, with no filtering by the loop. On the
+schematic the estimate at tt is 453 uV, since the extracted wiring loads x1 and x2 and narrows
+the OTAs' bandwidth.
+
+In OTA2's input noise in the hold phase at tt (schematic), the NMOS mirror load gives 185 uV,
+the second-stage driver 105 uV, the input pair 103 uV, the nulling resistor 79 uV and the
+second-stage current source 64 uV. The mirror runs at gm/Id 16.5 against the pair's 11.8, so
+its current noise is referred to the input with a gain above 1. No design change for noise was
+made here.
+
+The held-phase estimate that this replaces added each OTA's output noise in the two held
+phases, integrated to 1 GHz, and read 367 uV to 508 uV.
+
+Cross-check by transient
+------------------------
+
+``make noise-check`` compares the estimate with a transient, on the schematic at tt. The bench
+noise_check runs the clocked leaves (sc_network, two ota, bias, clkgen and the ADC load) for
+30 us, with a gaussian trrandom source of 1 ns steps in series with each OTA's non-inverting
+input through a unity-gain VCVS. Each source is sized to the thermal noise of 10 kohm at 27 C
+(12.9 nV per root hertz), and ngspice's fixed seed makes the run repeatable. vout is read at 200
+read edges from 5 us. The bench noise_check_held gives the estimate for the same two sources:
+the held leaves carry a 10 kohm resistor in the place of each trrandom source, and only those
+resistors count. kT/C is left out of both, since the transient has no switch noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - output noise
+   * - estimate for the two 10 kohm sources (noise_check_held, tt, schematic)
+     - 182.1 uVrms
+   * - transient, 200 read edges (noise_check, tt, schematic)
+     - 175.0 uVrms
+
+The two agree within 4 %, and with 200 samples the rms of the transient has a statistical
+spread of about 5 %, so the way the estimate carries OTA noise to the read edge holds. The
+transient checks neither kT/C nor the split of each OTA's own noise between its devices, and
+it was run once, at tt on the schematic (commit 9c0215d), in 10 minutes of wall time on a
+shared machine.
