@@ -7,7 +7,6 @@
 namespace eval noise {
     variable boltzmann 1.380649e-23
     variable cycles 400
-    variable sources {switch_k14 switch_k56 ota1_p1 ota1_p2 ota2_p1 ota2_p2}
     variable devices {sampled {ota1 {.xota1. .xbias.} ota2 {.xota2. .xbias.}} check {ota1 rinject1 ota2 rinject2}}
 }
 
