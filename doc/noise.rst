@@ -80,8 +80,9 @@ about 2. The capacitors' kT/C alone comes to 91 uV at tt, within the plan's budg
 The OTAs' share is 380 uV at tt, against a planned 120 uV. It is set by each OTA's wideband
 input noise over a closed-loop bandwidth of several tens of megahertz, and OTA2's noise in its
 hold phase reaches vout directly at the read edge, with no filtering by the loop. On the
-schematic the estimate at tt is 453 uV, since the extracted wiring loads x1 and x2 and narrows
-the OTAs' bandwidth.
+schematic the estimate at tt is 453 uV. The extracted netlist puts more capacitance on x1 and
+x2 (258 fF and 338 fF, against 135 fF and 133 fF on the schematic), and the difference was not
+traced further.
 
 In OTA2's input noise in the hold phase at tt (schematic), the NMOS mirror load gives 185 uV,
 the second-stage driver 105 uV, the input pair 103 uV, the nulling resistor 79 uV and the
