@@ -39,6 +39,9 @@ extracted (capacitance only) and the other blocks simulated from their schematic
      - drawn layout
      -
 
+The response runs at tt and ss_cold were made a second time from the same deck, after commit
+e21027f, and printed the same figures to every digit.
+
 The response plot has no model curve yet, because the model's response files
 (build/model/response_CORNER.txt) were not there when it was drawn. ``make plots`` adds them
 once they exist.
