@@ -127,6 +127,8 @@ proc plot::add {figureName text} {
     dict append figure body "$text\n"
 }
 
+# every stroke carries stroke-opacity 1 after its colour, since ImageMagick's own SVG renderer
+# otherwise starts from a transparent stroke and draws no line at all
 proc plot::line {figureName points color label {dash {}}} {
     upvar 1 $figureName figure
     set coordinates {}
