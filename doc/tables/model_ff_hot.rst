@@ -2,7 +2,7 @@ Model records at ff_hot
 =======================
 
 Made by tools/model_records.tcl, which ``make model-records CORNER=ff_hot`` calls, on
-the real-number model with the parameters of the rnm bench at ff_hot (signoff sim --samples 0, extracted ota and sc_network, commit bbaba13).
+the real-number model with the parameters of the rnm bench at ff_hot (signoff sim --samples 0, extracted ota and sc_network, commit cab7f7e).
 Gains are of vout read at the read edge over vin.
 
 Frequency response

@@ -23,6 +23,11 @@ extracted (capacitance only) and the other blocks simulated from their schematic
      -
      -
      - 95dd5e6
+   * - filter_response.png, dotted curves
+     - the model with the parameters of rnm, ``make model-records``
+     - tt, ss_cold, ff_hot
+     - model, extracted blocks
+     - cab7f7e
    * - thd_spectrum.png
      - thd
      - tt
@@ -42,9 +47,9 @@ extracted (capacitance only) and the other blocks simulated from their schematic
 The response runs at tt and ss_cold were made a second time from the same deck, after commit
 e21027f, and printed the same figures to every digit.
 
-The response plot has no model curve yet, because the model's response files
-(build/model/response_CORNER.txt) were not there when it was drawn. ``make plots`` adds them
-once they exist.
+The model's curves come from build/model/response_CORNER.txt, which ``make model-records``
+writes at each corner (doc/tables/model_tt.rst, model_ss_cold.rst and model_ff_hot.rst). The
+plot was redrawn with them at commit cab7f7e from the same response runs.
 
 The response bench reads eleven 20 mV tones at 50 kHz, 200 kHz, 400 kHz, 500 kHz, 600 kHz,
 800 kHz, 1.2 MHz, 1.5 MHz, 2 MHz, 3 MHz and 3.5 MHz, which fall on whole bins of the 20 us
