@@ -65,17 +65,56 @@ block runs of the extracted ota and sc_network at the same corner.
 Frequency response
 ------------------
 
-.. image:: response.png
+.. image:: filter_response.png
+
+The points are the response bench, eleven 20 mV tones read at the read edge on the transistors
+with the extracted core at each corner. The dotted curves are the real-number model at the same
+corners, with its parameters from block runs (``make model-records``), and the dashed curve is
+the coefficient script's response at the read edge. At 2 MHz the transistors read 25.06 dB to
+25.27 dB of attenuation, against 24.6 dB from the coefficients. Above 2 MHz the response rises
+again towards half the clock rate, and inputs near 8 MHz alias into the band with about
+0.93 dB of loss (model records at tt, ss_cold and ff_hot), so an anti-alias filter ahead of
+CORBI must reject them. The runs are listed in doc/tables/plots.rst.
 
 THD
 ---
 
 .. image:: thd_spectrum.png
 
+vout for a 0.6 Vpp output at 100 kHz, read at the read edge over 160 samples (thd, tt,
+extracted core). The THD is -80.0 dBc.
+
 Start-up
 --------
 
 .. image:: startup.png
+
+The supply ramps from 0 V to 1.8 V in 2 us with the clock and iref present. At 14 us vin is
+driven to vdd, which sends vout to a rail, and at 16 us it is released (startup, tt, extracted
+core). The light trace is the continuous vout, with the charge kicks of each p1, and the dark
+trace is vout at the read edge.
+
+Noise
+-----
+
+The output noise at the read edge is an estimate, since ngspice has no periodic noise analysis.
+It adds the kT/C of each switched capacitor group and each OTA's noise in each phase, each
+carried to the read edge by the charge equations. It reads 353 uV to 458 uV over the corners
+against the 200 uV of the specification's stretch row, so that row is missed. kT/C gives 91 uV
+at tt, and OTA 2's own noise in its hold phase gives 277 uV, the largest term (noise,
+extracted core, doc/noise.rst). A transient with seeded noise sources for the OTAs read
+175.0 uV against 182.1 uV estimated for the same sources (tt, schematic).
+
+Real-number model
+-----------------
+
+The model (model/biquad.sv) evaluates the charge balance of each integrator once a phase, with
+the capacitors of the extracted arrays, each OTA's DC gain and its incomplete settling in each
+phase's load. The corbi-level model (model/corbi.sv) adds testctl's RTL and a model of the test
+path, and has corbi's pins. The rnm and model benches take its parameters from block runs at the
+same corner (doc/model.rst).
+
+.. include:: tables/model_agreement.rst
 
 Test modes
 ----------

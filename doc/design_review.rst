@@ -88,7 +88,10 @@ Findings
        at tt, 24.9 dB at ss_cold and 25.0 dB at ff_hot, against 24.6 dB from the coefficient
        script (filter, one schematic run a corner, in the design note THD and the ADC's
        sampling kick). The first trial at the end of p2 lost charge to the ADC (R17). The
-       model is not built yet.
+       model samples vin at both phase ends and adds OTA 2's lag behind vin through K2. It
+       is 0.166 dB to 0.188 dB off the transistors at 2 MHz and 0.023 dB to 0.037 dB at
+       500 kHz (model bench, extracted core, one signoff sim a corner at commit 76fbb95,
+       doc/model.rst).
    * - R7
      - The OTA pair's tail meets the 100 mV headroom rule at ss_cold only with the well on
        the source and a low Vsg.
@@ -109,11 +112,13 @@ Findings
      - medium
      - Budget of 160 uV at tt with at most 120 uV from the OTAs.
      - noise bench at every corner, an estimate.
-     - 577 uV at tt, 537 uV at ss_cold and 637 uV at ff_hot (noise, signoff run), over the
-       200 uV stretch row; it was 719 uV at tt with the first cut's 3.6 kohm Rz. The
-       held-phase .noise integrates each OTA's wideband and flicker noise up to 1 GHz in
-       unity gain; how much of it a sampled output sees has not been checked by a transient
-       noise run. It is open (signoff/pending).
+     - The held-phase .noise estimate read 577 uV to 637 uV on the schematic (signoff run).
+       It is replaced by a sampled estimate, kT/C of each switched group and each OTA's noise
+       in each phase carried to the read edge, which reads 390.7 uV at tt, 353.1 uV at
+       ss_cold and 458.2 uV at ff_hot (noise, extracted core, commit 9c0215d). kT/C alone is
+       91 uV at tt and OTA 2 in its hold phase 277 uV. A transient with seeded sources for
+       the OTAs read 175.0 uV against 182.1 uV estimated for them (tt, schematic,
+       doc/noise.rst). The stretch row is missed and stays open (signoff/pending).
    * - R10
      - Eighteen whole-circuit transients of 25 us would take 24 minutes at 8 minutes each, and
        testctl on transistors triples each run.
