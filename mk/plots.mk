@@ -32,3 +32,14 @@ doc/thd_spectrum.png: $(PLOT_DIR)/thd_tt.done tools/plot.tcl
 doc/startup.png: $(PLOT_DIR)/startup_tt.done tools/plot.tcl
 	tclsh tools/plot.tcl startup $(PLOT_DIR)/startup.svg $(PLOT_DIR)/startup_tt/spec/startup/tt
 	magick $(PLOT_DIR)/startup.svg -strip PNG8:$@
+
+# the datasheet's electrical characteristics from a signoff run of corbi.toml
+VALUES ?= build/signoff/corbi/spec/values.csv
+RUN_LABEL ?= the signoff run of corbi.toml in build/signoff/corbi
+
+.PHONY: characteristics
+
+characteristics:
+	tclsh tools/characteristics.tcl $(VALUES) "$(RUN_LABEL)" signoff/corbi.limits.toml signoff/corbi.toml \
+	    > doc/tables/characteristics.rst.new
+	mv doc/tables/characteristics.rst.new doc/tables/characteristics.rst

@@ -185,6 +185,9 @@ The tests, which .ci/run calls:
 | `make sc-network` | types out circuit/sc_network.spice from the coefficient script |
 | `make model-params` | writes model/nominal.params from the unit counts with an ideal OTA |
 | `make model-records CORNER=tt` | the rnm bench at the corner, then the model's frequency response, image response and spectrum (doc/tables/model_tt.rst) |
+| `make -j3 plots` | the datasheet's plots from their own runs (doc/tables/plots.rst) |
+| `make noise-check` | the seeded transient noise run at tt beside the estimate for the same sources |
+| `make characteristics VALUES=...` | the datasheet's table of electrical characteristics from a signoff run |
 
 ## Sign-off
 
