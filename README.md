@@ -4,7 +4,7 @@ CORBI is a switched-capacitor channel-select filter for one I or Q path of the z
 of a 2.4 GHz Bluetooth Low Energy receiver on SKY130. It is a second-order Butterworth low-pass
 with a 500 kHz cutoff, clocked at 8 MHz from a 1.8 V supply (1.62 V to 1.98 V, -40 C to
 125 C). A test mode, driven from two pins, puts the first integrator's output, the filter
-output or vcm on a 20 pF tester pad.
+output or vcm on a 20 pF tester pad. The datasheet is doc/datasheet.rst.
 
 ## How it works
 
@@ -31,7 +31,14 @@ open on the late phases.
 A cascoded NMOS mirror takes the 10 uA reference and gives each OTA and the test buffer its
 own 10 uA. The test controller (SystemVerilog, synthesised to sky130_fd_sc_hd) synchronises
 tm0 and tm1, waits for a stable code, opens every mux gate, enables the buffer and closes the
-new gate eight cycles later.
+new gate eight cycles later. testctl also goes through the stock OpenROAD flow on sky130hd
+(doc/testctl_flow.rst).
+
+A real-number SystemVerilog model (model/) evaluates the charge balance of each integrator once
+a phase, with the capacitors of the extracted arrays, each OTA's DC gain and its settling in
+each phase's load, all taken from block runs at the same corner. The corbi-level model adds
+testctl's RTL and the test path, has corbi's pins, and carries the self-checking logic bench
+and the long records (doc/model.rst, doc/logic_model.rst).
 
 ```
           +----------------------------------------------------------+
