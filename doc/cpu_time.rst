@@ -86,3 +86,36 @@ startup (kept), a 5 ns maximum step (4 % faster, not kept), and ngspice's bypass
 fast, rejected for its THD error). Not tried: layouts with fewer and wider fingers and dummy
 gates drawn as poly over field rather than as transistors, which would cut the extracted
 transistor count.
+
+The release run
+---------------
+
+The .ci/run of commit 2a35ff9, on a clean clone with an empty HOME and nothing else running on
+the machine, took 2130 s (36 minutes) and ended SIGNOFF PASS on all four configurations. It adds
+the command benches of the model, the logic and the noise estimate. Wall times of the deck runs
+come from ``tools/run_times.tcl`` on that run's folder. The command benches write no deck, so
+their times are the spread of the file times in their run folders, which is a little short of
+the whole run:
+
+====================== =================== ============ ====== =============
+bench                  longest run         seconds      runs   total (s)
+====================== =================== ============ ====== =============
+startup                ss_cold             897          3      2580
+filter                 ss_cold             874          8      6490
+supply                 tt                  839          1      839
+thd                    ss_cold             772          3      2031
+chip                   tt                  524          1      524
+powerup                tt                  301          1      301
+model                  ss_cold             296          3      836
+testctl_alone          ss_cold             116          3      295
+ota_stb                ss_cold, 125 C      61           9      374
+flow                   tt                  61           1      61
+noise                  tt                  13           3      30
+core (biquad.toml)     tt                  330          3      973
+====================== =================== ============ ====== =============
+
+Every other bench took under 5 s a run, and the three planted faults of corbi.toml took 117 s
+together. The model bench's transistor run of 9.2 us took 259 s to 291 s of CPU time by
+ngspice's own count, against 874 s of wall time for the 25.2 us filter run at ss_cold. The
+whole-circuit runs still miss the plan's 5 minutes a run and 10 minutes at most with the
+extracted core, which stays on the open list.

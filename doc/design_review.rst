@@ -128,7 +128,9 @@ Findings
      - One filter run at ss_cold with and without testctl's gates, and the whole CI once.
      - One filter run at ss_cold takes 287 s of CPU with tie cells and 1654 s with testctl's
        gates (``make cpu-time``); the signoff run took 36 minutes on 8 cores. Both miss the
-       plan's budgets and are open (doc/cpu_time.rst).
+       plan's budgets and are open (doc/cpu_time.rst). With the extracted core, the model and
+       the logic benches, the .ci/run of commit 2a35ff9 took 2130 s, and its longest run was
+       startup at ss_cold, 897 s.
    * - R11
      - A mode change can take 15 cycles before the gate closes and the pad then slews from a
        rail, so a 2 us wait reads an unsettled pad. The gate also closed on the sampling edge.

@@ -22,6 +22,13 @@ test spread-typical-27 {typical is tt at 27 C when the row sweeps temperature} -
     characteristics::spread {{{tt temp=-40} 76.2} {{tt temp=27} 75.0} {{ff_hot temp=125} 66.8}}
 } -result {66.8 75.0 76.2}
 
+test typical-worst {of several figures at tt the worst by the row's limit is typical, in both orders} -body {
+    list [characteristics::spread {{tt 80.0} {tt 75.6} {ss_cold 90.0}} {min 55}] \
+        [characteristics::spread {{tt 75.6} {tt 80.0} {ss_cold 90.0}} {min 55}] \
+        [lindex [characteristics::spread {{tt -3.0} {tt -3.3}} {min -3.5 max -2.5}] 1] \
+        [lindex [characteristics::spread {{tt 0.2} {tt 0.5}} {max 3}] 1]
+} -result {{75.6 75.6 90.0} {75.6 75.6 90.0} -3.3 0.5}
+
 test spread-no-typical {a row with no tt run has no typical} -body {
     lindex [characteristics::spread {{ss_cold 1.0} {ff_hot 2.0}}] 1
 } -result {}
@@ -36,9 +43,17 @@ test table-rows {every row of the values file becomes a table row with its sourc
     set table [characteristics::table [characteristics::values [load values_good.csv]] \
         [characteristics::rows [load limits_small.toml]] "the test run"]
     list [regexp {\* - Gain at 500 kHz\n     - -3.12\n     - -3.101\n     - -3.08\n} $table] \
-        [regexp {\* - OTA gain\n     - 66.8\n     - 75\n     - 76.2\n     - dB\n     - at least 65\n     - schematic} $table] \
-        [regexp {model, parameters from the extracted blocks} $table] [regexp {Values from the test run\.} $table]
+        [regexp {\* - OTA gain\n     - 66.8\n     - 75\n     - 76.2\n     - dB\n     - at least 65\n     - transistors, extracted ota} $table] \
+        [regexp {model, parameters from the extracted ota and sc_network} $table] [regexp {Values from the test run\.} $table]
 } -result {1 1 1 1}
+
+test where-with-comma {a where field with a comma keeps its value and unit} -body {
+    characteristics::values "row,where,value,unit,netlist\nota_offset,tt, sigma of 30 samples,1.9684,mV,schematic"
+} -result {ota_offset {{{tt, sigma of 30 samples} 1.9684 mV schematic}}}
+
+test unknown-bench {a row whose bench has no known source fails} -body {
+    characteristics::source {figure other.gain_db}
+} -returnCodes error -result {no source is known for bench other}
 
 test garbled-value {a value that is not a number fails} -body {
     characteristics::values [load values_garbled.csv]

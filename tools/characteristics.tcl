@@ -2,7 +2,27 @@
 # usage: tclsh tools/characteristics.tcl VALUES_CSV RUN_LABEL LIMITS_TOML... > doc/tables/characteristics.rst
 
 namespace eval characteristics {
-    variable corners {tt ss_cold ff_hot}
+    # what each bench simulates; signoff calls a run schematic whenever any block in it is
+    variable sources {
+        ota_ac      "transistors, extracted ota"
+        ota_stb     "transistors, extracted ota and sc_network"
+        offset      "transistors, extracted ota"
+        filter      "transistors, extracted ota and sc_network"
+        thd         "transistors, extracted ota and sc_network"
+        startup     "transistors, extracted ota and sc_network"
+        supply      "transistors, extracted ota and sc_network"
+        chip        "transistors, extracted ota and sc_network"
+        noise       "estimate, extracted ota and sc_network"
+        testpath    "transistors, schematic"
+        buffer_stb  "transistors, schematic"
+        testctl_alone "transistors, schematic"
+        powerup     "transistors, schematic"
+        rnm         "model, parameters from the extracted ota and sc_network"
+        model       "model against transistors, extracted ota and sc_network"
+        logic       "RTL and model"
+        reset       "RTL"
+        flow        "routed layout"
+    }
 }
 
 proc characteristics::read_text {path} {
@@ -55,11 +75,14 @@ proc characteristics::values {text} {
     }
     set values {}
     foreach line [lrange $lines 1 end] {
+        # the where field may hold commas (tt, sigma of 30 samples)
         set fields [split [string trim $line] ,]
-        if {[llength $fields] != 5} {
+        if {[llength $fields] < 5} {
             error "garbled line: $line"
         }
-        lassign $fields row where value unit netlist
+        set row [lindex $fields 0]
+        set where [string trim [join [lrange $fields 1 end-3] ,]]
+        lassign [lrange $fields end-2 end] value unit netlist
         if {![string is double -strict $value]} {
             error "no number in line: $line"
         }
@@ -71,8 +94,9 @@ proc characteristics::values {text} {
     return $values
 }
 
-# least, typical and greatest of one row; typical is the plain tt run or tt at 27 C
-proc characteristics::spread {entries} {
+# least, typical and greatest of one row; typical is the plain tt run or tt at 27 C, and where a
+# row prints several figures there, the worst of them by the row's limits
+proc characteristics::spread {entries {row {}}} {
     set least {}
     set greatest {}
     set typical {}
@@ -84,11 +108,29 @@ proc characteristics::spread {entries} {
         if {$greatest eq {} || $value > $greatest} {
             set greatest $value
         }
-        if {$typical eq {} && ($where eq "tt" || $where eq "tt temp=27")} {
-            set typical $value
+        if {$where eq "tt" || $where eq "tt temp=27"} {
+            if {$typical eq {} || [worse $value $typical $row]} {
+                set typical $value
+            }
         }
     }
     list $least $typical $greatest
+}
+
+proc characteristics::worse {value than row} {
+    set low [dict exists $row min]
+    set high [dict exists $row max]
+    if {$low && $high} {
+        set middle [expr {([dict get $row min] + [dict get $row max]) / 2.0}]
+        return [expr {abs($value - $middle) > abs($than - $middle)}]
+    }
+    if {$low} {
+        return [expr {$value < $than}]
+    }
+    if {$high} {
+        return [expr {$value > $than}]
+    }
+    return 0
 }
 
 proc characteristics::limit {row} {
@@ -102,28 +144,26 @@ proc characteristics::limit {row} {
     join $parts ", "
 }
 
-proc characteristics::source {row netlists} {
-    set figure [dict get $row figure]
-    if {[string match rnm.* $figure]} {
-        return "model, parameters from the extracted blocks"
+proc characteristics::source {row} {
+    variable sources
+    set bench [lindex [split [dict get $row figure] .] 0]
+    if {![dict exists $sources $bench]} {
+        error "no source is known for bench $bench"
     }
-    if {[string match model.* $figure]} {
-        return "model against extracted"
-    }
-    join [lsort -unique $netlists] ", "
+    dict get $sources $bench
 }
 
 proc characteristics::number {value} {
     if {$value eq {}} {
         return "-"
     }
-    format %.4g $value
+    format %.5g $value
 }
 
 proc characteristics::table {values rows label} {
     set out {}
     lappend out ".. list-table::" "   :header-rows: 1" ""
-    foreach heading {parameter min typ max unit limit netlist} {
+    foreach heading {parameter min typ max unit limit simulated} {
         lappend out [expr {$heading eq "parameter" ? "   * - $heading" : "     - $heading"}]
     }
     dict for {name entries} $values {
@@ -131,12 +171,11 @@ proc characteristics::table {values rows label} {
             error "row $name is in no limits file"
         }
         set row [dict get $rows $name]
-        lassign [spread $entries] least typical greatest
-        set netlists [lmap entry $entries {lindex $entry 3}]
+        lassign [spread $entries $row] least typical greatest
         set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         lappend out "   * - $about" "     - [number $least]" "     - [number $typical]" \
-            "     - [number $greatest]" "     - $unit" "     - [limit $row]" "     - [source $row $netlists]"
+            "     - [number $greatest]" "     - $unit" "     - [limit $row]" "     - [source $row]"
     }
     lappend out "" "Values from $label."
     join $out \n

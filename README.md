@@ -107,22 +107,17 @@ doc/biquad_layout.rst.
 ## Results
 
 Every figure is from the `signoff run` of each configuration inside one .ci/run of commit
-0f3abbe on a clean clone, worst over tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and
-ff_hot (ff, 1.98 V, 125 C, res and cap low). "Extracted" means the drawn ota and sc_network
-were extracted (capacitance only) and the other blocks simulated from their schematics with
-estimated wire loads. The verdicts were SIGNOFF PASS for ota, sc_network and biquad. Every
-binding row of corbi was met and only the rows on the open list (signoff/pending) were open,
-but corbi printed SIGNOFF FAIL, because its planted resistor fault was not caught: the fault's
-build did not redraw the OTA that corbi.toml simulates extracted. The build now redraws it.
-
-A second .ci/run, of commit 4953f1c, caught that fault (faults PASS) and printed the same
-figures for every row that finished, but ended SIGNOFF FAIL on time-outs: thd at ss_cold and the three startup
-runs passed the 30 minute limit while two sweeps outside CI shared the machine. The
-whole-circuit benches now have a 60 minute time-out. No .ci/run has been made since.
+2a35ff9 on a clean clone with an empty HOME, worst over tt, ss_cold (ss, 1.62 V, -40 C, res and
+cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). "Extracted" means the drawn ota and
+sc_network were extracted (capacitance only) and the other blocks simulated from their
+schematics with estimated wire loads. All four configurations ended SIGNOFF PASS, with every
+planted fault caught (k5_count_slip, mode_decode and ota_rz_width in corbi, and one fault each
+in sc_network and biquad). The datasheet (doc/datasheet.rst) lists least, typical and greatest
+values from the same run.
 
 | row | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
-| OTA DC gain, output at 0.6 V | at least 65 dB | 66.8 dB | ff_hot, 125 C | extracted | ota_ac |
+| OTA DC gain, output at 0.6 V | at least 65 dB | 66.8 dB | ff_hot, 125 C | extracted ota | ota_ac |
 | OTA phase margin, each held phase, mux open and closed | at least 55 deg | 75.6 deg | ff_hot, 125 C | extracted | ota_stb |
 | gain at 50 kHz | -0.5 dB to 0.5 dB | -0.013 dB | ff_hot | extracted | filter |
 | gain at 500 kHz | -3.5 dB to -2.5 dB | -3.104 dB | ss_cold | extracted | filter |
@@ -134,6 +129,12 @@ whole-circuit benches now have a 60 minute time-out. No .ci/run has been made si
 | input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | 0.0003 dB | tt | extracted | chip |
 | test-path gain error | at most 1 % | 0.19 % | ff_hot | schematic | testpath |
 | test buffer phase margin | at least 55 deg | 74.1 deg | ff_hot, 125 C | schematic | buffer_stb |
+| model gain at 500 kHz, parameters from block runs | -3.5 dB to -2.5 dB | -3.139 dB | ff_hot | model, extracted blocks | rnm |
+| model against transistors, gain at 500 kHz | at most 0.3 dB | 0.037 dB | ff_hot | model and extracted | model |
+| testctl bench around the corbi-level model | no failure | 0 of 1220 checks | | RTL and model | logic |
+| unknown outputs of testctl after reset | none | 0 of 1708 samples | | RTL | reset |
+| testctl slack, setup and hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.102 ns | fast, hold | routed | flow |
+| testctl routing and antenna violations | none | 0 | | routed | flow |
 | vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.660 V | ss_cold | extracted | filter |
 | vout drift in the last 5 ns before the read edge (own row) | at most 0.6 mV | 0.224 mV | tt | extracted | filter |
 | wrong output edges of testctl's gates against the RTL (own row) | none | none | every corner | schematic | testctl_alone |
@@ -141,27 +142,24 @@ whole-circuit benches now have a 60 minute time-out. No .ci/run has been made si
 | OTA open-loop margin in 3.0 pF (ota.toml) | at least 55 deg | 61.4 deg | ff_hot, 125 C | extracted | ota_loop |
 | K6 ratio of the arrays (sc_network.toml) | 0.7346 to 0.7494 | 0.7487 | ff_hot | extracted | sc_ratio |
 | core gain at 500 kHz (biquad.toml) | -3.5 dB to -2.5 dB | -3.109 dB | ss_cold | extracted core | core |
-| output noise, estimate from .noise (stretch) | at most 200 uV | 508 uV, missed | ff_hot | extracted | noise |
-| OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.97 mV | tt | extracted | offset |
-| model gain at 500 kHz, parameters from block runs | -3.5 dB to -2.5 dB | -3.139 dB | ff_hot, signoff sim | model on extracted blocks | rnm |
-| model against transistors, gain at 500 kHz | at most 0.3 dB | 0.037 dB | ff_hot, signoff sim | model and extracted | model |
-| testctl bench around the corbi-level model | none failed | 0 of 1220 checks | tt | RTL and model (stand-in filter model) | logic |
-| unknown outputs of testctl after reset | none | 0 of 1708 samples | tt | RTL | reset |
-| testctl slack, setup and hold, slow and fast Liberty | at least 0 ns | 0.102 ns | fast, hold | routed | flow |
-| testctl router and antenna violations | none | 0 | | routed | flow |
+| output noise, sampled estimate (stretch) | at most 200 uV | 458 uV, missed | ff_hot | extracted | noise |
+| OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.97 mV | tt | extracted ota | offset |
+
+The model runs the filter bench's record in about 0.03 s of CPU time where the transistors with
+the extracted core take 259 s to 291 s on the model bench's shorter record, a speed-up of 7500
+to 9200 (model bench, each corner, same run). It differs from the transistors by 0.17 dB to
+0.19 dB at 2 MHz (doc/model.rst).
 
 The filter is read at the end of p2 (doc/thd_adc_kick.rst), which gives 24.6 dB at 2 MHz from
-the coefficients, against 28.1 dB for a held input. The noise figure is a held-phase .noise
-estimate that integrates each OTA's wideband noise in unity gain up to 1 GHz; a sampled output
-folds that noise differently, and no transient noise run has checked by how much. It stays
-on the open list.
+the coefficients, against 28.1 dB for a held input. The noise figure is an estimate that adds
+the kT/C of each switched group and each OTA's noise in each phase, carried to the read edge.
+kT/C alone gives 91 uV at tt, and OTA 2's own noise in its hold phase 277 uV, so the stretch row
+is missed and stays on the open list (doc/noise.rst).
 
-The first .ci/run took 2400 s (40 minutes) of wall time on 8 cores, with the four
-configurations run side by side, and the second 3476 s (58 minutes) with the sweeps beside
-it. In the first, the longest single runs were the filter at ss_cold (1196 s) and startup at
-ss_cold (1113 s), over the plan's 10 minutes a run, which stands on the open list
-(doc/cpu_time.rst). The crossings and 30-sample mismatch runs outside CI are in
-doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
+That .ci/run took 2130 s (36 minutes) of wall time on 8 cores, with the four configurations run
+side by side. The longest single runs are still over the plan's 10 minutes a run, which stands
+on the open list (doc/cpu_time.rst). The crossings and 30-sample mismatch runs outside CI are
+in doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
 
 ## Commands
 
