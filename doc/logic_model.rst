@@ -102,9 +102,10 @@ logic, with the mode_decode patch           1220      failures = 240
 reset, clean                                1708      unknown_outputs = 0
 ==========================================  ========  ===========================
 
-Each row is one ``signoff sim signoff/corbi.toml BENCH --corner tt --samples 0 -j 1`` run,
-the patched one on a copy of the project. The biquad_model in these runs was a stand-in with
-the same interface, because the filter model was not yet in the project, so these figures
-must be rerun once it lands. A copy of testctl whose reset branch left buf_en out gave
-unknown_outputs = 8, which shows that the reset test sees an output that reset does not
-clear. That copy was run once by hand and is not kept as a fault.
+The rows are from the signoff run of corbi.toml inside the .ci/run of commit 2a35ff9, with the
+filter model of model/biquad.sv and model/nominal.params. The patched run is that signoff run's
+planted fault mode_decode, on a copy of the project. The first runs, made with a stand-in filter
+model of the same interface before the filter model was in the project, gave the same counts. A
+copy of testctl whose reset branch left buf_en out gave unknown_outputs = 8, which shows that
+the reset test sees an output that reset does not clear. That copy was run once and is not kept
+as a fault.
