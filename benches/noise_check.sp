@@ -1,10 +1,12 @@
 CORBI noise check: the clocked leaves with trrandom sources at the ota inputs, vout read where clk starts to rise
 .include benches/fixture.spice
 
-* zero-order-hold gaussian steps of 1 ns with sigma^2 = 2kTR/ts give the one-sided 4kTR of the
-* 10 kohm that stands in for them in noise_check_held.spice, flat to about 150 MHz; set for 27 C
+* zero-order-hold gaussian steps of 1 ns with sigma^2 = en^2 / (2 ts) give a one-sided density en^2,
+* flat to about 150 MHz; en1 and en2 (V/rtHz) come from bench noise_sources through --at, and
+* noise_check_held.spice stands in the resistor of the same density for each
 .param step=1n
-.param sigma={sqrt(2*1.380649e-23*300.15*10e3/step)}
+.param sigma1={en1/sqrt(2*step)}
+.param sigma2={en2/sqrt(2*step)}
 
 vdd vdd 0 {vdd}
 vdd_clk vdd_clk 0 {vdd}
@@ -17,9 +19,9 @@ xbias iref 0 ib1 ib2 ib_buf vdd 0 bias
 xclock clk vdd 0 clk_drive
 xgen clk p1 p1b p1e p2 p2b p2e vdd_clk 0 clkgen
 
-vnoise1 nref1 0 trrandom(2 {step} 0 {sigma} 0)
+vnoise1 nref1 0 trrandom(2 {step} 0 {sigma1} 0)
 einject1 inject1 vcm nref1 0 1
-vnoise2 nref2 0 trrandom(2 {step} 0 {sigma} 0)
+vnoise2 nref2 0 trrandom(2 {step} 0 {sigma2} 0)
 einject2 inject2 vcm nref2 0 1
 
 * the biquad's instances with its and corbi's wire loads, and the sources at the ota inputs

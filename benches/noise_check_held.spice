@@ -1,5 +1,6 @@
 * the held leaves of the noise estimate with a white noise source in series with each ota's inp
-* each source is the thermal noise of rinject, 10 kohm, copied by a unity vcvs, so it loads nothing;
+* each source is copied by a unity vcvs from nref1 or nref2, so it loads nothing; the deck puts a
+* resistor there (rinject1, rinject2) for the estimate or an ac source for the sizing run, and
 * noise_check.sp drives the same vcvs from trrandom, since devices are silent in a transient
 * phase1 = 1 holds p1, 0 holds p2; the test mux stays open
 
@@ -17,9 +18,7 @@ vp2 p2 0 {vdd*(1-phase1)}
 vp2b p2b 0 {vdd*phase1}
 vp2e p2e 0 {vdd*(1-phase1)}
 
-rinject1 nref1 0 10k
 einject1 inject1 vcm nref1 0 1
-rinject2 nref2 0 10k
 einject2 inject2 vcm nref2 0 1
 
 xnet vin vcm x1 v1 x2 vout p1 p1b p1e p2 p2b p2e vdd 0 sc_network

@@ -1,8 +1,8 @@
 # sampled output noise of the biquad at the read edge, an estimate from .noise and kT/C
 # usage: tclsh tools/noise_estimate.tcl ?check?   (as the noise or noise_check_held bench, under signoff)
 #        tclsh tools/noise_estimate.tcl LOG NETLIST TEMP_C ?check?   (recompute from a finished run)
-# check replaces the otas' own noise by the 10 kohm sources of benches/noise_check_held.spice and
-# leaves out kT/C, to compare with the transient of bench noise_check
+# check replaces the otas' own noise by the injected sources of benches/noise_check_held.spice, sized
+# by --at en1 and en2 (V/rtHz, from bench noise_sources), and leaves out kT/C, to compare with bench noise_check
 
 namespace eval noise {
     variable boltzmann 1.380649e-23
@@ -203,22 +203,36 @@ proc noise::parse_log {path} {
     }
 
     dict for {label devices} $result {
-        set kept [dict create]
-        dict for {device value} $devices {
-            set part 0
-            foreach index [regexp -all -indices -inline {[._]} $device] {
-                if {[dict exists $devices [string range $device 0 [lindex $index 0]-1]]} {
-                    set part 1
-                    break
-                }
-            }
-            if {!$part} {
-                dict set kept $device $value
-            }
-        }
-        dict set result $label $kept
+        dict set result $label [whole_devices $devices]
     }
     return $result
+}
+
+# drop each entry whose name, cut at a dot or underscore, is already a device of its own
+proc noise::whole_devices {devices} {
+    set kept [dict create]
+    dict for {device value} $devices {
+        set part 0
+        foreach index [regexp -all -indices -inline {[._]} $device] {
+            if {[dict exists $devices [string range $device 0 [lindex $index 0]-1]]} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            dict set kept $device $value
+        }
+    }
+    return $kept
+}
+
+# resistor whose thermal noise at 27 C has the given density in V/rtHz
+proc noise::source_resistance {density} {
+    variable boltzmann
+    if {![string is double -strict $density] || $density <= 0} {
+        error "source density must be a positive number, not $density"
+    }
+    return [expr {$density ** 2 / (4 * $boltzmann * 300.15)}]
 }
 
 # rms sum of the devices whose names hold one of the patterns
@@ -279,7 +293,7 @@ proc noise::report {log netlist temp_c unit {mode sampled}} {
 
     if {$mode eq "check"} {
         set parts [dict remove $parts switch_k14 switch_k56]
-        puts "estimate for the injected 10 kohm sources alone, without kT/C, to compare with bench noise_check"
+        puts "estimate for the injected sources alone, without kT/C, to compare with bench noise_check"
     } else {
         puts "estimate of the sampled output noise at the read edge (kT/C and held-phase .noise), not a noise simulation"
     }
@@ -295,7 +309,7 @@ proc noise::report {log netlist temp_c unit {mode sampled}} {
 }
 
 # the held leaves in each phase, with .noise read at both otas' inputs and outputs
-proc noise::write_deck {path root header netlist {mode sampled}} {
+proc noise::write_deck {path root header netlist {mode sampled} {resistors {}}} {
     set channel [open $path w]
     puts $channel "CORBI noise: held-phase .noise of each ota and the unit capacitor"
     puts $channel ".include $header"
@@ -304,6 +318,9 @@ proc noise::write_deck {path root header netlist {mode sampled}} {
     puts $channel ".param phase1=1 tap=0"
     if {$mode eq "check"} {
         puts $channel ".include $root/benches/noise_check_held.spice"
+        foreach index {1 2} resistance $resistors {
+            puts $channel [format "rinject%d nref%d 0 %.6g" $index $index $resistance]
+        }
     } else {
         puts $channel ".include $root/benches/held.spice"
         puts $channel "vtie1 inn1 x1 0"
@@ -345,6 +362,22 @@ proc noise::unit_from_log {path} {
     return $unit
 }
 
+# ngspice's notes on stderr would land inside the printed vectors, so stderr gets its own file
+proc noise::simulate {deck log} {
+    set messages [file rootname $log].err
+    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    foreach path [list $log $messages] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line -nocase {^error.*$} $text line]} {
+            error "ngspice reported: $line"
+        }
+    }
+}
+
 proc noise::bench {{mode sampled}} {
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
@@ -352,20 +385,23 @@ proc noise::bench {{mode sampled}} {
             error "$name is not set"
         }
     }
+    set resistors {}
+    if {$mode eq "check"} {
+        foreach name {EN1 EN2} {
+            if {![info exists env(SIGNOFF_$name)]} {
+                error "[string tolower $name] is not set: size the sources with make noise-check"
+            }
+            lappend resistors [source_resistance $env(SIGNOFF_$name)]
+        }
+        puts [format "injected sources %.4g and %.4g V/rtHz, rinject1 %.4g ohm, rinject2 %.4g ohm" \
+            $env(SIGNOFF_EN1) $env(SIGNOFF_EN2) {*}$resistors]
+    }
     set root [pwd]
     set dir $env(SIGNOFF_DIR)
     set deck [file join $dir noise_held.sp]
     set log [file join $dir noise_held.log]
-    write_deck $deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $mode
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line -nocase {^error.*$} $text line]} {
-        error "ngspice reported: $line"
-    }
+    write_deck $deck $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $mode $resistors
+    simulate $deck $log
     report $log $env(SIGNOFF_NETLIST) $env(SIGNOFF_TEMP) [unit_from_log $log] $mode
 }
 
