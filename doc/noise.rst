@@ -99,24 +99,61 @@ Cross-check by transient
 ``make noise-check`` compares the estimate with a transient, on the schematic at tt. The bench
 noise_check runs the clocked leaves (sc_network, two ota, bias, clkgen and the ADC load) for
 30 us, with a gaussian trrandom source of 1 ns steps in series with each OTA's non-inverting
-input through a unity-gain VCVS. Each source is sized to the thermal noise of 10 kohm at 27 C
-(12.9 nV per root hertz), and ngspice's fixed seed makes the run repeatable. vout is read at 200
-read edges from 5 us. The bench noise_check_held gives the estimate for the same two sources:
-the held leaves carry a 10 kohm resistor in the place of each trrandom source, and only those
+input through a unity-gain VCVS, and ngspice's fixed seed makes the run repeatable. vout is read
+at 200 read edges from 5 us. The bench noise_check_held gives the estimate for the same two
+sources: the held leaves carry a resistor in the place of each trrandom source, and only those
 resistors count. kT/C is left out of both, since the transient has no switch noise.
+
+Each source is sized to its own OTA's input noise. The bench noise_sources runs .noise of the
+held leaves with each OTA in its hold phase (OTA 1 in p1, OTA 2 in p2), takes the devices of that
+OTA and the bias block, as the estimate does, removes each device's 1/f part and refers the rest
+to the injected source. The thermal rest is read at 1 MHz, below each loop's bandwidth (the gain
+from the source to x1 or x2 is above 0.99 there). The full input noise has no flat band below
+that bandwidth, since its 1/f part is still as large as the thermal part at 1 MHz (table below). A sweep of the same
+.noise from 10 kHz to 300 MHz, outside the bench, put the thermal rest within 0.5 % of its 1 MHz
+value from 10 kHz to 3 MHz. ``make noise-check`` passes the two densities as en1 and en2 to both
+benches. noise_check sets each trrandom sigma to en / sqrt(2 ts), and noise_check_held sets each
+resistor to en^2 / 4kT at 27 C.
+
+.. list-table:: Source sizes (noise_sources, tt, schematic)
+   :header-rows: 1
+
+   * - source
+     - thermal density
+     - 1/f part at 1 MHz
+     - resistor
+   * - OTA 1, held in p1
+     - 20.44 nV/rtHz
+     - 21.64 nV/rtHz
+     - 25.21 kohm
+   * - OTA 2, held in p2
+     - 20.44 nV/rtHz
+     - 21.64 nV/rtHz
+     - 25.21 kohm
+
+The two OTAs are the same cell on the same bias, so their figures agree to within 0.01 %.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - output noise
-   * - estimate for the two 10 kohm sources (noise_check_held, tt, schematic)
-     - 182.1 uVrms
+   * - estimate for the two sources (noise_check_held, tt, schematic)
+     - 289.1 uVrms
    * - transient, 200 read edges (noise_check, tt, schematic)
-     - 175.0 uVrms
+     - 259.4 uVrms
 
-The two agree within 4 %, and with 200 samples the rms of the transient has a statistical
-spread of about 5 %, so the way the estimate carries OTA noise to the read edge holds. The
-transient checks neither kT/C nor the split of each OTA's own noise between its devices, and
-it was run once, at tt on the schematic (commit 9c0215d), in 10 minutes of wall time on a
-shared machine.
+The transient reads 10 % below the estimate. The estimate takes each source as white to 1 GHz,
+whereas a source held for 1 ns steps has a density that falls as sinc^2(f ts), to 0.41 at
+500 MHz, and the noise at x1 and x2 reaches far beyond 100 MHz. When the spectra of
+noise_check_held at x1 and x2 are weighted by sinc^2(f ts) before they are integrated, the
+estimate becomes 260.9 uV, within 0.6 % of the transient. This weighting was computed once, outside
+the benches, from the same deck at tt on the schematic. The real OTA noise has no such roll-off,
+so the noise bench keeps its white integration.
+
+The rms of the 200 read edges has a statistical spread of about 7 %, since neighbouring samples
+are correlated (0.45 at one clock period in this run). The transient checks neither kT/C nor the
+split of each OTA's own noise between its devices. It was run once, at tt on the schematic
+(commit 8e35928), in 9 minutes of wall time on a shared machine. The first version of the check,
+with a 10 kohm source at each OTA (12.9 nV/rtHz), read 175.0 uV in the transient against 182.1 uV
+estimated (commit 9c0215d), or 164.3 uV with the same weighting.

@@ -5,9 +5,9 @@
 source [file join [file dirname [info script]] noise_estimate.tcl]
 
 namespace eval sources {
-    # the mirror load's 1/f corner is near 2 MHz, so the input noise is never flat below the
-    # loop's bandwidth; the 1/f part is taken off each device instead, and its thermal rest is
-    # read at 1 MHz, where each loop still passes the source to x at a gain above 0.99
+    # the input noise is never flat below the loop's bandwidth, since its 1/f corner is near 1 MHz,
+    # so the 1/f part is taken off each device and the thermal rest is read at 1 MHz, where each
+    # loop still passes the source to x at a gain above 0.99
     variable frequency 1e6
     variable holds {ota1 {node x1 phase 1 source vsize1} ota2 {node x2 phase 0 source vsize2}}
 }
