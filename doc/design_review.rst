@@ -117,8 +117,10 @@ Findings
        in each phase carried to the read edge, which reads 390.7 uV at tt, 353.1 uV at
        ss_cold and 458.2 uV at ff_hot (noise, extracted core, commit 9c0215d). kT/C alone is
        91 uV at tt and OTA 2 in its hold phase 277 uV. A transient with seeded sources for
-       the OTAs, sized from .noise, read 259.4 uV against 260.9 uV estimated for them with
-       the roll-off of their 1 ns steps (tt, schematic, doc/noise.rst). The stretch row is missed and stays open (signoff/pending).
+       the OTAs, sized from .noise, read 259.4 uV against 289.1 uV estimated for them, and
+       260.9 uV once the roll-off of their 1 ns steps is allowed for in a one-off calculation
+       (tt, schematic, doc/noise.rst). The stretch row is missed and stays open
+       (signoff/pending).
    * - R10
      - Eighteen whole-circuit transients of 25 us would take 24 minutes at 8 minutes each, and
        testctl on transistors triples each run.
