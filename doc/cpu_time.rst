@@ -119,3 +119,11 @@ together. The model bench's transistor run of 9.2 us took 259 s to 291 s of CPU 
 ngspice's own count, against 874 s of wall time for the 25.2 us filter run at ss_cold. The
 whole-circuit runs still miss the plan's 5 minutes a run and 10 minutes at most with the
 extracted core, which stays on the open list.
+
+The .ci/run of commit 32e8c06, the last before release, ran the same benches and printed the
+same figure in every row, and took 2464 s (41 minutes), with nothing else running. Every
+whole-circuit run was 10 % to 30 % slower than in the run of commit 2a35ff9: startup at ss_cold
+1167 s, thd at ss_cold 990 s, supply 981 s, filter 911 s at worst, chip 624 s, model 382 s and
+the biquad core 344 s. The run is CPU-bound: its runs add up to about 18,000 s of CPU time,
+2250 s on 8 cores, so the 40 minutes of the plan are met or missed by the machine's speed on
+the day. Both times are recorded on the open list.

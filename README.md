@@ -157,7 +157,10 @@ kT/C alone gives 91 uV at tt, and OTA 2's own noise in its hold phase 277 uV, so
 is missed and stays on the open list (doc/noise.rst).
 
 That .ci/run took 2130 s (36 minutes) of wall time on 8 cores, with the four configurations run
-side by side. The longest single runs are still over the plan's 10 minutes a run, which stands
+side by side. A second .ci/run, of commit 32e8c06 (the noise cross-check's sizing, the
+characteristics generator and documents since), ended the same way with the same figure in
+every row, and took 2464 s (41 minutes), over the 40 minutes allowed with the extracted core,
+because every whole-circuit run took 10 % to 30 % longer on the same machine. The longest single runs are still over the plan's 10 minutes a run, which stands
 on the open list (doc/cpu_time.rst). The crossings and 30-sample mismatch runs outside CI are
 in doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
 
