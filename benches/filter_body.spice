@@ -12,9 +12,10 @@ xsurround vcm iref clk vout pad vdd 0 surround
 
 .option method=gear
 .control
-save v(clk) v(vout) v(source) v(iref) v(vdd)
+save v(clk) v(vout) v(source) v(iref) v(vdd) v(xdut.v1) v(xdut.p1e) v(xdut.p2e)
 tran 0.5n 25.2u 0 2n
 wrdata filter.txt v(clk) v(vout) v(source)
+wrdata settling.txt v(clk) v(xdut.v1) v(vout) v(xdut.p1e) v(xdut.p2e)
 meas tran iref_level avg v(iref) from=5u to=25u
 meas tran supply_level avg v(vdd) from=5u to=25u
 let iref_margin = supply_level - iref_level

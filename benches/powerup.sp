@@ -24,7 +24,7 @@ xload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 .option method=gear
 .control
 save v(vdd) v(sel_v1) v(sel_out) v(sel_vcm) v(buf_en)
-tran 0.5n 3.5u 0 2n uic
+tran 0.5n 2.7u 0 2n uic
 wrdata powerup.txt v(vdd) v(sel_v1) v(sel_out) v(sel_vcm) v(buf_en)
 .endc
 .end

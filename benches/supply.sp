@@ -1,4 +1,4 @@
-CORBI supply: current into corbi in normal mode with the test controller's gates, 5 us to 7 us
+CORBI supply: current into corbi in normal mode with the test controller's gates, 1.5 us to 2.5 us
 .include benches/fixture.spice
 .include circuit/biquad.spice
 .include circuit/corbi.spice
@@ -21,17 +21,18 @@ xsurround vcm iref clk vout pad vdd 0 surround
 .option method=gear
 .control
 save i(vcore) v(vdd) v(xdut.sel_v1) v(xdut.sel_out) v(xdut.sel_vcm) v(xdut.buf_en)
-tran 0.5n 7u 0 2n
+tran 0.5n 2.5u 0 2n
 meas tran supply_top max v(vdd)
 foreach output sel_v1 sel_out sel_vcm buf_en
-  meas tran level_$output max v(xdut.$output) from=0.6u to=7u
+  meas tran level_$output max v(xdut.$output) from=0.6u to=2.5u
   let upset = level_{$output} gt 0.5*supply_top
   if upset
     echo "error: testctl's $output left its reset level, so the current is not the normal mode's"
     quit 1
   end
 end
-meas tran idd_avg avg i(vcore) from=5u to=7u
+* eight whole clock periods, from 1 us after reset ends
+meas tran idd_avg avg i(vcore) from=1.5u to=2.5u
 let idd = -idd_avg*1000
 echo "idd_ma = $&idd"
 .endc

@@ -4,7 +4,7 @@
 .subckt corbi vin vout vcm iref clk rst_n tm0 tm1 pad vdd vss
 xbias iref buf_en ib1 ib2 ib_buf vdd vss bias
 xclock clk p1 p1b p1e p2 p2b p2e vdd vss clkgen
-xcore vin vcm v1 vout ib1 ib2 p1 p1b p1e p2 p2b p2e vdd vss biquad
+xcore vin vcm v1 vout ib1 ib2 p1 p1b p1e p2 p2b p2e vdd vss biquad_core
 xmux v1 vout vcm bufin sel_v1 sel_out sel_vcm vdd vss testmux
 * follower loop closed here, where buffer_stb breaks it
 xbuffer bufin pad pad buf_en ib_buf vdd vss testbuf

@@ -28,8 +28,16 @@ $(CROSSINGS_DIR)/%_switches.log: logic layout
 	-$(SIGNOFF) sim -j 1 --samples 0 --schematic --out $(CROSSINGS_DIR)/$*_switches \
 	    $(firstword $(crossing_args_$*)) switch_sweep $(wordlist 2,9,$(crossing_args_$*)) > $@ 2>&1
 
-crossings: $(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing).log $(CROSSINGS_DIR)/$(crossing)_switches.log)
+# the whole filter once at the slowest otas, ss at 125 C
+$(CROSSINGS_DIR)/slow_hot_filter.log: logic layout
+	@mkdir -p $(CROSSINGS_DIR)
+	-$(SIGNOFF) sim -j 1 --samples 0 --out $(CROSSINGS_DIR)/slow_hot_filter \
+	    $(CONFIG) filter --corner ss_cold --at temp=125 > $@ 2>&1
+
+crossings: $(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing).log $(CROSSINGS_DIR)/$(crossing)_switches.log) \
+		$(CROSSINGS_DIR)/slow_hot_filter.log
 	tclsh tools/crossings_table.tcl doc/tables/crossings.rst \
+	    "Whole filter, ss, 1.62 V, 125 C, res and cap high" $(CROSSINGS_DIR)/slow_hot_filter.log filter \
 	    "ss, 1.62 V, -40 C, res and cap high" $(CROSSINGS_DIR)/slow_cold.log biquad \
 	    "ss, 1.62 V, 125 C, res and cap high" $(CROSSINGS_DIR)/slow_hot.log biquad \
 	    "ff, 1.62 V, 125 C, res and cap low" $(CROSSINGS_DIR)/fast_hot_low.log biquad \

@@ -354,6 +354,82 @@ test powerup-missing-column {a run with too few columns fails} -body {
     run_figures powerup [file join $cases wave_good.txt]
 } -returnCodes error -match glob -result {*fields, expected 10}
 
+# settling: p1e high while clk is high, from 3 ns after clk rises to 0.5 ns after it falls, and
+# p2e from 3.5 ns after clk falls to 0.7 ns after it rises, each edge 0.5 ns long. At 90 % of the
+# level p1e opens 63.05 ns and p2e 0.75 ns after the start of each clk period.
+proc pulse_at {time start stop} {
+    set offset [expr {fmod($time, 125e-9)}]
+    if {$offset < $start || $offset > $stop + 0.5e-9} {
+        return 0.0
+    } elseif {$offset < $start + 0.5e-9} {
+        return [expr {1.8 * ($offset - $start) / 0.5e-9}]
+    } elseif {$offset > $stop} {
+        return [expr {1.8 * ($stop + 0.5e-9 - $offset) / 0.5e-9}]
+    }
+    return 1.8
+}
+set p1e {{time} {pulse_at $time 3e-9 63e-9}}
+set p2e {{time} {pulse_at [expr {$time + 62.5e-9}] 3.5e-9 63.2e-9}}
+set still {{time} {expr {0.6}}}
+
+# a step of size volts from the instant start on
+proc step_column {start size} {
+    return [list time [format {expr {0.6 + ($time >= %.12g ? %g : 0.0)}} $start $size]]
+}
+proc write_settling {path v1 vout} {
+    global phase p1e p2e
+    write_run $path 25.2e-6 0.25e-9 [list $phase $v1 $vout $p1e $p2e]
+}
+proc settling_figures {path} {
+    set figures [run_figures settling $path]
+    list [format %.2f [dict get $figures drift_v1_mv]] [format %.2f [dict get $figures drift_vout_mv]]
+}
+
+test settling-v1-p2e {v1 still moving 2 ns before p2e opens is read on v1 alone} -body {
+    write_settling [file join $work settle_v1.txt] [step_column [expr {10.00000075e-6 - 2e-9}] 0.4e-3] $still
+    settling_figures [file join $work settle_v1.txt]
+} -result {0.40 0.00}
+
+test settling-before-window {a move 6 ns before p2e opens is settled and not read} -body {
+    write_settling [file join $work settle_early.txt] [step_column [expr {10.00000075e-6 - 6e-9}] 0.4e-3] $still
+    settling_figures [file join $work settle_early.txt]
+} -result {0.00 0.00}
+
+test settling-vout-p1e {vout still moving before p1e opens is read} -body {
+    write_settling [file join $work settle_vout.txt] $still [step_column [expr {10.00006305e-6 - 1e-9}] -0.3e-3]
+    settling_figures [file join $work settle_vout.txt]
+} -result {0.00 0.30}
+
+# the adc's pedestal lands on vout after the read edge and before p2e opens
+test settling-pedestal {a kick on vout between the read edge and p2e is not read} -body {
+    set kicked {{time} {
+        set offset [expr {fmod($time, 125e-9)}]
+        expr {0.6 + ($offset > 0.3e-9 && $offset < 2.5e-9 ? 2e-3 : 0.0)}
+    }}
+    write_settling [file join $work settle_kick.txt] $still $kicked
+    settling_figures [file join $work settle_kick.txt]
+} -result {0.00 0.00}
+
+test settling-worst {the larger of two moves is kept in either order} -body {
+    set small_first {{time} {expr {0.6 + ($time >= 10.00006205e-6 ? 0.2e-3 : 0.0)
+        + ($time >= 20.00006205e-6 ? 0.7e-3 : 0.0)}}}
+    set large_first {{time} {expr {0.6 + ($time >= 10.00006205e-6 ? 0.7e-3 : 0.0)
+        + ($time >= 20.00006205e-6 ? 0.2e-3 : 0.0)}}}
+    write_settling [file join $work settle_small.txt] $small_first $still
+    write_settling [file join $work settle_large.txt] $large_first $still
+    list [settling_figures [file join $work settle_small.txt]] [settling_figures [file join $work settle_large.txt]]
+} -result {{0.70 0.00} {0.70 0.00}}
+
+test settling-no-p2e {a run whose p2e never rises fails} -body {
+    set flat {{time} {expr {0.0}}}
+    write_run [file join $work settle_dead.txt] 25.2e-6 1e-9 [list $phase $still $still $p1e $flat]
+    run_figures settling [file join $work settle_dead.txt]
+} -returnCodes error -match glob -result {*p2e never rises above 0.5 V*}
+
+test settling-missing-column {a filter record without the phases fails} -body {
+    run_figures settling [file join $cases wave_good.txt]
+} -returnCodes error -match glob -result {*fields, expected 10}
+
 test unknown-bench {an unknown bench name fails} -body {
     exec tclsh [file join $root tools bench_figures.tcl] filtre [file join $cases wave_good.txt]
 } -returnCodes error -match glob -result {*unknown bench filtre*}

@@ -1,5 +1,5 @@
 # figures of the whole-circuit benches from vout sampled at the read edge
-# usage: tclsh tools/bench_figures.tcl filter|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?
+# usage: tclsh tools/bench_figures.tcl filter|settling|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -52,6 +52,40 @@ proc figures::filter {path} {
         set drift [expr {max($drift, abs($late - $before))}]
     }
     emit settle_drift_mv [expr {1000.0 * $drift}]
+}
+
+# settling of both integrators: how far v1 and vout move in the last 5 ns before p1e and p2e
+# start to open (90 % of their level), over the filter's window. vout is taken up to the read edge
+# in place of p2e, because the adc's sampling pedestal lands on vout between the two.
+proc figures::settling {path} {
+    set wave [waveform::read_columns $path {phase v1 vout p1e p2e}]
+    set edges [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
+    set opened {}
+    foreach name {p1e p2e} {
+        set high 0.0
+        foreach value [dict get $wave $name] {
+            set high [expr {max($high, $value)}]
+        }
+        if {$high < 0.5} {
+            error "$name never rises above 0.5 V"
+        }
+        set falls [waveform::crossings [dict get $wave time] [dict get $wave $name] [expr {0.9 * $high}] fall]
+        dict set opened $name [waveform::window_edges $falls 5e-6 25e-6 160]
+    }
+
+    set checks [list v1 [concat [dict get $opened p1e] [dict get $opened p2e]] \
+        vout [concat [dict get $opened p1e] $edges]]
+    foreach {name instants} $checks {
+        set instants [lsort -real $instants]
+        set late [sampled $wave $name $instants]
+        set early [waveform::sample [dict get $wave time] [dict get $wave $name] \
+            [lmap instant $instants {expr {$instant - 5e-9}}]]
+        set drift 0.0
+        foreach after $late before $early {
+            set drift [expr {max($drift, abs($after - $before))}]
+        }
+        emit drift_${name}_mv [expr {1000.0 * $drift}]
+    }
 }
 
 # eleven tones on 50 kHz bins of 160 samples, each output against the source at its own bin
@@ -176,10 +210,10 @@ proc figures::powerup {path} {
 
 proc figures::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: bench_figures.tcl filter|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?"
+        error "usage: bench_figures.tcl filter|settling|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?"
     }
     set bench [lindex $arguments 0]
-    if {$bench ni {filter response noise_check thd startup chip testctl_alone powerup}} {
+    if {$bench ni {filter settling response noise_check thd startup chip testctl_alone powerup}} {
         error "unknown bench $bench"
     }
     if {[llength $arguments] == 2} {
