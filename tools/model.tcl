@@ -98,17 +98,17 @@ proc model::nominal {} {
     return $params
 }
 
-# the model and its testbench compiled into folder
-proc model::compile {folder} {
+# the model and a testbench compiled into folder
+proc model::compile {folder {bench biquad_tb}} {
     variable root
-    set target [file join $folder biquad_tb.vvp]
+    set target [file join $folder $bench.vvp]
     exec iverilog -g2012 -o $target [file join $root logic timescale.sv] \
-        [file join $root model biquad.sv] [file join $root model biquad_tb.sv] 2>@1
+        [file join $root model biquad.sv] [file join $root model $bench.sv] 2>@1
     return $target
 }
 
 # one record: tones is a list of {frequency amplitude}; returns the CPU time of vvp in seconds
-proc model::run {compiled params_path tones stop table {step 2.5} {vcm 0.6}} {
+proc model::run {compiled params_path tones stop table {step 2.5} {vcm 0.6} {extra {}}} {
     set tone_path [file rootname $table].tones
     set channel [open $tone_path w]
     foreach tone $tones {
@@ -117,7 +117,7 @@ proc model::run {compiled params_path tones stop table {step 2.5} {vcm 0.6}} {
     close $channel
     set stop_ns [format %.6f [expr {$stop * 1e9}]]
     if {[catch {exec /usr/bin/time -f "cpu_seconds %U %S" vvp -n $compiled +model_params=$params_path \
-            +tones=$tone_path +table=$table +stop_ns=$stop_ns +vcm=$vcm +step_ns=$step 2>@1} output]} {
+            +tones=$tone_path +table=$table +stop_ns=$stop_ns +vcm=$vcm +step_ns=$step {*}$extra 2>@1} output]} {
         error "the model run failed: $output"
     }
     if {[string match "*FATAL*" $output] || [string match "*rror*" $output]} {
