@@ -8,11 +8,19 @@ source [file join $root tools model.tcl]
 set cases [file join $root tests cases]
 set work [makeDirectory model_work]
 set compiled [model::compile $work]
+set split [model::compile $work biquad_split_tb]
 set nominal [file join $root model nominal.params]
+
+# arrays of the network with the switched k2, its top plate on right56 or on a net of its own
+set arrays_right56 {ca CA x1 v1 cb CB x2 vout k1 N1 right14 left1 k4 N4 right14 left4 k2 N2 right56 left2 k5 N5 right56 left5 k6 N6 right56 left6}
+set arrays_right2 [string map {"k2 N2 right56 left2" "k2 N2 right2 left2"} $arrays_right56]
 
 proc params_with {name changes} {
     set params [model::read_params $::nominal]
     foreach {key value} $changes {
+        if {![dict exists $params $key]} {
+            error "no parameter $key"
+        }
         dict set params $key $value
     }
     set path [file join $::work $name.params]
@@ -20,21 +28,59 @@ proc params_with {name changes} {
     return $path
 }
 
-proc filter_record {params name} {
+proc record {params name tones {bench own} {extra {}}} {
     set table [file join $::work $name.txt]
-    model::run $::compiled $params $model::filter_tones $model::filter_stop $table
+    model::run [expr {$bench eq "own" ? $::compiled : $::split}] $params $tones $model::filter_stop $table \
+        2.5 0.6 $extra
     return $table
 }
 
-# the coefficient script's response, read at the end of p2 with a continuous input
-set coefficients [filter::coefficients [filter::quantise [filter::scale [filter::ideal]]]]
-set ideal_record [filter_record $nominal ideal]
+proc filter_record {params name} {
+    record $params $name $model::filter_tones
+}
 
-test model-ideal-response {an ideal OTA gives the coefficient script's gain at each tone} -body {
+# gain in dB of each tone of a record of 160 read samples from 5 us
+proc gains {table tones} {
+    set bins [lmap tone $tones {expr {int(round([lindex $tone 0] * 20e-6))}}]
+    lmap gain [model::tone_gains $table 5e-6 25e-6 160 $bins] {
+        waveform::db $gain
+    }
+}
+
+# the bilinear biquad from the arrays of a parameter file, read at the end of p2 with integrator 2
+# holding, where k2 passes C2 (vin(n) - vin(n-1)) sampled with k1:
+#   H(z) = -(K2 (1 - 1/z)^2 + K1 K5 / z) / ((1 + K6 - 1/z) (1 - 1/z) + K4 K5 / z)
+proc bilinear_db {params frequency} {
+    dict with params {}
+    set c2 [expr {$c_vin_x2_f + $c_left2_right56_f + $c_left2_right2_f}]
+    set k1 [expr {$c_left1_right14_f / $c_v1_x1_f}]
+    set k4 [expr {$c_left4_right14_f / $c_v1_x1_f}]
+    set k2 [expr {$c2 / $c_vout_x2_f}]
+    set k5 [expr {$c_left5_right56_f / $c_vout_x2_f}]
+    set k6 [expr {$c_left6_right56_f / $c_vout_x2_f}]
+    set angle [expr {-2 * acos(-1) * $frequency / 8e6}]
+    set zr [expr {cos($angle)}]
+    set zi [expr {sin($angle)}]
+    set ur [expr {1 - $zr}]
+    set ui [expr {-$zi}]
+    set u2r [expr {$ur * $ur - $ui * $ui}]
+    set u2i [expr {2 * $ur * $ui}]
+    set nr [expr {$k2 * $u2r + $k1 * $k5 * $zr}]
+    set ni [expr {$k2 * $u2i + $k1 * $k5 * $zi}]
+    set dr [expr {(1 + $k6 - $zr) * $ur + $zi * $ui + $k4 * $k5 * $zr}]
+    set di [expr {(1 + $k6 - $zr) * $ui - $zi * $ur + $k4 * $k5 * $zi}]
+    expr {20 * log10(hypot($nr, $ni) / hypot($dr, $di))}
+}
+
+set tones_4 {{50e3 0.05} {500e3 0.05} {2e6 0.05} {3e6 0.05}}
+set ideal_record [record $nominal ideal $tones_4]
+
+test model-ideal-response {an ideal OTA gives the bilinear response of the arrays within 0.01 dB} -body {
     set misses {}
-    foreach frequency {50e3 500e3 2e6} bin {1 10 40} {
-        set gain [waveform::db [lindex [model::tone_gains $ideal_record 5e-6 25e-6 160 [list $bin]] 0]]
-        set want [filter::gainDb $frequency $coefficients p2]
+    set params [model::read_params $nominal]
+    foreach tone $tones_4 gain [gains $ideal_record $tones_4] {
+        set frequency [lindex $tone 0]
+        set want [bilinear_db $params $frequency]
         if {abs($gain - $want) > 0.01} {
             lappend misses "$frequency Hz: $gain dB against $want dB"
         }
@@ -42,16 +88,66 @@ test model-ideal-response {an ideal OTA gives the coefficient script's gain at e
     return $misses
 } -result {}
 
-test model-ideal-figures {the bench figures of the ideal model} -body {
-    set figures [model::filter_figures $ideal_record]
+# the quantised bilinear response: -3.0 dB at 500 kHz, 28.17 dB at 2 MHz and 44.0 dB at 3 MHz
+test model-ideal-figures {the ideal model's gains against the quantised bilinear figures} -body {
+    lassign [gains $ideal_record $tones_4] low mid high higher
+    list [format %.1f [expr {$mid - $low}]] [format %.2f [expr {$low - $high}]] [format %.1f [expr {$low - $higher}]]
+} -result {-3.0 28.17 44.0}
+
+test model-ideal-bench-figures {the filter bench's figures of the ideal model} -body {
+    set figures [model::filter_figures [filter_record $nominal ideal_filter]]
     list [format %.2f [dict get $figures gain_50k_db]] [format %.2f [dict get $figures gain_500k_db]] \
-        [format %.1f [dict get $figures atten_2m_db]]
-} -result {-0.00 -3.10 24.6}
+        [format %.2f [dict get $figures atten_2m_db]]
+} -result {0.00 -2.98 28.17}
+
+# k2 on x2 and vin is the earlier unswitched branch; with vin held from the falling edge
+# through p2 the model delivers the same difference through it
+test model-k2-placement {k2 on right56, on right2 or on x2 and vin gives one response} -body {
+    set params [model::read_params $nominal]
+    set c2 [expr {[dict get $params c_vin_x2_f] + [dict get $params c_left2_right56_f] + [dict get $params c_left2_right2_f]}]
+    set spread {}
+    foreach name {c_vin_x2_f c_left2_right56_f c_left2_right2_f} {
+        set changes {c_vin_x2_f 0 c_left2_right56_f 0 c_left2_right2_f 0}
+        dict set changes $name $c2
+        set path [params_with k2_$name $changes]
+        lappend spread [gains [record $path k2_$name $tones_4] $tones_4]
+    }
+    set misses {}
+    foreach first [lindex $spread 0] second [lindex $spread 1] third [lindex $spread 2] {
+        if {abs($first - $second) > 0.001 || abs($first - $third) > 0.001} {
+            lappend misses "$first $second $third"
+        }
+    }
+    return $misses
+} -result {}
+
+# the clock and vin moved by processes of their own, in either order at a shared instant,
+# against the model's own bench, with a finite OTA so that OTA 2's lag counts
+test model-event-order {a bench with separate clock and input processes reads the same gains} -body {
+    set finite [params_with finite {gain1_int_db 75 gain1_hold_db 75 gain2_int_db 75 gain2_hold_db 75
+        ugf1_int_hz 45e6 ugf1_hold_hz 45e6 ugf2_int_hz 45e6 ugf2_hold_hz 45e6
+        c_vcm_x1_f 2e-13 c_vcm_x2_f 2e-13 c_vcm_right56_f 4e-14 c_vout_right56_f 1e-14}]
+    set own [model::filter_figures [filter_record $finite finite_own]]
+    set misses {}
+    foreach order {clock_first vin_first} {
+        set other [model::filter_figures [record $finite finite_$order $model::filter_tones split +order=$order]]
+        dict for {name value} $own {
+            if {abs($value - [dict get $other $name]) > 0.001} {
+                lappend misses "$order $name: [dict get $other $name] against $value"
+            }
+        }
+    }
+    return $misses
+} -result {}
+
+test model-split-order-missing {the split bench stops without an order} -body {
+    record $nominal split_no_order $model::filter_tones split
+} -returnCodes error -match glob -result "*no +order=*"
 
 # a lossy integrator damps the poles, so the gain near the corner falls and the ratio-set dc gain drops
 test model-finite-gain {40 dB of OTA gain lowers the 500 kHz gain and the 50 kHz gain} -body {
     set lossy [params_with lossy {gain1_int_db 40 gain1_hold_db 40 gain2_int_db 40 gain2_hold_db 40}]
-    set ideal [model::filter_figures $ideal_record]
+    set ideal [model::filter_figures [filter_record $nominal ideal_filter]]
     set finite [model::filter_figures [filter_record $lossy lossy]]
     set drop500 [expr {[dict get $ideal gain_500k_db] - [dict get $finite gain_500k_db]}]
     set drop50 [expr {[dict get $ideal gain_50k_db] - [dict get $finite gain_50k_db]}]
@@ -60,16 +156,30 @@ test model-finite-gain {40 dB of OTA gain lowers the 500 kHz gain and the 50 kHz
 
 test model-slow-settling {a slow OTA leaves charge behind and moves the 500 kHz gain} -body {
     set slow [params_with slow {ugf1_int_hz 5e6 ugf1_hold_hz 5e6 ugf2_int_hz 5e6 ugf2_hold_hz 5e6}]
-    set ideal [model::filter_figures $ideal_record]
+    set ideal [model::filter_figures [filter_record $nominal ideal_filter]]
     set late [model::filter_figures [filter_record $slow slow]]
     expr {abs([dict get $ideal gain_500k_db] - [dict get $late gain_500k_db]) > 0.1}
 } -result 1
 
 test model-capacitor-ratio {twice the damping capacitor lowers the 500 kHz gain by decibels} -body {
-    set damped [params_with damped [list c6_f [expr {2 * [dict get [model::read_params $nominal] c6_f]}]]]
+    set c6 [dict get [model::read_params $nominal] c_left6_right56_f]
+    set damped [params_with damped [list c_left6_right56_f [expr {2 * $c6}]]]
     set figures [model::filter_figures [filter_record $damped damped]]
     expr {[dict get $figures gain_500k_db] < -5.0}
 } -result 1
+
+# wiring from vout to right56 is reset with k6 in p2 but meets vout again unchanged, so in the
+# switched circuit it adds to cb, not to k6: the 500 kHz gain moves by hundredths, not tenths
+test model-k6-wiring {vout to right56 wiring of 1 % of cb moves the 500 kHz gain by under 0.05 dB} -body {
+    set cb [dict get [model::read_params $nominal] c_vout_x2_f]
+    set c6 [dict get [model::read_params $nominal] c_left6_right56_f]
+    set wired [params_with wired [list c_vout_right56_f [expr {0.01 * $cb}]]]
+    set in_k6 [params_with in_k6 [list c_left6_right56_f [expr {$c6 + 0.01 * $cb}]]]
+    set ideal [dict get [model::filter_figures [filter_record $nominal ideal_filter]] gain_500k_db]
+    set wire [dict get [model::filter_figures [filter_record $wired wired]] gain_500k_db]
+    set k6 [dict get [model::filter_figures [filter_record $in_k6 in_k6]] gain_500k_db]
+    list [expr {abs($wire - $ideal) < 0.05}] [expr {$ideal - $k6 > 0.05}]
+} -result {1 1}
 
 test model-missing-file {the model stops when its parameter file is missing} -body {
     filter_record [file join $cases no_such.params] missing_file
@@ -77,15 +187,15 @@ test model-missing-file {the model stops when its parameter file is missing} -bo
 
 test model-missing-name {the model stops when a parameter is missing} -body {
     filter_record [file join $cases model_missing.params] missing_name
-} -returnCodes error -match glob -result "*has no c6_f*"
+} -returnCodes error -match glob -result "*has no c_left6_right56_f*"
 
 test model-garbled-line {the model stops on a line that is not a name and a number} -body {
     filter_record [file join $cases model_garbled.params] garbled
 } -returnCodes error -match glob -result "*is not \"name value\"*"
 
-test params-read-missing {reading a parameter file without c6_f fails} -body {
+test params-read-missing {reading a parameter file without c_left6_right56_f fails} -body {
     model::read_params [file join $cases model_missing.params]
-} -returnCodes error -match glob -result "*has no c6_f"
+} -returnCodes error -match glob -result "*has no c_left6_right56_f"
 
 test params-read-garbled {reading a garbled parameter file fails} -body {
     model::read_params [file join $cases model_garbled.params]
@@ -96,30 +206,64 @@ test params-read-absent {reading an absent parameter file fails} -body {
 } -returnCodes error -match glob -result "*is missing"
 
 test network-arrays {units and parallel wiring are summed by net pair, in either order} -body {
-    set network [model::network_capacitance [file join $cases sc_network_extracted.spice] 1.0]
-    lmap name {ca cb k1 k4 k2 k5 k6 units_ca units_cb} {dict get $network $name}
-} -result {2.5 3.0 1.25 1.0 1.0 1.0 1.0 2 3}
+    set network [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56]
+    concat [lmap name {ca cb k1 k4 k2 k5 k6} {dict get $network arrays $name}] \
+        [lmap name {ca cb k2 k6} {dict get $network units $name}]
+} -result {2.5 3.0 1.25 1.0 1.0 1.0 1.0 2 3 1 1}
 
-test network-loads {virtual-ground and output loads} -body {
-    set network [model::network_capacitance [file join $cases sc_network_extracted.spice] 1.0]
-    lmap name {quiet_x1 quiet_x2 quiet_right14 quiet_right56 load_v1 load_vout} {dict get $network $name}
-} -result {8.1875 0.0625 16.0 0.0 6.0 4.0}
+test network-pairs {wires by model net, fixed nets and clock lines taken as vcm} -body {
+    set pairs [dict get [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56] pairs]
+    lmap pair {{vcm x1} {vcm right14} {vout right56} {left6 x2} {left2 vin} {vin x2} {vcm vcm}} {
+        model::lookup $pairs [model::pair {*}$pair]
+    }
+} -result {0.15625 16.0 8.0 16.0 1.0 0.0 0.0}
+
+test network-right2 {k2 between right2 and left2, with right2's own wiring} -body {
+    set network [model::network_capacitance [file join $cases model_network_right2.spice] 1.0 $arrays_right2]
+    list [dict get $network arrays k2] [model::lookup [dict get $network pairs] [model::pair x2 right2]] \
+        [model::lookup [dict get $network pairs] [model::pair left2 right56]]
+} -result {1.0 0.75 0.0}
+
+# sc_ratio's count: (cb + k6 + vout-right56 + left6-x2 + left4-right56) / cb - 1, without left5-x2
+test network-k6-held {K6 as sc_ratio measures it counts the wiring switched with k6} -body {
+    set pairs [dict get [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56] pairs]
+    format %.6f [model::k6_held $pairs]
+} -result 8.500000
+
+test network-k6-held-empty {K6 without a vout to x2 capacitance fails} -body {
+    model::k6_held [dict create [model::pair left6 right56] 1.0]
+} -returnCodes error -match glob -result "*no capacitance between vout and x2"
+
+test network-old-k2 {a unit of k2 on x2 and vin is no array of the switched network} -body {
+    model::network_capacitance [file join $cases model_network_old_k2.spice] 1.0 $arrays_right56
+} -returnCodes error -match glob -result "*sits between vin x2, which is no array"
+
+test network-unknown-net {a wire to a net the model does not know fails} -body {
+    model::network_capacitance [file join $cases model_network_unknown_net.spice] 1.0 $arrays_right56
+} -returnCodes error -match glob -result "*net vbias is no net of the model"
 
 test network-wrong-unit {a MIM device of another size fails} -body {
-    model::network_capacitance [file join $cases sc_network_wrong_unit.spice] 1.0
+    model::network_capacitance [file join $cases model_network_wrong_unit.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*not a 5 um x 5 um unit*"
 
 test network-garbled {a capacitor without a number fails} -body {
-    model::network_capacitance [file join $cases sc_network_garbled.spice] 1.0
+    model::network_capacitance [file join $cases model_network_garbled.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*is not \"name a b value\"*"
 
 test network-empty-array {an array with no unit fails} -body {
-    model::network_capacitance [file join $cases sc_network_no_k2.spice] 1.0
+    model::network_capacitance [file join $cases model_network_no_k2.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*no unit of array k2"
 
 test network-missing {a missing netlist fails} -body {
-    model::network_capacitance [file join $cases no_such.spice] 1.0
+    model::network_capacitance [file join $cases no_such.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*is missing"
+
+# worked by hand from the pairs of the case, 0.5 and 0.25 of outside wire on v1 and vout, adc of 1
+test phase-loads {each OTA's load in each phase from the pairs of the case} -body {
+    set pairs [dict get [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56] pairs]
+    set loads [model::phase_loads $pairs {x1 0 x2 0 v1 0.5 vout 0.25} 1.0]
+    lmap name {1_int 1_hold 2_int 2_hold} {format %.5f [dict get $loads $name]}
+} -result {8.70194 39.70115 20.76698 16.07375}
 
 test agreement-order {the gap is the same whichever gain is higher} -body {
     list [model::agreement -3.0 -3.25] [model::agreement -3.25 -3.0]

@@ -7,11 +7,27 @@ source [file join [file dirname [file normalize [info script]]] sc_network_parts
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # every name the model reads, in the order the files list them
-    variable names {
-        ca_f cb_f c1_f c2_f c4_f c5_f c6_f cx1_f cx2_f cr14_f cr56_f
-        gain1_int_db gain1_hold_db gain2_int_db gain2_hold_db
-        ugf1_int_hz ugf1_hold_hz ugf2_int_hz ugf2_hold_hz phase_s
+    # nets of the model in the order of its parameter names; vcm stands for every fixed net
+    variable nets {vcm vin v1 vout left1 left2 left4 left5 left6 right2 right14 right56 x1 x2}
+
+    # nets that are part of a virtual ground or float in some phase; the model reads their pairs
+    variable inner {left2 right2 right14 right56 x1 x2}
+
+    # fixed nets of sc_network, which the model takes as vcm
+    variable fixed {0 vss vdd vcm p1 p1b p1e p2 p2b p2e}
+
+    # what holds each net in each phase, as in model/biquad.sv
+    variable roles {
+        p1 {
+            vcm fixed vin input v1 output1 vout output2 left1 input left2 input left4 output2
+            left5 output1 left6 output2 right2 ground2 right14 fixed right56 ground2
+            x1 ground1 x2 ground2
+        }
+        p2 {
+            vcm fixed vin input v1 output1 vout output2 left1 fixed left2 floating left4 fixed
+            left5 fixed left6 fixed right2 floating right14 ground1 right56 fixed
+            x1 ground1 x2 ground2
+        }
     }
 
     # kit figures of one 5 um x 5 um cap_mim_m3_1 unit at typical: 2 fF/um^2 on a side grown by 0.15 um
@@ -20,6 +36,39 @@ namespace eval model {
     # the time each loop has to settle: the plan's least phase width
     variable phase_s 55e-9
 }
+
+# a pair of model nets in the order of the nets list
+proc model::pair {a b} {
+    variable nets
+    expr {[lsearch -exact $nets $a] < [lsearch -exact $nets $b] ? [list $a $b] : [list $b $a]}
+}
+
+proc model::pair_name {pair} {
+    return "c_[lindex $pair 0]_[lindex $pair 1]_f"
+}
+
+# every pair the model reads: those with a net that is part of a virtual ground or floats
+proc model::inner_pairs {} {
+    variable nets
+    variable inner
+    set result {}
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $nets]} {incr j} {
+            set a [lindex $nets $i]
+            set b [lindex $nets $j]
+            if {$a in $inner || $b in $inner} {
+                lappend result [list $a $b]
+            }
+        }
+    }
+    return $result
+}
+
+# every name the model reads, in the order the files list them
+variable model::names [concat [lmap pair [model::inner_pairs] {model::pair_name $pair}] {
+    gain1_int_db gain1_hold_db gain2_int_db gain2_hold_db
+    ugf1_int_hz ugf1_hold_hz ugf2_int_hz ugf2_hold_hz phase_s
+}]
 
 # parameter file: "name value" a line, # starts a comment, every name exactly once
 proc model::read_params {path} {
@@ -71,23 +120,30 @@ proc model::write_params {path params {heading {}}} {
             close $channel
             error "no value for $name"
         }
-        puts $channel [format "%-14s %.6g" $name [dict get $params $name]]
+        puts $channel [format "%-20s %.6g" $name [dict get $params $name]]
     }
     close $channel
 }
 
-# unit counts of the coefficient script, an ideal OTA and no parasitics
+# capacitance parameters from pair capacitances keyed by model::pair, zero where none is given
+proc model::capacitance_params {pairs} {
+    set params [dict create]
+    foreach pair [inner_pairs] {
+        dict set params [pair_name $pair] [lookup $pairs $pair]
+    }
+    return $params
+}
+
+# unit counts of the coefficient script on the pairs of network::arrays, an ideal OTA and no parasitics
 proc model::nominal {} {
     variable unit_nominal_f
     variable phase_s
     set units [filter::quantise [filter::scale [filter::ideal]]]
-    set params [dict create]
-    foreach {name key} {ca_f CA cb_f CB c1_f N1 c2_f N2 c4_f N4 c5_f N5 c6_f N6} {
-        dict set params $name [expr {[dict get $units $key] * $unit_nominal_f}]
+    set pairs [dict create]
+    foreach {name key top bottom} $network::arrays {
+        dict set pairs [pair $top $bottom] [expr {[dict get $units $key] * $unit_nominal_f}]
     }
-    foreach name {cx1_f cx2_f cr14_f cr56_f} {
-        dict set params $name 0
-    }
+    set params [capacitance_params $pairs]
     foreach name {gain1_int_db gain1_hold_db gain2_int_db gain2_hold_db} {
         dict set params $name 200
     }
@@ -159,13 +215,27 @@ proc model::short_figures {path} {
 variable model::short_tones {{500e3 0.05} {2e6 0.05}}
 variable model::short_stop 9.2e-6
 
-# array capacitance from an extracted sc_network: MIM units by net pair, with the wiring
-# capacitance in parallel with each array, and the wiring that loads each virtual ground.
-# Left out: coupling from the switched plates (left1, left4, left5, left6), vin, v1 and vout to
-# any net but their own array's other plate, the clock lines, and the switches' junction and
-# overlap capacitance. Wiring between x1 and right14, and between x2 and right56, counts as a load
-# in both phases, though it is shorted while its switch is on.
-proc model::network_capacitance {netlist unit_f} {
+proc model::net_of {name} {
+    variable nets
+    variable fixed
+    if {$name in $fixed} {
+        return vcm
+    }
+    if {$name ni $nets} {
+        error "net $name is no net of the model"
+    }
+    return $name
+}
+
+# capacitance between the model's nets in an extracted sc_network: each MIM unit of an array
+# counts unit_f on its pair and each extracted wire its own value, with the fixed nets taken as
+# vcm. The switches' junction and overlap capacitance is not in the extraction and is left out.
+# Returns the units of each array, each array's capacitance with the wiring in parallel, and
+# every pair of nets keyed by model::pair.
+proc model::network_capacitance {netlist unit_f {arrays {}}} {
+    if {$arrays eq {}} {
+        set arrays $network::arrays
+    }
     if {![file readable $netlist]} {
         error "netlist $netlist is missing"
     }
@@ -188,13 +258,13 @@ proc model::network_capacitance {netlist unit_f} {
         error "$netlist holds no complete sc_network"
     }
 
-    set pairs [dict create]
-    foreach {name key top bottom} $network::arrays {
-        dict set pairs [lsort [list $top $bottom]] $name
+    set array_of [dict create]
+    set units [dict create]
+    foreach {name key top bottom} $arrays {
+        dict set array_of [pair [net_of $top] [net_of $bottom]] $name
         dict set units $name 0
-        dict set wiring $name 0.0
     }
-    set wire [dict create]
+    set pairs [dict create]
     foreach line $body {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0 || [string match {[*+.]*} [lindex $fields 0]]} {
@@ -206,57 +276,39 @@ proc model::network_capacitance {netlist unit_f} {
             if {$size ne {l=5 w=5}} {
                 error "MIM device [lindex $fields 0] is not a 5 um x 5 um unit: $size"
             }
-            set pair [lsort [lrange $fields 1 2]]
-            if {[lindex $pair 0] eq [lindex $pair 1]} {
+            set a [net_of [lindex $fields 1]]
+            set b [net_of [lindex $fields 2]]
+            if {$a eq $b} {
                 continue
             }
-            if {![dict exists $pairs $pair]} {
+            set pair [pair $a $b]
+            if {![dict exists $array_of $pair]} {
                 error "MIM device [lindex $fields 0] sits between $pair, which is no array"
             }
-            dict incr units [dict get $pairs $pair]
+            dict incr units [dict get $array_of $pair]
+            dict set pairs $pair [expr {[lookup $pairs $pair] + $unit_f}]
         } elseif {$kind eq "C"} {
             if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
                 error "capacitor line is not \"name a b value\": $line"
             }
-            set pair [lsort [lrange $fields 1 2]]
-            dict set wire $pair [expr {[lookup $wire $pair] + [lindex $fields 3]}]
+            set a [net_of [lindex $fields 1]]
+            set b [net_of [lindex $fields 2]]
+            if {$a eq $b} {
+                continue
+            }
+            set pair [pair $a $b]
+            dict set pairs $pair [expr {[lookup $pairs $pair] + [lindex $fields 3]}]
         }
     }
-    foreach {name key top bottom} $network::arrays {
+
+    set capacitance [dict create]
+    dict for {pair name} $array_of {
         if {[dict get $units $name] == 0} {
             error "$netlist has no unit of array $name"
         }
+        dict set capacitance $name [dict get $pairs $pair]
     }
-
-    set result [dict create]
-    foreach {name key top bottom} $network::arrays {
-        set pair [lsort [list $top $bottom]]
-        dict set result units_$name [dict get $units $name]
-        dict set result $name [expr {[dict get $units $name] * $unit_f + [lookup $wire $pair]}]
-    }
-
-    # nets that stay at vcm or at a virtual ground in every phase
-    set quiet {vss vdd vcm x1 x2 right14 right56}
-    foreach {node skip} {x1 {} x2 {} right14 x1 right56 x2} {
-        set sum 0.0
-        foreach other $quiet {
-            if {$other eq $node || $other eq $skip} continue
-            set sum [expr {$sum + [lookup $wire [lsort [list $node $other]]]}]
-        }
-        dict set result quiet_$node $sum
-    }
-
-    # everything else on each OTA output is taken as a load to ground
-    foreach {node own} {v1 x1 vout x2} {
-        set sum 0.0
-        dict for {pair value} $wire {
-            if {$node in $pair && $own ni $pair && [lindex $pair 0] ne [lindex $pair 1]} {
-                set sum [expr {$sum + $value}]
-            }
-        }
-        dict set result load_$node $sum
-    }
-    return $result
+    dict create units $units arrays $capacitance pairs $pairs
 }
 
 # gap between the model's gain and the transistors' gain, in dB
@@ -272,13 +324,61 @@ proc model::series {a b} {
     expr {$a * $b / ($a + $b)}
 }
 
-# capacitance each OTA drives in each phase: its output net, the arrays hanging on it, and its
-# feedback array in series with what else sits on its virtual ground
-proc model::phase_loads {params cv1 cvout cadc} {
-    dict with params {}
-    dict create \
-        1_int [expr {$cv1 + [series $ca_f [expr {$cx1_f + $c1_f + $c4_f + $cr14_f}]]}] \
-        1_hold [expr {$cv1 + $c5_f + [series $ca_f $cx1_f]}] \
-        2_int [expr {$cvout + $c4_f + [series [expr {$cb_f + $c6_f}] [expr {$c2_f + $c5_f + $cx2_f + $cr56_f}]]}] \
-        2_hold [expr {$cvout + $cadc + [series $cb_f [expr {$c2_f + $cx2_f}]]}]
+# nets that play a role in a phase
+proc model::nets_of {phase role} {
+    variable roles
+    set result {}
+    dict for {net what} [dict get $roles $phase] {
+        if {$what eq $role} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+# capacitance between two sets of nets
+proc model::between {pairs first second} {
+    set sum 0.0
+    dict for {pair value} $pairs {
+        lassign $pair a b
+        if {($a in $first && $b in $second) || ($b in $first && $a in $second)} {
+            set sum [expr {$sum + $value}]
+        }
+    }
+    return $sum
+}
+
+# K6 as sc_ratio measures it: the capacitance from OTA 2's output side to its virtual ground in
+# held p1 over that in held p2, less one
+proc model::k6_held {pairs} {
+    set held [between $pairs [nets_of p2 output2] [nets_of p2 ground2]]
+    if {!($held > 0)} {
+        error "no capacitance between vout and x2"
+    }
+    expr {[between $pairs [nets_of p1 output2] [nets_of p1 ground2]] / $held - 1}
+}
+
+# capacitance each OTA drives in each phase: everything on its output nets but its virtual
+# ground, the wire outside the cells, and its feedback in series with the rest of its virtual
+# ground; in p2 OTA 2 also carries the adc
+proc model::phase_loads {pairs outside adc} {
+    variable nets
+    set loads [dict create]
+    foreach {name ota output phase} {1_int 1 v1 p2 1_hold 1 v1 p1 2_int 2 vout p1 2_hold 2 vout p2} {
+        set drive [nets_of $phase output$ota]
+        set ground [nets_of $phase ground$ota]
+        set others {}
+        foreach net $nets {
+            if {$net ni $drive && $net ni $ground} {
+                lappend others $net
+            }
+        }
+        set load [expr {[between $pairs $drive $others] + [dict get $outside $output]
+            + [series [between $pairs $drive $ground] [between $pairs $ground $others]]}]
+        if {$name eq "2_hold"} {
+            set load [expr {$load + $adc}]
+        }
+        dict set loads $name $load
+    }
+    return $loads
 }

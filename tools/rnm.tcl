@@ -162,19 +162,16 @@ proc rnm::parameters {path} {
     set network [model::network_capacitance [env SIGNOFF_NETLIST] [dict get $capacitors unit]]
     set cin [dict get $capacitors cin]
 
-    set params [dict create]
-    foreach {name array} {ca_f ca cb_f cb c1_f k1 c2_f k2 c4_f k4 c5_f k5 c6_f k6} {
-        dict set params $name [dict get $network $array]
+    # the OTA input and the wire of the biquad level on each virtual ground
+    set pairs [dict get $network pairs]
+    foreach node {x1 x2} {
+        set pair [model::pair vcm $node]
+        dict set pairs $pair [expr {[model::lookup $pairs $pair] + [dict get $outside_wire $node] + $cin}]
     }
-    dict set params cx1_f [expr {[dict get $network quiet_x1] + [dict get $outside_wire x1] + $cin}]
-    dict set params cx2_f [expr {[dict get $network quiet_x2] + [dict get $outside_wire x2] + $cin}]
-    dict set params cr14_f [dict get $network quiet_right14]
-    dict set params cr56_f [dict get $network quiet_right56]
+    set params [model::capacitance_params $pairs]
     dict set params phase_s $model::phase_s
 
-    set cv1 [expr {[dict get $network load_v1] + [dict get $outside_wire v1]}]
-    set cvout [expr {[dict get $network load_vout] + [dict get $outside_wire vout]}]
-    set phase_loads [model::phase_loads $params $cv1 $cvout [dict get $capacitors adc]]
+    set phase_loads [model::phase_loads $pairs $outside_wire [dict get $capacitors adc]]
     set otas [otas $phase_loads]
     foreach name {1_int 1_hold 2_int 2_hold} {
         lassign [split $name _] ota phase
@@ -187,10 +184,11 @@ proc rnm::parameters {path} {
     emit unit_ff [expr {1e15 * [dict get $capacitors unit]}]
     emit cin_ff [expr {1e15 * $cin}]
     foreach array {ca cb k1 k2 k4 k5 k6} {
-        emit units_$array [dict get $network units_$array]
+        emit units_$array [dict get $network units $array]
+        emit ${array}_ff [expr {1e15 * [dict get $network arrays $array]}]
     }
-    foreach name {ca_f cb_f c1_f c2_f c4_f c5_f c6_f cx1_f cx2_f cr14_f cr56_f} {
-        emit [string range $name 0 end-2]_ff [expr {1e15 * [dict get $params $name]}]
+    foreach pair {{vcm x1} {vcm x2} {vcm right14} {vcm right56}} {
+        emit [string range [model::pair_name $pair] 0 end-2]_ff [expr {1e15 * [model::lookup $pairs $pair]}]
     }
     foreach name {1_int 1_hold 2_int 2_hold} {
         lassign [split $name _] ota phase
@@ -198,7 +196,8 @@ proc rnm::parameters {path} {
         emit gain${ota}_${phase}_db [dict get $params gain${ota}_${phase}_db]
         emit ugf${ota}_${phase}_mhz [expr {1e-6 * [dict get $params ugf${ota}_${phase}_hz]}]
     }
-    emit k6_ratio [expr {[dict get $params c6_f] / [dict get $params cb_f]}]
+    emit k6_ratio [expr {[dict get $network arrays k6] / [dict get $network arrays cb]}]
+    emit k6_held_ratio [model::k6_held $pairs]
     return $params
 }
 
