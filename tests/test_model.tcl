@@ -41,8 +41,7 @@ proc filter_record {params name} {
 
 # gain in dB of each tone of a record of 160 read samples from 5 us
 proc gains {table tones} {
-    set bins [lmap tone $tones {expr {int(round([lindex $tone 0] * 20e-6))}}]
-    lmap gain [model::tone_gains $table 5e-6 25e-6 160 $bins] {
+    lmap gain [model::tone_gains $table 5e-6 25e-6 160 [model::tone_bins $tones 5e-6 25e-6 160]] {
         waveform::db $gain
     }
 }
@@ -269,15 +268,36 @@ test agreement-order {the gap is the same whichever gain is higher} -body {
     list [model::agreement -3.0 -3.25] [model::agreement -3.25 -3.0]
 } -result {0.25 0.25}
 
-# a table in the testbench's form: vout carries 0.5 of the 500 kHz tone and 0.1 of the 2 MHz tone
+test tone-bins-short {the short record's tones sit on bins 2, 8 and 12 of 32} -body {
+    model::tone_bins $model::short_tones 5e-6 9e-6 32
+} -result {2 8 12}
+
+test tone-bins-between {a tone between two bins fails} -body {
+    model::tone_bins {{500e3 0.05} {2.1e6 0.05}} 5e-6 9e-6 32
+} -returnCodes error -match glob -result "*2.1e+06 Hz falls between bins*"
+
+test tone-bins-nyquist {a tone at or above half the read rate fails} -body {
+    model::tone_bins {{4e6 0.05}} 5e-6 9e-6 32
+} -returnCodes error -match glob -result "*falls on bin 16*"
+
+test tone-bins-shared {two tones on one bin fail} -body {
+    model::tone_bins {{2e6 0.05} {2e6 0.01}} 5e-6 9e-6 32
+} -returnCodes error -match glob -result "*two tones fall on bin 8"
+
+# a table in the testbench's form: vout carries 0.5 of the 500 kHz tone, 0.1 of the 2 MHz tone
+# and 0.01 of the 3 MHz tone
 test short-figures {known tone gains on the short record} -body {
     set path [file join $work short_known.txt]
     set channel [open $path w]
     set pi [expr {acos(-1)}]
     for {set edge 0} {$edge < 80} {incr edge} {
         set time [expr {$edge * 125e-9 + 5e-9}]
-        set in [expr {0.6 + 0.05 * sin(2 * $pi * 500e3 * $time) + 0.05 * sin(2 * $pi * 2e6 * $time)}]
-        set out [expr {0.6 + 0.025 * sin(2 * $pi * 500e3 * $time) + 0.005 * sin(2 * $pi * 2e6 * $time)}]
+        set in 0.6
+        set out 0.6
+        foreach frequency {500e3 2e6 3e6} share {0.5 0.1 0.01} {
+            set in [expr {$in + 0.05 * sin(2 * $pi * $frequency * $time)}]
+            set out [expr {$out + $share * 0.05 * sin(2 * $pi * $frequency * $time)}]
+        }
         puts $channel "$time 0 $time $out $time $in"
         set later [expr {$time + 1e-9}]
         puts $channel "$later 1.8 $later 0.6 $later 0.6"
@@ -288,8 +308,8 @@ test short-figures {known tone gains on the short record} -body {
     }
     close $channel
     set figures [model::short_figures $path]
-    list [format %.3f [dict get $figures gain_500k_db]] [format %.3f [dict get $figures gain_2m_db]]
-} -result {-6.021 -20.000}
+    lmap name $model::short_names {format %.3f [dict get $figures $name]}
+} -result {-6.021 -20.000 -40.000}
 
 cleanupTests
 exit [expr {$::tcltest::numTests(Failed) > 0}]

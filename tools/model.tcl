@@ -185,6 +185,29 @@ proc model::run {compiled params_path tones stop table {step 2.5} {vcm 0.6} {ext
     return [expr {$user + $system}]
 }
 
+# bin of each tone on a record of count read samples from start to stop; a tone between two
+# bins would leak into its neighbours, so each must sit on a whole bin of its own below nyquist
+proc model::tone_bins {tones start stop count} {
+    set window [expr {$stop - $start}]
+    set bins {}
+    foreach tone $tones {
+        set frequency [lindex $tone 0]
+        set exact [expr {$frequency * $window}]
+        set bin [expr {int(round($exact))}]
+        if {abs($exact - $bin) > 1e-6 * max(1.0, $exact)} {
+            error [format "a tone at %g Hz falls between bins of a %g us record" $frequency [expr {$window * 1e6}]]
+        }
+        if {$bin < 1 || 2 * $bin >= $count} {
+            error [format "a tone at %g Hz falls on bin %d, outside a record of %d samples" $frequency $bin $count]
+        }
+        if {$bin in $bins} {
+            error "two tones fall on bin $bin"
+        }
+        lappend bins $bin
+    }
+    return $bins
+}
+
 # gain of vout over the source at each bin, read at the read edges as figures::filter reads them
 proc model::tone_gains {path start stop count bins} {
     set wave [waveform::read_columns $path {phase vout source}]
@@ -198,22 +221,32 @@ proc model::tone_gains {path start stop count bins} {
     return $gains
 }
 
-# the filter bench's record: 50 kHz, 500 kHz and 2 MHz at bins 1, 10 and 40 of 160 samples
-proc model::filter_figures {path} {
-    lassign [tone_gains $path 5e-6 25e-6 160 {1 10 40}] low mid high
-    dict create gain_50k_db [waveform::db $low] gain_500k_db [waveform::db [expr {$mid / $low}]] \
-        atten_2m_db [waveform::db [expr {$low / $high}]]
-}
+# the filter bench's record: 50 kHz, 500 kHz and 2 MHz, 160 read samples from 5 us
 variable model::filter_tones {{50e3 0.05} {500e3 0.05} {2e6 0.05}}
 variable model::filter_stop 25.2e-6
 
-# the short record of the model bench: 500 kHz and 2 MHz at bins 2 and 8 of 32 samples
-proc model::short_figures {path} {
-    lassign [tone_gains $path 5e-6 9e-6 32 {2 8}] mid high
-    dict create gain_500k_db [waveform::db $mid] gain_2m_db [waveform::db $high]
+proc model::filter_figures {path} {
+    variable filter_tones
+    lassign [tone_gains $path 5e-6 25e-6 160 [tone_bins $filter_tones 5e-6 25e-6 160]] low mid high
+    dict create gain_50k_db [waveform::db $low] gain_500k_db [waveform::db [expr {$mid / $low}]] \
+        atten_2m_db [waveform::db [expr {$low / $high}]]
 }
-variable model::short_tones {{500e3 0.05} {2e6 0.05}}
+
+# the short record of the model bench: 500 kHz, 2 MHz and 3 MHz, 32 read samples from 5 us
+variable model::short_tones {{500e3 0.05} {2e6 0.05} {3e6 0.05}}
+variable model::short_names {gain_500k_db gain_2m_db gain_3m_db}
 variable model::short_stop 9.2e-6
+
+proc model::short_figures {path} {
+    variable short_tones
+    variable short_names
+    set gains [tone_gains $path 5e-6 9e-6 32 [tone_bins $short_tones 5e-6 9e-6 32]]
+    set result [dict create]
+    foreach name $short_names gain $gains {
+        dict set result $name [waveform::db $gain]
+    }
+    return $result
+}
 
 proc model::net_of {name} {
     variable nets

@@ -201,18 +201,24 @@ proc rnm::parameters {path} {
     return $params
 }
 
-# the whole filter on transistors, the filter bench's circuit with the short two-tone record
+# the whole filter on transistors, the filter bench's circuit with the short record's tones in series
 proc rnm::transistors {} {
-    set lines [header "CORBI model: 500 kHz and 2 MHz tones read where clk starts to rise"]
+    set lines [header "CORBI model: the short record's tones read where clk starts to rise"]
     foreach file {benches/fixture.spice circuit/biquad.spice circuit/corbi.spice circuit/testctl_ties.spice} {
         lappend lines ".include [file join $model::root $file]"
     }
-    lassign [lindex $model::short_tones 0] f1 a1
-    lassign [lindex $model::short_tones 1] f2 a2
+    lappend lines "vdd vdd 0 {vdd}"
+    set count [llength $model::short_tones]
+    for {set index 1} {$index <= $count} {incr index} {
+        lassign [lindex $model::short_tones [expr {$index - 1}]] frequency amplitude
+        set from [expr {$index == 1 ? "source" : "tone$index"}]
+        if {$index == $count} {
+            lappend lines "vtone$index $from 0 sin({vcm} $amplitude $frequency)"
+        } else {
+            lappend lines "vtone$index $from tone[expr {$index + 1}] sin(0 $amplitude $frequency)"
+        }
+    }
     lappend lines \
-        "vdd vdd 0 {vdd}" \
-        "vtone1 source tone2 sin(0 $a1 $f1)" \
-        "vtone2 tone2 0 sin({vcm} $a2 $f2)" \
         "rin source vin 1k" \
         "vrst rst_n 0 {vdd}" \
         "vtm0 tm0 0 0" \
@@ -259,16 +265,16 @@ proc rnm::main {bench} {
     set model_gains [model::short_figures short.txt]
     lassign [transistors] transistor_gains transistor_cpu
 
-    set model_500k [dict get $model_gains gain_500k_db]
-    set model_2m [dict get $model_gains gain_2m_db]
-    set transistor_500k [dict get $transistor_gains gain_500k_db]
-    set transistor_2m [dict get $transistor_gains gain_2m_db]
-    emit model_gain_500k_db $model_500k
-    emit transistor_gain_500k_db $transistor_500k
-    emit model_gain_2m_db $model_2m
-    emit transistor_gain_2m_db $transistor_2m
-    emit error_db [model::agreement $model_500k $transistor_500k]
-    emit error_2m_db [model::agreement $model_2m $transistor_2m]
+    # error_db, the 500 kHz gap, is the figure of the model agreement row
+    foreach name $model::short_names {
+        set tone [string range $name 5 end-3]
+        set model_gain [dict get $model_gains $name]
+        set transistor_gain [dict get $transistor_gains $name]
+        emit model_$name $model_gain
+        emit transistor_$name $transistor_gain
+        emit [expr {$tone eq "500k" ? "error_db" : "error_${tone}_db"}] \
+            [model::agreement $model_gain $transistor_gain]
+    }
     emit model_short_cpu_s $model_cpu
     emit transistor_cpu_s $transistor_cpu
     if {$model_cpu <= 0} {
