@@ -42,11 +42,10 @@ module biquad_model (
     real volts [NETS];
     logic ready = 1'b0;
 
-    // The charge balance of a phase: the unknowns are the OTA outputs, each virtual ground being
-    // -output/gain, or with the outputs given the virtual grounds, and then the floating nets.
-    // It is prepared once for each phase and each kind of unknown (a slot) as
+    // charge balance of a phase, prepared once for each phase and each kind of unknown (a slot):
     //   unknowns = inverse (charge - level by_level - output1 by_output1 - output2 by_output2)
-    // where charge is the charge each group held as the phase began, weight . volts.
+    // the unknowns are the OTA outputs, each virtual ground being -output/gain, or with the
+    // outputs given the virtual grounds, then the floating nets; charge is weight . volts
     localparam int SLOTS = 4;
     real inverse [SLOTS][UNKNOWNS][UNKNOWNS];
     real by_level [SLOTS][UNKNOWNS];
@@ -146,7 +145,6 @@ module biquad_model (
     endfunction
 
     initial begin
-        int kind;
         if (!$value$plusargs("model_params=%s", params_path))
             $fatal(1, "biquad_model: no +model_params=PATH given");
 
@@ -188,8 +186,8 @@ module biquad_model (
         void'(positive("c_v1_x1_f"));
         void'(positive("c_vout_x2_f"));
 
-        // Two plates floating together with nothing else on them leave their common level
-        // undefined, so each net that floats gets 1 zF more to vcm. It moves no figure.
+        // two plates floating together with nothing else on them leave their common level
+        // undefined, so each net that floats gets 1 zF more to vcm; it moves no figure
         for (int i = 0; i < NETS; i++)
             if (role[P1][i] == FLOATING || role[P2][i] == FLOATING) begin
                 cap[i][VCM] = cap[i][VCM] + 1e-21;
@@ -415,9 +413,9 @@ module biquad_model (
     always @(vin) if (ready)
         follow_vin();
 
-    // end of p1 (falling clk): k1 and k2 take vin, k4 and k6 take vout, p1e opens right56 and
-    // right14. Nothing outside reaches the integrators in p2, so the value that the rising edge
-    // reads is known here, and vout takes it now and keeps it through the read edge.
+    // end of p1 (falling clk): k1 and k2 take vin, k4 and k6 take vout. Nothing outside reaches
+    // the integrators in p2, so the value that the rising edge reads is known here, and vout
+    // takes it now and keeps it through the read edge.
     always @(negedge clk) if (ready) begin : end_of_p1
         real level;
 

@@ -224,6 +224,10 @@ test network-right2 {k2 between right2 and left2, with right2's own wiring} -bod
 } -result {1.0 0.75 0.0}
 
 # sc_ratio's count: (cb + k6 + vout-right56 + left6-x2 + left4-right56) / cb - 1, without left5-x2
+test network-pair-unknown {a pair with a net the model does not know fails} -body {
+    model::pair x2 rightk2
+} -returnCodes error -match glob -result "*net rightk2 is no net of the model"
+
 test network-k6-held {K6 as sc_ratio measures it counts the wiring switched with k6} -body {
     set pairs [dict get [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56] pairs]
     format %.6f [model::k6_held $pairs]

@@ -40,6 +40,11 @@ namespace eval model {
 # a pair of model nets in the order of the nets list
 proc model::pair {a b} {
     variable nets
+    foreach net [list $a $b] {
+        if {$net ni $nets} {
+            error "net $net is no net of the model"
+        }
+    }
     expr {[lsearch -exact $nets $a] < [lsearch -exact $nets $b] ? [list $a $b] : [list $b $a]}
 }
 
