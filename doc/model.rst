@@ -160,15 +160,16 @@ extracted sc_network of commit 820bc19).
 
 The 22.6 fF of wiring between the two sides does not act as K6 in the switched circuit:
 
-============= ======= ==================================================================
-wire          fF      effect when switched
-============= ======= ==================================================================
-vout, right56 10.9    right56 is reset while vout holds, so each p1 it meets vout
-                      unchanged and adds to cb, not to K6
-left6, x2     6.8     stays on x2 when left6 returns to vcm, which lifts the held vout by
-left4, x2     1.5     its share of cb
-left4, right56 3.4    reset at both ends in p2, so it is K6
-============= ======= ==================================================================
+=================== ========= ============================================================
+wire                fF        effect when switched
+=================== ========= ============================================================
+vout, right56       10.9      right56 is reset while vout holds, so each p1 it meets vout
+                              unchanged and adds to cb, not to K6
+left6, x2           6.8       stays on x2 when left6 returns to vcm, which lifts the held
+                              vout by its share of cb
+left4, x2           1.5       as left6, x2
+left4, right56      3.4       reset at both ends in p2, so it is K6
+=================== ========= ============================================================
 
 The model counts each of them where it sits. Put into K6 instead, as sc_ratio counts them, they
 would lower the model's 500 kHz gain by 0.14 dB (table below).
@@ -185,14 +186,14 @@ the rising edge with OTA 2's lag of its hold phase, as the earlier model did. Wi
 model's view of the network that copy reads the earlier model's gains to 0.0001 dB. The copy is
 not kept in the project.
 
-==================================== =============== =============== ===============
-gain and gap to the transistors (dB) 500 kHz         2 MHz           3 MHz
-==================================== =============== =============== ===============
-transistors                          -3.113          -25.169         -24.908
-earlier model, arrays only           -3.136 (-0.023) -24.990 (+0.179) -24.797 (+0.112)
-every capacitance, as switched       -3.108 (+0.005) -25.166 (+0.003) -24.894 (+0.015)
-the same with the K6 wiring in K6    -3.250 (-0.137) -25.173 (-0.004) -24.877 (+0.031)
-==================================== =============== =============== ===============
+==================================== ================ ================ ================
+gain and gap to the transistors (dB) 500 kHz          2 MHz            3 MHz
+==================================== ================ ================ ================
+transistors                          -3.113           -25.169          -24.908
+earlier model, arrays only           -3.136 (-0.023)  -24.990 (+0.179) -24.797 (+0.112)
+every capacitance, as switched       -3.108 (+0.005)  -25.166 (+0.003) -24.894 (+0.015)
+the same with the K6 wiring in K6    -3.250 (-0.137)  -25.173 (-0.004) -24.877 (+0.031)
+==================================== ================ ================ ================
 
 Counted as switched, the wiring takes the gap to 0.005 dB at 500 kHz, 0.003 dB at 2 MHz and
 0.015 dB at 3 MHz, so the rest of the 2 MHz gap is traced. At 500 kHz the earlier model's
