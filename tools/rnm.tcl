@@ -204,7 +204,8 @@ proc rnm::parameters {path} {
 # the whole filter on transistors, the filter bench's circuit with the short record's tones in series
 proc rnm::transistors {} {
     set lines [header "CORBI model: the short record's tones read where clk starts to rise"]
-    foreach file {benches/fixture.spice circuit/biquad.spice circuit/corbi.spice circuit/testctl_ties.spice} {
+    # the drawn core, with its wiring, comes extracted from the netlist
+    foreach file {benches/fixture.spice circuit/corbi.spice circuit/testctl_ties.spice} {
         lappend lines ".include [file join $model::root $file]"
     }
     lappend lines "vdd vdd 0 {vdd}"
