@@ -16,7 +16,7 @@ xsurround vcm iref clk vout pad vdd 0 surround
 .option method=gear
 .control
 save v(clk) v(vout) v(source)
-tran 0.5n 25.2u 0 2n
+tran 0.5n 15.2u 0 2n
 wrdata thd.txt v(clk) v(vout) v(source)
 .endc
 .end

@@ -141,7 +141,7 @@ set distorted {{time} {
     expr {0.6 + 0.3 * sin(2 * $pi * 100e3 * $time) + 0.003 * sin(4 * $pi * 100e3 * $time)
         + 0.0003 * sin(6 * $pi * 100e3 * $time)}
 }}
-write_run [file join $work thd.txt] 25.2e-6 2e-9 [list $phase $distorted $source]
+write_run [file join $work thd.txt] 15.2e-6 2e-9 [list $phase $distorted $source]
 
 test thd-known {known harmonics give their sum} -body {
     set figures [run_figures thd [file join $work thd.txt]]

@@ -114,14 +114,14 @@ proc figures::noise_check {path} {
     emit out_noise_uvrms [expr {1e6 * sqrt($sum / [llength $out])}]
 }
 
-# 100 kHz over two periods after 5 us: bin 2 of 160 samples
+# 100 kHz over one period after 5 us: bin 1 of 80 samples
 proc figures::thd {path} {
     set wave [waveform::read_columns $path {phase vout source}]
-    set edges [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
+    set edges [waveform::window_edges [read_edges $wave] 5e-6 15e-6 80]
     set out [sampled $wave vout $edges]
-    set swing [expr {2.0 * [waveform::amplitude $out 2]}]
+    set swing [expr {2.0 * [waveform::amplitude $out 1]}]
     emit out_swing_vpp $swing
-    emit thd_dbc [waveform::thd_dbc $out 2 10]
+    emit thd_dbc [waveform::thd_dbc $out 1 10]
 }
 
 # settling after the supply ramp (ends at 2 us) and after the overload is released (16 us)
