@@ -29,7 +29,7 @@ cservo inn vcm 1
 * one tail unit biased as the ota's own, for the tail's vdsat
 * The extracted ota renumbers its devices, so the bench reads vdsat from this copy, whose drain
 * follows the tail node.
-xtail_copy tail_copy ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=1.45 pd=11.16 ps=0.58
+xtail_copy tail_copy ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 btail tail_copy 0 v=v(xdut.tail)
 
 * worst phase load, fixed because it stands for the capacitor network at its high corner

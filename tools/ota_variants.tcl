@@ -66,6 +66,8 @@ proc variants::load_lines {body} {
 }
 
 # one instance line with its width, areas and perimeters scaled by a parameter
+# A perimeter is taken as that of one finger, twice the width plus twice area over width; a
+# perimeter of any other form fails, because its share that follows the width is unknown.
 proc variants::scale_line {line parameter with_length} {
     set words [split [string trim $line]]
     set sizes {}
@@ -81,6 +83,7 @@ proc variants::scale_line {line parameter with_length} {
         error "ota_variants: no width on '$line'"
     }
     set width [dict get $sizes w]
+    set drawn $sizes
     foreach key [dict keys $sizes] {
         set value [dict get $sizes $key]
         switch $key {
@@ -92,9 +95,16 @@ proc variants::scale_line {line parameter with_length} {
                     dict set sizes l "{$value*$parameter}"
                 }
             }
-            pd {
-                set rest [format %g [expr {$value - $width}]]
-                dict set sizes pd "{$rest+$width*$parameter}"
+            pd - ps {
+                set area_key [string map {pd ad ps as} $key]
+                if {![dict exists $drawn $area_key]} {
+                    error "ota_variants: $key without $area_key on '$line'"
+                }
+                set extension [expr {[dict get $drawn $area_key] / $width}]
+                if {abs($value - 2.0 * ($width + $extension)) > 1e-6} {
+                    error "ota_variants: $key=$value is not the perimeter of one finger on '$line'"
+                }
+                dict set sizes $key "{2*($width*$parameter+[format %g $extension])}"
             }
         }
     }

@@ -1,4 +1,4 @@
 .subckt ota inp inn out ibias vdd vss
-xtail1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=1.45 pd=11.16 ps=0.58
+xtail1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcc1 zero out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends
