@@ -42,17 +42,18 @@ proc place {cell name x y} {
     select clear
 }
 
-# a row of two-finger units with m2 tracks; units are {name drain source gate}
+# a row of one-finger units with m2 tracks; units are {name drain source gate}
+# a dummy is a bare gate stripe over field, so it keeps the end unit's poly neighbour and extracts as nothing
 # returns net -> list of {y left right}, one for each m2 track
-proc mos_row {cell kind width length x0 y0 pitch units tracks gate_tracks} {
+proc mos_row {cell kind width length x0 bottom pitch units tracks gate_tracks} {
     # offsets copied from the kit's mos_device with botc 0: the gate contact sits poly_gap
-    # above the diffusion, stripes are length + 0.29 apart, and the cell is centred on its box
+    # above the diffusion, the stripes are length + 0.29 apart, and the cell is centred on its box
     if {$kind eq "p"} {set poly_gap 0.32} else {set poly_gap 0.275}
     set finger [expr {$length + 0.29}]
-    set finger_width [expr {$width / 2.0}]
-    set diff_mid [expr {$y0 - ($poly_gap + 0.035) / 2.0}]
-    set diff_bottom [expr {$diff_mid - $finger_width / 2.0}]
-    set diff_top [expr {$diff_mid + $finger_width / 2.0}]
+    set stripe [expr {$finger / 2.0}]
+    set diff_bottom $bottom
+    set diff_top [expr {$bottom + $width}]
+    set y0 [expr {($diff_bottom + $diff_top) / 2.0 + ($poly_gap + 0.035) / 2.0}]
     set pad_y [expr {$diff_top + $poly_gap}]
 
     set track_y {}
@@ -61,8 +62,8 @@ proc mos_row {cell kind width length x0 y0 pitch units tracks gate_tracks} {
         dict set track_y $net [expr {$diff_bottom + 0.45 + 0.75 * $index}]
         incr index
     }
-    if {[expr {0.45 + 0.75 * ($index - 1) + 0.45}] > $finger_width} {
-        error "mos_row: $index tracks do not fit on a $finger_width um finger"
+    if {[expr {0.45 + 0.75 * ($index - 1) + 0.45}] > $width} {
+        error "mos_row: $index tracks do not fit on a $width um finger"
     }
     set gate_y {}
     set index 0
@@ -71,23 +72,26 @@ proc mos_row {cell kind width length x0 y0 pitch units tracks gate_tracks} {
         incr index
     }
 
-    set left [expr {$x0 - $finger - 0.4}]
-    set right [expr {$x0 + $pitch * ([llength $units] - 1) + $finger + 0.4}]
+    set left [expr {$x0 - $stripe - 0.4}]
+    set right [expr {$x0 + $pitch * ([llength $units] - 1) + $stripe + 0.4}]
     set x $x0
     foreach unit $units {
         lassign $unit name drain source gate
-        if {$name eq "dummy"} {set name dummy_[incr ::dummy_count]}
+        if {$name eq "dummy"} {
+            paint_rect poly [expr {$x - $length / 2.0}] [expr {$diff_bottom - 0.13}] \
+                [expr {$x + $length / 2.0}] [expr {$diff_top + 0.13}]
+            set x [expr {$x + $pitch}]
+            continue
+        }
         place $cell $name $x $y0
 
-        # stripes to their tracks
-        foreach offset [list [expr {-$finger}] 0.0 $finger] net [list $drain $source $drain] {
-            via_at via1 [expr {$x + $offset}] [dict get $track_y $net]
-        }
+        # stripes to their tracks, drain on the left as the generator draws it
+        via_at via1 [expr {$x - $stripe}] [dict get $track_y $drain]
+        via_at via1 [expr {$x + $stripe}] [dict get $track_y $source]
 
-        # gate strap and jog
-        set strap_left [expr {$x - $finger / 2.0 - $length / 2.0 + 0.02}]
-        set strap_right [expr {$x + $finger / 2.0 + $length / 2.0 - 0.02}]
-        paint_rect metal1 $strap_left [expr {$pad_y - 0.115}] $strap_right [expr {$pad_y + 0.115}]
+        # gate pad and jog
+        paint_rect metal1 [expr {$x - $length / 2.0 + 0.02}] [expr {$pad_y - 0.115}] \
+            [expr {$x + $length / 2.0 - 0.02}] [expr {$pad_y + 0.115}]
         set jog_top [dict get $gate_y $gate]
         paint_rect metal1 [expr {$x - 0.115}] $pad_y [expr {$x + 0.115}] $jog_top
         via_at via1 $x $jog_top
@@ -106,6 +110,17 @@ proc mos_row {cell kind width length x0 y0 pitch units tracks gate_tracks} {
         dict lappend result $net [list $y $left $right]
     }
     return $result
+}
+
+# top edge of a row, from its highest track
+proc row_top {tracks} {
+    set top -1e9
+    foreach net [dict keys $tracks] {
+        foreach track [dict get $tracks $net] {
+            set top [expr {max($top, [lindex $track 0] + 0.2)}]
+        }
+    }
+    return $top
 }
 
 # tap ring of li and m1 round a group, centred on the contact line
@@ -155,16 +170,15 @@ proc join_tracks {tracks columns ring_net ring_x} {
 
 proc mos_parameters {generator width length} {
     set parameters [sky130::${generator}_defaults]
-    dict set parameters w [expr {$width / 2.0}]
+    dict set parameters w $width
     dict set parameters l $length
-    dict set parameters nf 2
+    dict set parameters nf 1
     dict set parameters guard 0
     dict set parameters botc 0
     return $parameters
 }
 
 set scratch_count 0
-set dummy_count 0
 
 # device cells
 set pair_cell [device_cell sky130_fd_pr__pfet_01v8_lvt [mos_parameters sky130_fd_pr__pfet_01v8_lvt 15 1.25]]
@@ -188,8 +202,20 @@ dict set capacitor ny 3
 dict set capacitor bconnect 0
 set capacitor_cell [device_cell sky130_fd_pr__cap_mim_m3_1 $capacitor]
 
+# gaps between a ring's contact line and the diffusion, and between rows
+set ring_gap 1.3
+set row_gap 1.65
+
+# left groups: six slots a row, the end slots for dummies
+set nmos_pitch 2.2
+set nmos_x0 2.7
+set nmos_right [expr {$nmos_x0 + 5 * $nmos_pitch + 1.5}]
+set pair_pitch 2.4
+set pair_x0 3.0
+set pair_right [expr {$pair_x0 + 5 * $pair_pitch + 1.5}]
+
 # spine of m3 columns between the left and right groups
-set spine_x 32.0
+set spine_x [expr {max($nmos_right, $pair_right + 0.6) + 2.1}]
 set columns {}
 set index 0
 foreach net {inp inn mirror first tail ibias out} {
@@ -199,37 +225,35 @@ foreach net {inp inn mirror first tail ibias out} {
 set spine_right [expr {$spine_x + 0.8 * ($index - 1)}]
 
 # nmos group: mirror row and driver row, p tap ring on vss
-set nmos_pitch 3.6
 set mirror_units {
-    {dummy vss vss vss} {xload_diode1 mirror vss mirror} {xload1 first vss mirror}
-    {xload2 first vss mirror} {xload_diode2 mirror vss mirror} {dummy vss vss vss}
+    {dummy} {xload_diode1 mirror vss mirror} {xload1 first vss mirror}
+    {xload2 first vss mirror} {xload_diode2 mirror vss mirror} {dummy}
 }
 set driver_units {
-    {dummy vss vss vss} {xdriver1 out vss first} {xdriver2 out vss first}
-    {xdriver3 out vss first} {xdriver4 out vss first} {dummy vss vss vss}
+    {dummy} {xdriver1 out vss first} {xdriver2 out vss first}
+    {xdriver3 out vss first} {xdriver4 out vss first} {dummy}
 }
-set nmos_x0 4.0
-set driver_tracks [mos_row $driver_cell n 15.5 1 $nmos_x0 6.5 $nmos_pitch $driver_units {vss out} {first vss}]
-set mirror_tracks [mos_row $load_cell n 10 1 $nmos_x0 16.5 $nmos_pitch $mirror_units {vss mirror first} {mirror vss}]
-set nmos_ring [list 1.2 1.2 [expr {$nmos_x0 + 5 * $nmos_pitch + 2.8}] 22.0]
+set nmos_bottom 1.2
+set driver_tracks [mos_row $driver_cell n 15.5 1 $nmos_x0 [expr {$nmos_bottom + $ring_gap}] $nmos_pitch $driver_units {vss out} {first}]
+set mirror_tracks [mos_row $load_cell n 10 1 $nmos_x0 [expr {[row_top $driver_tracks] + $row_gap}] $nmos_pitch $mirror_units {vss mirror first} {mirror}]
+set nmos_ring [list 1.2 $nmos_bottom $nmos_right [expr {[row_top $mirror_tracks] + 1.2}]]
 tap_ring p {*}$nmos_ring
 join_tracks $driver_tracks $columns vss [lindex $nmos_ring 2]
 join_tracks $mirror_tracks $columns vss [lindex $nmos_ring 2]
 
 # input pair: two common-centroid rows in a well on the tail
-set pair_pitch 4.2
 set pair_row_top {
-    {dummy tail tail tail} {xpair_plus1 first tail inp} {xpair_minus1 mirror tail inn}
-    {xpair_minus2 mirror tail inn} {xpair_plus2 first tail inp} {dummy tail tail tail}
+    {dummy} {xpair_plus1 first tail inp} {xpair_minus1 mirror tail inn}
+    {xpair_minus2 mirror tail inn} {xpair_plus2 first tail inp} {dummy}
 }
 set pair_row_bottom {
-    {dummy tail tail tail} {xpair_minus3 mirror tail inn} {xpair_plus3 first tail inp}
-    {xpair_plus4 first tail inp} {xpair_minus4 mirror tail inn} {dummy tail tail tail}
+    {dummy} {xpair_minus3 mirror tail inn} {xpair_plus3 first tail inp}
+    {xpair_plus4 first tail inp} {xpair_minus4 mirror tail inn} {dummy}
 }
-set pair_x0 5.0
-set pair_bottom_tracks [mos_row $pair_cell p 15 1.25 $pair_x0 30.0 $pair_pitch $pair_row_bottom {tail first mirror} {inp inn tail}]
-set pair_top_tracks [mos_row $pair_cell p 15 1.25 $pair_x0 43.0 $pair_pitch $pair_row_top {tail first mirror} {inp inn tail}]
-set pair_ring [list 1.5 24.5 [expr {$pair_x0 + 5 * $pair_pitch + 3.3}] 50.5]
+set pair_bottom [expr {[lindex $nmos_ring 3] + 2.5}]
+set pair_bottom_tracks [mos_row $pair_cell p 15 1.25 $pair_x0 [expr {$pair_bottom + $ring_gap}] $pair_pitch $pair_row_bottom {tail first mirror} {inp inn}]
+set pair_top_tracks [mos_row $pair_cell p 15 1.25 $pair_x0 [expr {[row_top $pair_bottom_tracks] + $row_gap}] $pair_pitch $pair_row_top {tail first mirror} {inp inn}]
+set pair_ring [list 1.5 $pair_bottom $pair_right [expr {[row_top $pair_top_tracks] + 1.2}]]
 paint_rect nwell [expr {[lindex $pair_ring 0] - 0.6}] [expr {[lindex $pair_ring 1] - 0.6}] \
     [expr {[lindex $pair_ring 2] + 0.6}] [expr {[lindex $pair_ring 3] + 0.6}]
 tap_ring n {*}$pair_ring
@@ -237,23 +261,22 @@ join_tracks $pair_bottom_tracks $columns tail [lindex $pair_ring 2]
 join_tracks $pair_top_tracks $columns tail [lindex $pair_ring 2]
 
 # bias pmos: one 10/1 unit for the diode, five for the tail and fifteen for the output source
-set bias_pitch 3.6
-set bias_x0 [expr {$spine_right + 6.0}]
+set bias_pitch 2.2
+set bias_x0 [expr {$spine_right + 4.5}]
 set bias_row_top {
-    {dummy vdd vdd vdd} {xsource1 out vdd ibias} {xsource2 out vdd ibias} {xsource3 out vdd ibias}
+    {dummy} {xsource1 out vdd ibias} {xsource2 out vdd ibias} {xsource3 out vdd ibias}
     {xtail1 tail vdd ibias} {xtail2 tail vdd ibias} {xbias ibias vdd ibias} {xtail3 tail vdd ibias}
     {xtail4 tail vdd ibias} {xsource4 out vdd ibias} {xsource5 out vdd ibias} {xsource6 out vdd ibias}
-    {dummy vdd vdd vdd}
+    {dummy}
 }
 set bias_row_bottom {
-    {dummy vdd vdd vdd} {xsource7 out vdd ibias} {xsource8 out vdd ibias} {xsource9 out vdd ibias}
+    {dummy} {xsource7 out vdd ibias} {xsource8 out vdd ibias} {xsource9 out vdd ibias}
     {xsource10 out vdd ibias} {xsource11 out vdd ibias} {xtail5 tail vdd ibias} {xsource12 out vdd ibias}
-    {xsource13 out vdd ibias} {xsource14 out vdd ibias} {xsource15 out vdd ibias} {dummy vdd vdd vdd}
-    {dummy vdd vdd vdd}
+    {xsource13 out vdd ibias} {xsource14 out vdd ibias} {xsource15 out vdd ibias} {dummy}
 }
-set bias_bottom_tracks [mos_row $bias_cell p 10 1 $bias_x0 30.0 $bias_pitch $bias_row_bottom {vdd out tail ibias} {ibias vdd}]
-set bias_top_tracks [mos_row $bias_cell p 10 1 $bias_x0 40.0 $bias_pitch $bias_row_top {vdd out tail ibias} {ibias vdd}]
-set bias_ring [list [expr {$bias_x0 - 3.0}] 24.5 [expr {$bias_x0 + 12 * $bias_pitch + 3.0}] 45.5]
+set bias_bottom_tracks [mos_row $bias_cell p 10 1 $bias_x0 [expr {$pair_bottom + $ring_gap}] $bias_pitch $bias_row_bottom {vdd out tail ibias} {ibias}]
+set bias_top_tracks [mos_row $bias_cell p 10 1 $bias_x0 [expr {[row_top $bias_bottom_tracks] + $row_gap}] $bias_pitch $bias_row_top {vdd out tail ibias} {ibias}]
+set bias_ring [list [expr {$bias_x0 - 1.5}] $pair_bottom [expr {$bias_x0 + 12 * $bias_pitch + 1.5}] [expr {[row_top $bias_top_tracks] + 1.2}]]
 paint_rect nwell [expr {[lindex $bias_ring 0] - 0.6}] [expr {[lindex $bias_ring 1] - 0.6}] \
     [expr {[lindex $bias_ring 2] + 0.6}] [expr {[lindex $bias_ring 3] + 0.6}]
 tap_ring n {*}$bias_ring
