@@ -40,7 +40,7 @@ With the extracted core
 -----------------------
 
 Once signoff/corbi.toml simulates the extracted ota and sc_network, each whole-circuit run
-costs about 2.4 times as much per time point: the extracted OTA has 100 transistors (its units
+costs about 2.4 times as much per time point: the extracted OTA had 100 transistors (its units
 split into fingers, and 26 shorted dummies) where the schematic has 37, and the network's
 switches become 39 fingers from 16 devices. The time points are the same within 2 % (a 3 us
 filter run at tt: 7767 accepted points extracted, 7855 on the schematic, 121 s against 51 s
@@ -83,9 +83,9 @@ open list (signoff/pending).
 
 Three ways to recover them were tried: testctl's RTL in place of its gates in chip and
 startup (kept), a 5 ns maximum step (4 % faster, not kept), and ngspice's bypass (twice as
-fast, rejected for its THD error). Not tried: layouts with fewer and wider fingers and dummy
-gates drawn as poly over field rather than as transistors, which would cut the extracted
-transistor count.
+fast, rejected for its THD error). Not tried then: layouts with fewer and wider fingers and
+dummy gates drawn as poly over field rather than as transistors, which the OTA now has (see
+"Single-finger OTA units" below).
 
 The release run
 ---------------
@@ -127,3 +127,15 @@ whole-circuit run was 10 % to 30 % slower than in the run of commit 2a35ff9: sta
 the biquad core 344 s. The run is CPU-bound: its runs add up to about 18,000 s of CPU time,
 2250 s on 8 cores, so the 40 minutes of the plan are met or missed by the machine's speed on
 the day. Both times are recorded on the open list.
+
+Single-finger OTA units
+-----------------------
+
+The OTA's units are now drawn as one finger each and its dummies as bare gate stripes, so the
+extracted OTA holds the schematic's 37 transistors and the extracted core 113 in place of 239
+(counts in "OTA layout", section "Extracted devices"). A 3 us copy of the filter bench at tt on
+the extracted core, one thread, kept its accepted points (7783 against 7785) and took 14 % to
+16 % less CPU time: 56.9 s against 65.7 s and 41.9 s against 49.7 s of user time, each pair
+run side by side on the layout after and before. The kit's standard cells in clkgen and the
+bench's ADC timing remain the larger cost. Tying the floating dummy gates to their rings would
+save about 5 % more, from a trial layout that was timed the same way and is not drawn.

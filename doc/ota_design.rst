@@ -60,7 +60,7 @@ Rz (res_high_po_1p41)     1.41/10.14   --           --                2.6 kohm, 
 ========================= ============ ============ ================= =====================================
 
 The currents and gm/Id figures in this table are those of the sizing. Every transistor is now
-built from two-finger units, one instance each in the schematic, as drawn in the layout (see
+built from single-finger units, one instance each in the schematic, as drawn in the layout (see
 "OTA layout"). The pair has four 15/1.25 units a side, the mirror two 10/1 units a side and the
 driver four 15.5/1 units. The bias diode, tail and output source share one 10/1 unit (1, 5 and
 15 of them), so their ratios no longer depend on finger width. At tt this gives 49 uA in the
