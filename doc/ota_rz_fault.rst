@@ -34,3 +34,11 @@ on a shelf at ss_cold and -40 C". ota_pm misses at every corner, as in the secon
 faulted copy also passed DRC and LVS in signoff/ota.toml. The run through ``signoff run
 signoff/corbi.toml --only faults`` was stopped, because it simulates every row of the clean
 project first and that takes tens of CPU minutes.
+
+The fault was run again by hand once the OTA's units were drawn as single fingers, on a copy
+with the patch applied and ota.gds rebuilt, with ``signoff sim signoff/corbi.toml ota_stb``
+on the extracted OTA at -40, 27 and 125 C. The lowest margin was 50.0 degrees at tt and 50.2
+degrees at ss_cold (both at -40 C), so ota_pm still misses. At ff_hot it was 64.0 degrees,
+which meets the row, so the faulted design misses at two corners of three rather than at
+every corner as in the table above. The two-finger layout with the same patch gave 50.2
+degrees at ss_cold in the same bench (tt and ff_hot were not run on it).
