@@ -30,10 +30,10 @@ Cc                  cap_mim_m3_1 5 x 5 18          6 x 3 array
 
 Units stand at a gate pitch of 2.4 um in the pair and 2.2 um elsewhere, all with the drain on
 the left, so both halves of a common-centroid row see the same orientation. A dummy is a bare
-gate stripe of the unit's length over field, one pitch beyond each end unit, with no diffusion
-and no contact. The end units so keep a poly neighbour at the same spacing as the inner ones,
-and nothing of a dummy is extracted as a device. Each dummy is left floating, and the extracted
-netlist keeps it as a net of its own, joined to the rest by coupling capacitance alone.
+gate stripe of the unit's length over field, one pitch beyond each end unit, with no diffusion.
+The end units so keep a poly neighbour at the same spacing as the inner ones, and nothing of a
+dummy is extracted as a device. Each dummy gate is tied to the nearer side of its own ring
+through a poly contact and a metal1 strap, so no gate floats.
 
 The PMOS groups are in the upper half. The input pair sits on the left in its own n-well,
 surrounded by an n-tap ring on the tail, so the pair's body is the tail node. The bias PMOS
@@ -133,12 +133,10 @@ third longer in the first pair than in the second because of other load on the m
 only runs made side by side are compared. The kit's standard cells in the clock generator and
 the bench's ADC timing still take most of each point. vout at 2.9 us agreed within 0.1 mV.
 
-The floating dummy nets cost part of the gain. A trial layout with each dummy gate tied to the
-nearer side of its ring through a poly contact and an m1 strap, which leaves no floating net
-and 226 wiring capacitors in the core, ran the same copy in 43.8 s against 54.3 s before (side
-by side) and in 34.7 s against 36.5 s for the floating dummies (side by side), so tying them
-would save about 5 % more. That trial passed DRC and LVS in signoff/ota.toml and is not drawn
-here.
+The counts and the runs above are of a first cut whose dummy gates floated, each a net of
+its own. The dummies were then tied to their rings, which leaves no floating net and 226 wiring
+capacitors in the core. That layout ran the same copy in 43.8 s against 54.3 s before (side by
+side) and in 34.7 s against 36.5 s for the floating dummies (side by side), about 5 % less.
 
 Sign-off
 --------

@@ -43,9 +43,10 @@ proc place {cell name x y} {
 }
 
 # a row of one-finger units with m2 tracks; units are {name drain source gate}
-# a dummy is a bare gate stripe over field, so it keeps the end unit's poly neighbour and extracts as nothing
+# a dummy is a bare gate stripe over field, tied to the nearer side of the ring, so it keeps the end
+# unit's poly neighbour and extracts as neither a device nor a floating net
 # returns net -> list of {y left right}, one for each m2 track
-proc mos_row {cell kind width length x0 bottom pitch units tracks gate_tracks} {
+proc mos_row {cell kind width length x0 bottom pitch units tracks gate_tracks ring_sides} {
     # offsets copied from the kit's mos_device with botc 0: the gate contact sits poly_gap
     # above the diffusion, the stripes are length + 0.29 apart, and the cell is centred on its box
     if {$kind eq "p"} {set poly_gap 0.32} else {set poly_gap 0.275}
@@ -79,7 +80,13 @@ proc mos_row {cell kind width length x0 bottom pitch units tracks gate_tracks} {
         lassign $unit name drain source gate
         if {$name eq "dummy"} {
             paint_rect poly [expr {$x - $length / 2.0}] [expr {$diff_bottom - 0.13}] \
-                [expr {$x + $length / 2.0}] [expr {$diff_top + 0.13}]
+                [expr {$x + $length / 2.0}] [expr {$pad_y + 0.165}]
+            via_at pc $x $pad_y 0.17
+            paint_rect li [expr {$x - 0.165}] [expr {$pad_y - 0.1}] [expr {$x + 0.165}] [expr {$pad_y + 0.1}]
+            via_at viali $x $pad_y 0.17
+            set ring_x [lindex $ring_sides [expr {$x == $x0 ? 0 : 1}]]
+            paint_rect metal1 [expr {min($x - 0.2, $ring_x)}] [expr {$pad_y - 0.145}] \
+                [expr {max($x + 0.2, $ring_x)}] [expr {$pad_y + 0.145}]
             set x [expr {$x + $pitch}]
             continue
         }
@@ -234,8 +241,8 @@ set driver_units {
     {xdriver3 out vss first} {xdriver4 out vss first} {dummy}
 }
 set nmos_bottom 1.2
-set driver_tracks [mos_row $driver_cell n 15.5 1 $nmos_x0 [expr {$nmos_bottom + $ring_gap}] $nmos_pitch $driver_units {vss out} {first}]
-set mirror_tracks [mos_row $load_cell n 10 1 $nmos_x0 [expr {[row_top $driver_tracks] + $row_gap}] $nmos_pitch $mirror_units {vss mirror first} {mirror}]
+set driver_tracks [mos_row $driver_cell n 15.5 1 $nmos_x0 [expr {$nmos_bottom + $ring_gap}] $nmos_pitch $driver_units {vss out} {first} [list 1.2 $nmos_right]]
+set mirror_tracks [mos_row $load_cell n 10 1 $nmos_x0 [expr {[row_top $driver_tracks] + $row_gap}] $nmos_pitch $mirror_units {vss mirror first} {mirror} [list 1.2 $nmos_right]]
 set nmos_ring [list 1.2 $nmos_bottom $nmos_right [expr {[row_top $mirror_tracks] + 1.2}]]
 tap_ring p {*}$nmos_ring
 join_tracks $driver_tracks $columns vss [lindex $nmos_ring 2]
@@ -251,8 +258,8 @@ set pair_row_bottom {
     {xpair_plus4 first tail inp} {xpair_minus4 mirror tail inn} {dummy}
 }
 set pair_bottom [expr {[lindex $nmos_ring 3] + 2.5}]
-set pair_bottom_tracks [mos_row $pair_cell p 15 1.25 $pair_x0 [expr {$pair_bottom + $ring_gap}] $pair_pitch $pair_row_bottom {tail first mirror} {inp inn}]
-set pair_top_tracks [mos_row $pair_cell p 15 1.25 $pair_x0 [expr {[row_top $pair_bottom_tracks] + $row_gap}] $pair_pitch $pair_row_top {tail first mirror} {inp inn}]
+set pair_bottom_tracks [mos_row $pair_cell p 15 1.25 $pair_x0 [expr {$pair_bottom + $ring_gap}] $pair_pitch $pair_row_bottom {tail first mirror} {inp inn} [list 1.5 $pair_right]]
+set pair_top_tracks [mos_row $pair_cell p 15 1.25 $pair_x0 [expr {[row_top $pair_bottom_tracks] + $row_gap}] $pair_pitch $pair_row_top {tail first mirror} {inp inn} [list 1.5 $pair_right]]
 set pair_ring [list 1.5 $pair_bottom $pair_right [expr {[row_top $pair_top_tracks] + 1.2}]]
 paint_rect nwell [expr {[lindex $pair_ring 0] - 0.6}] [expr {[lindex $pair_ring 1] - 0.6}] \
     [expr {[lindex $pair_ring 2] + 0.6}] [expr {[lindex $pair_ring 3] + 0.6}]
@@ -263,6 +270,7 @@ join_tracks $pair_top_tracks $columns tail [lindex $pair_ring 2]
 # bias pmos: one 10/1 unit for the diode, five for the tail and fifteen for the output source
 set bias_pitch 2.2
 set bias_x0 [expr {$spine_right + 4.5}]
+set bias_sides [list [expr {$bias_x0 - 1.5}] [expr {$bias_x0 + 12 * $bias_pitch + 1.5}]]
 set bias_row_top {
     {dummy} {xsource1 out vdd ibias} {xsource2 out vdd ibias} {xsource3 out vdd ibias}
     {xtail1 tail vdd ibias} {xtail2 tail vdd ibias} {xbias ibias vdd ibias} {xtail3 tail vdd ibias}
@@ -274,9 +282,9 @@ set bias_row_bottom {
     {xsource10 out vdd ibias} {xsource11 out vdd ibias} {xtail5 tail vdd ibias} {xsource12 out vdd ibias}
     {xsource13 out vdd ibias} {xsource14 out vdd ibias} {xsource15 out vdd ibias} {dummy}
 }
-set bias_bottom_tracks [mos_row $bias_cell p 10 1 $bias_x0 [expr {$pair_bottom + $ring_gap}] $bias_pitch $bias_row_bottom {vdd out tail ibias} {ibias}]
-set bias_top_tracks [mos_row $bias_cell p 10 1 $bias_x0 [expr {[row_top $bias_bottom_tracks] + $row_gap}] $bias_pitch $bias_row_top {vdd out tail ibias} {ibias}]
-set bias_ring [list [expr {$bias_x0 - 1.5}] $pair_bottom [expr {$bias_x0 + 12 * $bias_pitch + 1.5}] [expr {[row_top $bias_top_tracks] + 1.2}]]
+set bias_bottom_tracks [mos_row $bias_cell p 10 1 $bias_x0 [expr {$pair_bottom + $ring_gap}] $bias_pitch $bias_row_bottom {vdd out tail ibias} {ibias} $bias_sides]
+set bias_top_tracks [mos_row $bias_cell p 10 1 $bias_x0 [expr {[row_top $bias_bottom_tracks] + $row_gap}] $bias_pitch $bias_row_top {vdd out tail ibias} {ibias} $bias_sides]
+set bias_ring [list [lindex $bias_sides 0] $pair_bottom [lindex $bias_sides 1] [expr {[row_top $bias_top_tracks] + 1.2}]]
 paint_rect nwell [expr {[lindex $bias_ring 0] - 0.6}] [expr {[lindex $bias_ring 1] - 0.6}] \
     [expr {[lindex $bias_ring 2] + 0.6}] [expr {[lindex $bias_ring 3] + 0.6}]
 tap_ring n {*}$bias_ring
