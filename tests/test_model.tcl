@@ -34,7 +34,7 @@ test model-ideal-response {an ideal OTA gives the coefficient script's gain at e
     set misses {}
     foreach frequency {50e3 500e3 2e6} bin {1 10 40} {
         set gain [waveform::db [lindex [model::tone_gains $ideal_record 5e-6 25e-6 160 [list $bin]] 0]]
-        set want [filter::gainDb $frequency $coefficients p2]
+        set want [filter::gainDb $frequency $coefficients p2 continuous unswitched]
         if {abs($gain - $want) > 0.01} {
             lappend misses "$frequency Hz: $gain dB against $want dB"
         }

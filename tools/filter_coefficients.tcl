@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Fleischer-Laker low-Q biquad with E-type damping, bilinear Butterworth low-pass.
-# Integrator 1 (v1) integrates in p2, integrator 2 (vout) integrates in p1, vout is read at the end of p2.
+# Integrator 1 (v1) integrates in p2, integrator 2 (vout) integrates in p1 and holds in p2,
+# vout is read at the end of p2.
 
 namespace eval filter {
     variable fs 8e6
@@ -57,10 +58,21 @@ proc filter::ideal {} {
     dict create K1 $k4 K2 $k2 K4 $k4 K5 $k4 K6 $k6 K45 $k45
 }
 
-# vout and v1 per volt of vin; read is p1 (end of p1) or p2 (end of p2), input held or continuous
-proc filter::response {f k read {input continuous}} {
+# vout and v1 per volt of vin; read is p1 (end of p1) or p2 (end of p2), input held or continuous.
+# k2 switched passes C2 (vin(n) - vin(n-1)) in p1 alone, so integrator 2 holds through p2;
+# k2 unswitched is the earlier branch from vin straight to x2, which still moves vout in p2.
+proc filter::response {f k read {input continuous} {k2 switched}} {
     variable fs
     variable pi
+    if {$read ni {p1 p2}} {
+        error "unknown read edge $read"
+    }
+    if {$input ni {held continuous}} {
+        error "unknown input $input"
+    }
+    if {$k2 ni {switched unswitched}} {
+        error "unknown k2 branch $k2"
+    }
     dict with k {}
     set w [unit [expr {-2*$pi*$f/$fs}]]
     set u [csub {1 0} $w]
@@ -72,14 +84,19 @@ proc filter::response {f k read {input continuous}} {
         return [list $h $v1]
     }
 
-    # half a period earlier the unswitched branch has seen only part of the input step
+    # half a period after p1 ends, a continuous input has moved on
     set d [expr {$input eq "held" ? {1 0} : [unit [expr {-$pi*$f/$fs}]]}]
+    if {$k2 eq "switched"} {
+        return [list [cmul $h $d] $v1]
+    }
+
+    # the unswitched branch has seen only part of the input step by the end of p2
     set early [csub [cmul $w $h] [cscale $K2 [csub $d $w]]]
     list [cdiv $early $d] $v1
 }
 
-proc filter::gainDb {f k read {input continuous}} {
-    expr {20*log10([cabs [lindex [response $f $k $read $input] 0]])}
+proc filter::gainDb {f k read {input continuous} {k2 switched}} {
+    expr {20*log10([cabs [lindex [response $f $k $read $input $k2] 0]])}
 }
 
 # equal peaks on v1 and vout: K1 and K4 set the v1 swing, K5 carries the inverse factor
@@ -106,7 +123,7 @@ proc filter::roundUnits {x} {
 
 # integrating caps ca and cb in units, branches rounded, closest 500 kHz gain at the read edge wins
 # K1 shares the unit count of K4, so the dc gain is exactly 1
-# K2 is held to 1 % like the pole ratios; left free, the search moves it by 13 % to buy 500 kHz gain
+# K2 is held to 1 % like the pole ratios, since with K1 K5 it places the double zero at fs/2
 proc filter::quantise {k} {
     variable unitsMin
     variable unitsMax
@@ -173,12 +190,12 @@ proc filter::report {} {
         puts [format "%-6s  %d" $name [dict get $units $key]]
     }
     puts ""
-    puts "f_hz      set        held_p1_db  cont_p1_db  cont_p2_db  v1_peak"
+    puts "f_hz      set        read_db    unswitched_k2_db  v1_peak"
     foreach {label k} [list ideal $scaled quantised $real] {
-        foreach f {5e4 5e5 2e6} {
-            lassign [response $f $k p1] h v1
-            puts [format "%-8g  %-9s  %8.3f    %8.3f    %8.3f    %.3f" $f $label \
-                [gainDb $f $k p1 held] [gainDb $f $k p1] [gainDb $f $k p2] [cabs $v1]]
+        foreach f {5e4 5e5 2e6 3e6} {
+            lassign [response $f $k p2] h v1
+            puts [format "%-8g  %-9s  %8.3f   %8.3f          %.3f" $f $label \
+                [gainDb $f $k p2] [gainDb $f $k p2 continuous unswitched] [cabs $v1]]
         }
     }
 }

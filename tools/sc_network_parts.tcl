@@ -7,7 +7,7 @@ namespace eval network {
         cb CB x2 vout
         k1 N1 right14 left1
         k4 N4 right14 left4
-        k2 N2 x2 vin
+        k2 N2 right2 left2
         k5 N5 right56 left5
         k6 N6 right56 left6
     }
@@ -37,6 +37,13 @@ namespace eval network {
         {xk6_tp vout p1b left6 vdd sky130_fd_pr__pfet_01v8_lvt 24 0.35}
         {* 8 um on the 57-unit node sits inside the loop of integrator 2, so its ron adds little phase}
         {xk56_x2 right56 p1e x2 vss sky130_fd_pr__nfet_01v8 8 0.15}
+        {}
+        {* input difference into integrator 2 in p1, k2 floating through p2}
+        {* 4 um gates keep ron*c under 1 ns on the 2-unit array at every corner}
+        {xk2_tn vin p1 left2 vss sky130_fd_pr__nfet_01v8_lvt 4 0.15}
+        {xk2_tp vin p1b left2 vdd sky130_fd_pr__pfet_01v8_lvt 4 0.35}
+        {* right2 opens on p1e before the vin gate, so k2 keeps the charge of vin at that instant}
+        {xk2_x2 right2 p1e x2 vss sky130_fd_pr__nfet_01v8 4 0.15}
         {}
         {* reset of k5 and k6 in p2}
         {xk56_vcm right56 p2e vcm vss sky130_fd_pr__nfet_01v8 4 0.15}
