@@ -1,5 +1,5 @@
 SWITCH_DIR := build/switch_sweep
-SWITCH_FIGURES := ron_kohm ron_c_ns ron_k1_kohm ron_k4_kohm ron_k5_kohm ron_k6_kohm unit_ff
+SWITCH_FIGURES := ron_kohm ron_c_ns ron_k1_kohm ron_k4_kohm ron_k5_kohm ron_k6_kohm ron_k2_kohm ron_c_k2_ns unit_ff
 
 .PHONY: filter-coefficients sc-network switch-sweep
 
@@ -24,9 +24,9 @@ switch-sweep:
 	  echo "Schematic, made by \`\`make switch-sweep\`\` (bench switch_sweep, signal level 0.25 V to 0.95 V,"; \
 	  echo "worst point of the sweep). The ss, 125 C run is ss_cold with the temperature moved to 125 C."; \
 	  echo; \
-	  echo "================= ======== ======== ======== ======== ======== ======== ======="; \
-	  echo "run               ron_kohm ron_c_ns k1_kohm  k4_kohm  k5_kohm  k6_kohm  unit_ff"; \
-	  echo "================= ======== ======== ======== ======== ======== ======== ======="; \
+	  echo "================= ======== ======== ======== ======== ======== ======== ======== ======== ======="; \
+	  echo "run               ron_kohm ron_c_ns k1_kohm  k4_kohm  k5_kohm  k6_kohm  k2_kohm  k2_c_ns  unit_ff"; \
+	  echo "================= ======== ======== ======== ======== ======== ======== ======== ======== ======="; \
 	  for run in tt ss_cold ss_hot; do \
 	    case $$run in tt) label="tt";; ss_cold) label="ss, 1.62 V, -40 C";; ss_hot) label="ss, 1.62 V, 125 C";; esac; \
 	    sed -n '1s/^[^:]*: //p' $(SWITCH_DIR)/$$run.txt | tr ',' '\n' | sed 's/^ *//' \
@@ -34,6 +34,6 @@ switch-sweep:
 	        'BEGIN { n = split(order, keys, " ") } { value[$$1] = $$2 } \
 	         END { line = sprintf("%-17s", label); for (i = 1; i <= n; i++) line = line sprintf(" %-8.4g", value[keys[i]]); print line }'; \
 	  done; \
-	  echo "================= ======== ======== ======== ======== ======== ======== ======="; \
+	  echo "================= ======== ======== ======== ======== ======== ======== ======== ======== ======="; \
 	} > doc/tables/switch_sweep.rst
 	cat doc/tables/switch_sweep.rst
