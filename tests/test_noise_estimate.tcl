@@ -29,17 +29,34 @@ test energy-geometric {a decaying impulse a^n sums to 1/(1 - a^2)} -body {
     format %.4f [noise::energy $samples]
 } -result 1.3333
 
-# with no switched capacitor, x2's noise at the read edge reaches vout through (cb + k2 + cp2) / cb
-# and the p1 noise is gone once integrator 2 holds again
+# with k1, k4, k5 and k6 left out, x2's noise at the read edge reaches vout through (cb + cp2) / cb,
+# since k2 floats through p2, and the p1 noise is gone once k2 returns it in the next p1
 set plain [dict create ca 1e-12 cb 2e-12 cp1 0.0 cp2 0.1e-12 k1 0.0 k2 0.3e-12 k4 0.0 k5 0.0 k6 0.0]
 
-test direct-hold-term {ota2 noise at the read edge gives (1 + (k2 + cp2) / cb)^2} -body {
+test direct-hold-term {ota2 noise at the read edge gives (1 + cp2 / cb)^2} -body {
     format %.4f [noise::energy [noise::impulse $plain ota2_p2]]
-} -result 1.4400
+} -result 1.1025
 
-test direct-other-phase {ota2 noise at the end of p1 leaves nothing at the read edge} -body {
+test direct-other-phase {ota2 noise at the end of p1 stays on k2 and leaves (k2 / cb)^2 for one cycle} -body {
     format %.4f [noise::energy [noise::impulse $plain ota2_p1]]
-} -result 0.0000
+} -result 0.0225
+
+# k2 keeps one kT/C charge a cycle and returns it the next, so undamped it reaches vout once
+test switch-k2-difference {a charge kept by k2 moves vout by 1 / cb for one cycle alone} -body {
+    format %.4f [expr {[noise::energy [noise::impulse $plain switch_k2]] * 2e-12 ** 2}]
+} -result 1.0000
+
+# with k6 = cb the decay is a = 0.5 a cycle, and the energy is 2 / (1 + a) in units of 1 / (cb + k6)^2
+test switch-k2-damped {the difference of successive charges decays with the damping of integrator 2} -body {
+    set damped [dict replace $plain k6 2e-12]
+    format %.4f [expr {[noise::energy [noise::impulse $damped switch_k2]] * 4e-12 ** 2}]
+} -result 1.3333
+
+test switch-k2-budget {k2 is sampled once a cycle: kT C2 at 27 C over cb^2 is 17.6 uVrms undamped} -body {
+    set caps [dict replace $plain k1 0.1e-12 k4 0.1e-12 k6 1e-18]
+    set ota [dict create ota1_p1 0.0 ota1_p2 0.0 ota2_p1 0.0 ota2_p2 0.0]
+    format %.1f [expr {1e6 * sqrt([dict get [noise::budget $caps 26.85 $ota] switch_k2])}]
+} -result 17.6
 
 test unknown-source {an unknown source fails} -body {
     noise::impulse $plain ota3_p1
@@ -81,7 +98,7 @@ test ota-noise {ota groups, their rms sums and the x-node parasitics from the ho
     lmap name {ota1_p1 ota1_p2 ota2_p1 cp1 cp2} {
         format %.4g [dict get $ota $name]
     }
-} -result {2.5e-07 4e-08 1.01e-08 1.5e-14 1e-14}
+} -result {2.5e-07 4e-08 1.01e-08 1.5e-14 6e-14}
 
 test log-garbled {a value that is not a number fails} -body {
     noise::parse_log [file join $cases noise_held_garbled.log]

@@ -19,7 +19,7 @@ proc noise::capacitors {path} {
     set text [read $channel]
     close $channel
 
-    set groups {ca {x1 v1} cb {x2 vout} k1 {right14 left1} k2 {x2 vin} k4 {right14 left4}
+    set groups {ca {x1 v1} cb {x2 vout} k1 {right14 left1} k2 {right2 left2} k4 {right14 left4}
         k5 {right56 left5} k6 {right56 left6}}
     set counts [dict create]
     foreach {name nets} $groups {
@@ -71,40 +71,43 @@ proc noise::energy {samples} {
 }
 
 # one clock cycle of the charge equations, p1 then p2, with every voltage about vcm.
-# state holds v1 and vout at the end of the last p2 and the x2 noise then (u).
+# state holds v1 and vout at the end of the last p2, the x2 noise then (u), and what k2 kept
+# when it last opened: x2 and vin at the end of the last p1 and its sampled charge.
 # drive holds vin at the end of p1 and p2, and the noise of this cycle:
-# q14 and q56 are charges into the integrating caps, n1p1 n1p2 (x1) and n2p1 n2p2 (x2) the
-# otas' input noise at the end of each phase.
+# q14 and q56 are charges into the integrating caps, q2 the charge k2 keeps as p1e opens,
+# n1p1 n1p2 (x1) and n2p1 n2p2 (x2) the otas' input noise at the end of each phase.
 proc noise::cycle {caps state drive} {
     dict with caps {}
     dict with state {}
     dict with drive {}
 
-    # p1: integrator 1 holds, integrator 2 takes k5 (v1) and k6 (vout)
+    # p1: integrator 1 holds, integrator 2 takes k5 (v1), k6 (vout) and k2 (the change of vin)
+    # k2 returns the charge it kept last cycle and keeps a new one, so its noise is a difference
     set v1_p1 [expr {$v1 + (1 + $cp1 / $ca) * ($n1p1 - $n1_last)}]
     set out_p1 [expr {($cb * $out - $k5 * $v1_p1 - $k2 * ($vin_p1 - $vin_last)
-        + ($cb + $cp2 + $k2 + $k5 + $k6) * $n2p1 - ($cb + $cp2 + $k2) * $u + $q56) / ($cb + $k6)}]
+        + ($cb + $cp2 + $k2 + $k5 + $k6) * $n2p1 - ($cb + $cp2) * $u - $k2 * $n2_last
+        + $q56 + $q2 - $q2_last) / ($cb + $k6)}]
 
-    # p2: integrator 1 takes k1 (vin) and k4 (vout), integrator 2 holds and vout follows vin through k2
+    # p2: integrator 1 takes k1 (vin) and k4 (vout), integrator 2 holds with k2 floating
     set v1_p2 [expr {$v1_p1 + (($ca + $cp1 + $k1 + $k4) * $n1p2 - ($ca + $cp1) * $n1p1
         + $k1 * $vin_p1 + $k4 * $out_p1 + $q14) / $ca}]
-    set out_p2 [expr {$out_p1 + (1 + ($k2 + $cp2) / $cb) * ($n2p2 - $n2p1) - $k2 / $cb * ($vin_p2 - $vin_p1)}]
+    set out_p2 [expr {$out_p1 + (1 + $cp2 / $cb) * ($n2p2 - $n2p1)}]
 
-    dict create v1 $v1_p2 out $out_p2 u $n2p2 n1_last $n1p2 vin_last $vin_p2
+    dict create v1 $v1_p2 out $out_p2 u $n2p2 n1_last $n1p2 n2_last $n2p1 vin_last $vin_p1 q2_last $q2
 }
 
 proc noise::rest {} {
-    dict create v1 0.0 out 0.0 u 0.0 n1_last 0.0 vin_last 0.0
+    dict create v1 0.0 out 0.0 u 0.0 n1_last 0.0 n2_last 0.0 vin_last 0.0 q2_last 0.0
 }
 
 proc noise::quiet {} {
-    dict create vin_p1 0.0 vin_p2 0.0 q14 0.0 q56 0.0 n1p1 0.0 n1p2 0.0 n2p1 0.0 n2p2 0.0
+    dict create vin_p1 0.0 vin_p2 0.0 q14 0.0 q56 0.0 q2 0.0 n1p1 0.0 n1p2 0.0 n2p1 0.0 n2p2 0.0
 }
 
 # vout at the read edge after a unit impulse of one noise source in cycle 0
 proc noise::impulse {caps source} {
     variable cycles
-    set names {switch_k14 q14 switch_k56 q56 ota1_p1 n1p1 ota1_p2 n1p2 ota2_p1 n2p1 ota2_p2 n2p2}
+    set names {switch_k14 q14 switch_k56 q56 switch_k2 q2 ota1_p1 n1p1 ota1_p2 n1p2 ota2_p1 n2p1 ota2_p2 n2p2}
     if {![dict exists $names $source]} {
         error "unknown noise source $source"
     }
@@ -153,11 +156,13 @@ proc noise::farads {counts unit cp1 cp2} {
     return $caps
 }
 
-# output variance of each source: sampled variance times the energy of its impulse response
+# output variance of each source: sampled variance times the energy of its impulse response.
+# k14 and k56 are sampled twice a cycle, k2 once, as it floats through p2.
 proc noise::budget {caps temp_c ota_variance} {
     set variance [dict create \
         switch_k14 [expr {2 * [ktc_charge $temp_c [expr {[dict get $caps k1] + [dict get $caps k4]}]]}] \
-        switch_k56 [expr {2 * [ktc_charge $temp_c [expr {[dict get $caps k5] + [dict get $caps k6]}]]}]]
+        switch_k56 [expr {2 * [ktc_charge $temp_c [expr {[dict get $caps k5] + [dict get $caps k6]}]]}] \
+        switch_k2 [ktc_charge $temp_c [dict get $caps k2]]]
     foreach source {ota1_p1 ota1_p2 ota2_p1 ota2_p2} {
         if {![dict exists $ota_variance $source]} {
             error "no ota noise for $source"
@@ -255,7 +260,7 @@ proc noise::group_variance {devices patterns} {
 }
 
 # the otas' own noise at their inputs in each held phase, and the x-node parasitic from the
-# ratio of output to input noise in the hold phase, where only the feedback cap (and k2) load x
+# ratio of output to input noise in the hold phase, where only the feedback cap loads x
 proc noise::ota_noise {analyses counts unit {mode sampled}} {
     variable devices
     foreach label {x1_p1 v1_p1 x1_p2 x2_p1 x2_p2 vout_p2} {
@@ -273,11 +278,10 @@ proc noise::ota_noise {analyses counts unit {mode sampled}} {
 
     set ca [expr {[dict get $counts ca] * $unit}]
     set cb [expr {[dict get $counts cb] * $unit}]
-    set k2 [expr {[dict get $counts k2] * $unit}]
     set gain1 [expr {sqrt([group_variance [dict get $analyses v1_p1] $ota1] / [dict get $variance ota1_p1])}]
     set gain2 [expr {sqrt([group_variance [dict get $analyses vout_p2] $ota2] / [dict get $variance ota2_p2])}]
     dict set variance cp1 [expr {max(0.0, ($gain1 - 1) * $ca)}]
-    dict set variance cp2 [expr {max(0.0, ($gain2 - 1) * $cb - $k2)}]
+    dict set variance cp2 [expr {max(0.0, ($gain2 - 1) * $cb)}]
     return $variance
 }
 
@@ -292,7 +296,7 @@ proc noise::report {log netlist temp_c unit {mode sampled}} {
     set parts [budget $caps $temp_c $ota]
 
     if {$mode eq "check"} {
-        set parts [dict remove $parts switch_k14 switch_k56]
+        set parts [dict remove $parts switch_k14 switch_k56 switch_k2]
         puts "estimate for the injected sources alone, without kT/C, to compare with bench noise_check"
     } else {
         puts "estimate of the sampled output noise at the read edge (kT/C and held-phase .noise), not a noise simulation"

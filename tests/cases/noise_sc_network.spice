@@ -9,7 +9,7 @@ X5 vout x2 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X6 right14 left1 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X7 left4 right14 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X8 right14 left4 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
-X9 x2 vin sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X9 right2 left2 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X10 right56 left5 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X11 right56 left6 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X12 left6 right56 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
