@@ -5,6 +5,7 @@ source [file join $root tools filter_coefficients.tcl]
 source [file join $root tools sc_network_parts.tcl]
 source [file join $root layout placement.tcl]
 source [file join $root layout draw.tcl]
+source [file join $root layout body_ties.tcl]
 set output [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : [file join $root build layout]}]
 file mkdir $output
 
@@ -20,9 +21,14 @@ dict set topNet dummy vss
 dict set bottomNet dummy vss
 
 # array nets in channel, bus and track order
+# Whatever couples from the vout side onto a net that joins x2 in p1 alone adds to k6. The tracks of
+# those nets and of x2 are the top ones, so no jog of the vout side crosses them. k2's top plate has
+# trunks at the top of each channel above vss and a bus of its own right of the array.
+set farNets {right2}
+set topNets {right56 x2}
 set arrayNets {}
 foreach {name key top bottom} $network::arrays {
-    if {$top ni $arrayNets} {
+    if {$top ni $arrayNets && $top ni $farNets} {
         lappend arrayNets $top
     }
 }
@@ -32,7 +38,19 @@ foreach {name key top bottom} $network::arrays {
     }
 }
 lappend arrayNets vss
-set trackNets [concat $arrayNets vcm]
+set nearNets $arrayNets
+set arrayNets [concat $arrayNets $farNets]
+set trackNets $nearNets
+foreach entry [network::devices] {
+    lassign $entry name drain gate source
+    foreach net [list $drain $source] {
+        if {$net ni $trackNets && $net ni $farNets} {
+            lappend trackNets $net
+        }
+    }
+}
+set trackNets [concat [lsearch -all -inline -not -regexp $trackNets ^([join $topNets |])$] $topNets $farNets]
+set portNets {vin vcm x1 v1 x2 vout vss}
 set phaseNets {p1 p1b p1e p2 p2b p2e}
 
 # unit geometry of cap_mim_m3_1 5 x 5 as the generator draws it, about its centre
@@ -63,18 +81,25 @@ set deviceBase [expr {$phaseBase + ([llength $phaseNets] - 1)*$trackPitch + 1.9}
 set gateVia [expr {$deviceBase - 0.6}]
 set jogVia [expr {$deviceBase + 6.6}]
 set trackBase [expr {$jogVia + 1.2}]
-set arrayX [expr {[llength $arrayNets]*$busPitch + 2.4}]
+set arrayX [expr {[llength $nearNets]*$busPitch + 2.4}]
 set arrayY [expr {$trackBase + ([llength $trackNets] - 1)*$trackPitch + 1.6}]
 set trackLeft 0.0
 
 proc trackY {net} {
-    return [expr {$::trackBase + [lsearch $::trackNets $net]*$::trackPitch}]
+    set index [lsearch $::trackNets $net]
+    if {$index < 0} {
+        error "no signal track for $net"
+    }
+    return [expr {$::trackBase + $index*$::trackPitch}]
 }
 proc phaseY {net} {
     return [expr {$::phaseBase + [lsearch $::phaseNets $net]*$::trackPitch}]
 }
 proc busX {net} {
-    return [expr {$::arrayX - 1.6 - [lsearch $::arrayNets $net]*$::busPitch}]
+    if {$net in $::farNets} {
+        return [expr {$::arrayX + $::cols*$::columnPitch + 0.4 + [lsearch $::farNets $net]*$::busPitch}]
+    }
+    return [expr {$::arrayX - 1.6 - [lsearch $::nearNets $net]*$::busPitch}]
 }
 
 load sc_network -silent
@@ -122,11 +147,17 @@ for {set pair 0} {$pair < $rows/2} {incr pair} {
         set width 0.3
         draw::rect m4 [expr {$x - $width/2}] [expr {min($y, $trunkY - 0.25)}] [expr {$x + $width/2}] [expr {max($y, $trunkY + 0.25)}]
         draw::via via3 $x $trunkY
-        dict set reach $net [expr {max([expr {[dict exists $reach $net] ? [dict get $reach $net] : $x}], $x)}]
+        if {$net in $farNets} {
+            dict set reach $net [expr {min([expr {[dict exists $reach $net] ? [dict get $reach $net] : $x}], $x)}]
+        } else {
+            dict set reach $net [expr {max([expr {[dict exists $reach $net] ? [dict get $reach $net] : $x}], $x)}]
+        }
     }
-    dict for {net right} $reach {
+    dict for {net end} $reach {
         set trunkY [expr {$channelBottom + 1.2 + $trunkWidth/2 + [lsearch $arrayNets $net]*$trunkPitch}]
-        draw::rect m3 [expr {[busX $net] - 0.2}] [expr {$trunkY - $trunkWidth/2}] [expr {$right + 0.2}] [expr {$trunkY + $trunkWidth/2}]
+        set from [expr {min([busX $net], $end) - 0.2}]
+        set to [expr {max([busX $net], $end) + 0.2}]
+        draw::rect m3 $from [expr {$trunkY - $trunkWidth/2}] $to [expr {$trunkY + $trunkWidth/2}]
         draw::via via3 [busX $net] $trunkY
         dict set busTop $net $trunkY
     }
@@ -154,6 +185,8 @@ set fingers [lsort -index 4 -decreasing [lsort -index 6 -real -decreasing [lsort
 set x [expr {$arrayX + 1.0}]
 set previous vss
 set bodyLeft {}
+set ringGroups {}
+set ringEdges {}
 set offsets {}
 set rowRight $x
 set index 0
@@ -189,11 +222,16 @@ foreach finger $fingers {
     }
     if {$index > 0 && $body eq [lindex $fingers $index-1 4] && $kind eq $lastKind} {
         set centre [expr {$lastRing + $ring}]
-    } elseif {$index > 0 && $body eq [lindex $fingers $index-1 4]} {
-        set centre [expr {$lastRing + 0.8 + $ring}]
+        lset ringGroups end 2 [expr {$centre + $ring}]
     } else {
-        set centre [expr {$x + ($right - $left)/2}]
+        if {$index > 0 && $body eq [lindex $fingers $index-1 4]} {
+            set centre [expr {$lastRing + 0.8 + $ring}]
+        } else {
+            set centre [expr {$x + ($right - $left)/2}]
+        }
+        lappend ringGroups [list $body [expr {$centre - $ring}] [expr {$centre + $ring}]]
     }
+    dict lappend ringEdges $body [expr {$centre - $ring}] [expr {$centre + $ring}]
     set lastKind $kind
     set placeX [expr {$centre - ($left + $right)/2}]
     draw::box $placeX $deviceBase $placeX $deviceBase
@@ -226,34 +264,70 @@ foreach finger $fingers {
     draw::rect m2 [expr {$centre - 0.15}] [phaseY $gate] [expr {$centre + 0.15}] $gateVia
     draw::via m3contact $centre [phaseY $gate]
 
-    dict set ringBottom $body [expr {$bottom + 0.265}]
     if {![dict exists $bodyLeft $body]} {
         dict set bodyLeft $body [expr {$centre - $ring}]
+        dict set ringBottom $body [expr {$bottom + 0.265}]
+        dict set tieLow $body [expr {$bottom + 0.8}]
+        dict set tieHigh $body [expr {$top - 0.8}]
     }
     dict set bodyRight $body [expr {$centre + $ring}]
+    dict set tieLow $body [expr {max([dict get $tieLow $body], $bottom + 0.8)}]
+    dict set tieHigh $body [expr {min([dict get $tieHigh $body], $top - 0.8)}]
     set rowRight [expr {max($rowRight, $right)}]
     incr index
 }
 
-# body rings joined on local interconnect along their lower edges
-set bodyY [dict get $ringBottom vss]
-set nLeft [dict get $bodyLeft vss]
-draw::rect li [expr {$nLeft - 1.4}] [expr {$bodyY - 0.085}] [expr {$nLeft + 0.085}] [expr {$bodyY + 0.085}]
-draw::via viali [expr {$nLeft - 1.1}] $bodyY
-draw::via m2contact [expr {$nLeft - 1.1}] $bodyY
-draw::rect m2 [expr {$nLeft - 1.25}] $bodyY [expr {$nLeft - 0.95}] [trackY vss]
-draw::via m3contact [expr {$nLeft - 1.1}] [trackY vss]
+# body ties: a metal2 bar along each row of rings, joined through li and metal1 at every ring edge
+set ties {}
+set links {}
+dict for {body edges} $ringEdges {
+    set y [expr {([dict get $tieLow $body] + [dict get $tieHigh $body])/2}]
+    dict set tieY $body $y
+    foreach x [lsort -real -unique [lmap edge $edges {format %.3f $edge}]] {
+        draw::via viali $x $y
+        draw::via m2contact $x $y
+        lappend ties [list $body $x]
+    }
+}
 
+# vss bar out to the left and up to the vss track
+set nLeft [dict get $bodyLeft vss]
+set nRight [dict get $bodyRight vss]
+set tieVss [dict get $tieY vss]
+draw::rect m2 [expr {$nLeft - 1.25}] [expr {$tieVss - 0.15}] [expr {$nRight + 0.22}] [expr {$tieVss + 0.15}]
+draw::rect m2 [expr {$nLeft - 1.25}] [expr {$tieVss - 0.15}] [expr {$nLeft - 0.95}] [trackY vss]
+draw::via m3contact [expr {$nLeft - 1.1}] [trackY vss]
+lappend links vss
+
+# vdd bar out to the right and down onto the vdd pad
 set wellY [dict get $ringBottom vdd]
+set pLeft [dict get $bodyLeft vdd]
 set pRight [dict get $bodyRight vdd]
-draw::rect li [expr {$pRight - 0.085}] [expr {$wellY - 0.085}] [expr {$pRight + 1.4}] [expr {$wellY + 0.085}]
-draw::via viali [expr {$pRight + 1.1}] $wellY
+set tieVdd [dict get $tieY vdd]
 draw::rect m1 [expr {$pRight + 0.8}] [expr {$wellY - 0.3}] [expr {$pRight + 2.2}] [expr {$wellY + 0.3}]
+draw::rect m2 [expr {$pLeft - 0.22}] [expr {$tieVdd - 0.15}] [expr {$pRight + 1.95}] [expr {$tieVdd + 0.15}]
+draw::rect m2 [expr {$pRight + 1.65}] $wellY [expr {$pRight + 1.95}] [expr {$tieVdd + 0.15}]
+draw::via m2contact [expr {$pRight + 1.8}] $wellY
+lappend links vdd
+
+# a ring left to the substrate or well alone is an error, and no gds is written
+if {[catch {ties::check $ringGroups $ties $links} message]} {
+    puts stderr "sc_network: $message"
+    exit 1
+}
 
 # signal and phase tracks on metal3
-set right [expr {max($rowRight, [busX [lindex $arrayNets 0]]) + 1.0}]
+set right [expr {max($rowRight, [busX [lindex $arrayNets 0]], [busX [lindex $arrayNets end]]) + 1.0}]
+# tracks of inner nets start at their own bus, so buses further out do not cross them
 foreach net $trackNets {
-    draw::rect m3 $trackLeft [expr {[trackY $net] - 0.2}] $right [expr {[trackY $net] + 0.2}]
+    if {$net in $farNets} {
+        set start $arrayX
+    } elseif {$net in $portNets} {
+        set start $trackLeft
+    } else {
+        set start [expr {[busX $net] - 0.2}]
+    }
+    draw::rect m3 $start [expr {[trackY $net] - 0.2}] $right [expr {[trackY $net] + 0.2}]
 }
 foreach net $phaseNets {
     draw::rect m3 $trackLeft [expr {[phaseY $net] - 0.2}] $right [expr {[phaseY $net] + 0.2}]

@@ -9,10 +9,10 @@ layout: $(LAYOUT_DIR)/sc_network.gds $(LAYOUT_DIR)/biquad.gds
 layout-sc-network: $(LAYOUT_DIR)/sc_network.gds
 
 # magic leaves its scratch files in the working folder, so it runs inside build/layout
-$(LAYOUT_DIR)/sc_network.gds: layout/sc_network.tcl layout/draw.tcl layout/placement.tcl \
+$(LAYOUT_DIR)/sc_network.gds: layout/sc_network.tcl layout/draw.tcl layout/placement.tcl layout/body_ties.tcl \
 		tools/sc_network_parts.tcl tools/filter_coefficients.tcl
 	mkdir -p $(LAYOUT_DIR)
-	rm -f $(LAYOUT_DIR)/sc_network.mag
+	rm -f $(LAYOUT_DIR)/sc_network.mag $@
 	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/layout/sc_network.tcl < /dev/null > sc_network.log 2>&1 \
 	    || { tail -20 sc_network.log; exit 1; }
 	@grep -E '^sc_network:' $(LAYOUT_DIR)/sc_network.log
