@@ -97,7 +97,7 @@ proc phaseY {net} {
 }
 proc busX {net} {
     if {$net in $::farNets} {
-        return [expr {$::arrayX + $::cols*$::columnPitch + 0.4 + [lsearch $::farNets $net]*$::busPitch}]
+        return [expr {$::arrayX + $::cols*$::columnPitch - 0.75 + [lsearch $::farNets $net]*$::busPitch}]
     }
     return [expr {$::arrayX - 1.6 - [lsearch $::nearNets $net]*$::busPitch}]
 }
@@ -317,7 +317,7 @@ if {[catch {ties::check $ringGroups $ties $links} message]} {
 }
 
 # signal and phase tracks on metal3
-set right [expr {max($rowRight, [busX [lindex $arrayNets 0]], [busX [lindex $arrayNets end]]) + 1.0}]
+set right [expr {max(max($rowRight, [busX [lindex $arrayNets 0]]) + 1.0, [busX [lindex $arrayNets end]] + 0.5)}]
 # tracks of inner nets start at their own bus, so buses further out do not cross them
 foreach net $trackNets {
     if {$net in $farNets} {
