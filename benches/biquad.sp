@@ -1,4 +1,4 @@
-CORBI biquad: three tones through the biquad with its bias and clock generator
+CORBI biquad: four tones through the biquad with its bias and clock generator
 .include benches/fixture.spice
 .include circuit/biquad.spice
 
@@ -14,11 +14,12 @@ rvcm vcm_source vcm 100
 xref iref vdd 0 iref_source
 xbias iref 0 ib1 ib2 ib_buf vdd 0 bias
 
-* tones at 50 kHz, 500 kHz and 2 MHz, whole periods in the 20 us window
+* tones at 50 kHz, 500 kHz, 2 MHz and 3 MHz, whole periods in the 20 us window
 vtone1 tone1 vcm_source sin(0 {amplitude} 50k)
 vtone2 tone2 tone1 sin(0 {amplitude} 500k)
 vtone3 tone3 tone2 sin(0 {amplitude} 2meg)
-rin tone3 vin 1k
+vtone4 tone4 tone3 sin(0 {amplitude} 3meg)
+rin tone4 vin 1k
 
 * clock
 xclock clk vdd 0 clk_drive
@@ -32,7 +33,7 @@ cmux_v1 v1 0 30f
 cmux_vout vout 0 30f
 
 .control
-save v(vdd) v(clk) v(vout) v(tone3) v(v1) v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(p2e) i(vdd_clk)
+save v(vdd) v(clk) v(vout) v(tone4) v(v1) v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(p2e) i(vdd_clk)
 tran 0.5n 25.2u 0 2n
 let half = v(vdd)[0] / 2
 
@@ -72,7 +73,7 @@ meas tran clk_supply avg i(vdd_clk) from=5u to=7u
 let clkgen_ua = -clk_supply / 1u
 
 * vout read where clk starts to rise, as in the filter bench
-wrdata filter.txt v(clk) v(vout) v(tone3)
+wrdata filter.txt v(clk) v(vout) v(tone4)
 
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "early_lead_ns = $&early_lead_ns"

@@ -1,4 +1,4 @@
-CORBI biquad_core: three tones through the drawn core, phases from sources with clkgen's typical timing
+CORBI biquad_core: four tones through the drawn core, phases from sources with clkgen's typical timing
 .include benches/fixture.spice
 .include circuit/biquad.spice
 
@@ -14,11 +14,12 @@ rib1 ib1 0 10meg
 iib2 ib2 0 {iref}
 rib2 ib2 0 10meg
 
-* tones at 50 kHz, 500 kHz and 2 MHz, whole periods in the 20 us window
+* tones at 50 kHz, 500 kHz, 2 MHz and 3 MHz, whole periods in the 20 us window
 vtone1 tone1 vcm_source sin(0 {amplitude} 50k)
 vtone2 tone2 tone1 sin(0 {amplitude} 500k)
 vtone3 tone3 tone2 sin(0 {amplitude} 2meg)
-rin tone3 vin 1k
+vtone4 tone4 tone3 sin(0 {amplitude} 3meg)
+rin tone4 vin 1k
 
 * clock and phases, each through a kit buffer
 * The 50 % points follow clkgen at tt (biquad bench): p1e falls 0.5 ns after clk, p1 1.3 ns after,
@@ -46,7 +47,7 @@ cmux_v1 v1 0 30f
 cmux_vout vout 0 30f
 
 .control
-save v(vdd) v(clk) v(vout) v(tone3) v(v1) v(p1e) v(p1) v(p2e) v(p2)
+save v(vdd) v(clk) v(vout) v(tone4) v(v1) v(p1e) v(p1) v(p2e) v(p2)
 tran 0.5n 25.2u 0 2n
 let half = v(vdd)[0] / 2
 
@@ -62,6 +63,6 @@ echo "early_lead_ns = $&early_lead_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 
 * vout read at the falling edge of clk, as in the filter bench
-wrdata filter.txt v(clk) v(vout) v(tone3)
+wrdata filter.txt v(clk) v(vout) v(tone4)
 .endc
 .end

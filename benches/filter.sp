@@ -1,4 +1,4 @@
-CORBI filter: 50 kHz, 500 kHz and 2 MHz tones read where clk starts to rise
+CORBI filter: 50 kHz, 500 kHz, 2 MHz and 3 MHz tones read where clk starts to rise
 .include benches/fixture.spice
 .include circuit/biquad.spice
 .include circuit/corbi.spice

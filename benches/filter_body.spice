@@ -2,7 +2,8 @@
 vdd vdd 0 {vdd}
 vtone1 source tone2 sin(0 50m 50k)
 vtone2 tone2 tone3 sin(0 50m 500k)
-vtone3 tone3 0 sin({vcm} 50m 2meg)
+vtone3 tone3 tone4 sin(0 50m 2meg)
+vtone4 tone4 0 sin({vcm} 50m 3meg)
 rin source vin 1k
 vrst rst_n 0 {vdd}
 vtm0 tm0 0 0

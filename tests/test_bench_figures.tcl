@@ -50,18 +50,19 @@ proc run_figures {bench path} {
 set work [makeDirectory figures_work]
 set phase {{time} {phase_at $time}}
 
-# three tones; vout holds full amplitude while clk is low and half while it is high,
+# four tones; vout holds full amplitude while clk is low and half while it is high,
 # so a run read on the wrong edge loses 6 dB
 set tones {{time} {
     set pi [expr {acos(-1)}]
     set held [expr {fmod($time - 72.5e-9, 125e-9) < 62.5e-9 ? 1.0 : 0.5}]
     expr {0.6 + $held * (0.05 * sin(2 * $pi * 50e3 * $time)
-        + 0.025 * sin(2 * $pi * 500e3 * $time) + 0.0025 * sin(2 * $pi * 2e6 * $time))}
+        + 0.025 * sin(2 * $pi * 500e3 * $time) + 0.0025 * sin(2 * $pi * 2e6 * $time)
+        + 0.0005 * sin(2 * $pi * 3e6 * $time))}
 }}
 set source {{time} {
     set pi [expr {acos(-1)}]
     expr {0.6 + 0.05 * (sin(2 * $pi * 50e3 * $time) + sin(2 * $pi * 500e3 * $time)
-        + sin(2 * $pi * 2e6 * $time))}
+        + sin(2 * $pi * 2e6 * $time) + sin(2 * $pi * 3e6 * $time))}
 }}
 write_run [file join $work filter.txt] 25.2e-6 1e-9 [list $phase $tones $source]
 
@@ -69,23 +70,50 @@ test filter-gains {known tone amplitudes give known gains and a positive attenua
     set figures [run_figures filter [file join $work filter.txt]]
     list [format %.3f [dict get $figures gain_50k_db]] \
         [format %.3f [dict get $figures gain_500k_db]] \
-        [format %.3f [dict get $figures atten_2m_db]]
-} -result {0.000 -6.021 26.021}
+        [format %.3f [dict get $figures atten_2m_db]] \
+        [format %.3f [dict get $figures atten_3m_db]]
+} -result {0.000 -6.021 26.021 40.000}
 
 # the same run with the 500 kHz tone above the 50 kHz one: the sign must follow
 set rising {{time} {
     set pi [expr {acos(-1)}]
     expr {0.6 + 0.025 * sin(2 * $pi * 50e3 * $time) + 0.05 * sin(2 * $pi * 500e3 * $time)
-        + 0.1 * sin(2 * $pi * 2e6 * $time)}
+        + 0.1 * sin(2 * $pi * 2e6 * $time) + 0.05 * sin(2 * $pi * 3e6 * $time)}
 }}
 write_run [file join $work rising.txt] 25.2e-6 1e-9 [list $phase $rising $source]
 
-test filter-signs {a larger tone at 500 kHz and 2 MHz turns both figures over} -body {
+test filter-signs {a larger tone at 500 kHz, 2 MHz and 3 MHz turns each figure over} -body {
     set figures [run_figures filter [file join $work rising.txt]]
     list [format %.3f [dict get $figures gain_50k_db]] \
         [format %.3f [dict get $figures gain_500k_db]] \
-        [format %.3f [dict get $figures atten_2m_db]]
-} -result {-6.021 6.021 -12.041}
+        [format %.3f [dict get $figures atten_2m_db]] \
+        [format %.3f [dict get $figures atten_3m_db]]
+} -result {-6.021 6.021 -12.041 -6.021}
+
+# a large output tone at 3.2 MHz (bin 64) must not be read as the 3 MHz gain
+set shifted {{time} {
+    set pi [expr {acos(-1)}]
+    expr {0.6 + 0.05 * sin(2 * $pi * 50e3 * $time) + 0.025 * sin(2 * $pi * 500e3 * $time)
+        + 0.0025 * sin(2 * $pi * 2e6 * $time) + 0.0005 * sin(2 * $pi * 3e6 * $time)
+        + 0.02 * sin(2 * $pi * 3.2e6 * $time)}
+}}
+write_run [file join $work shifted.txt] 25.2e-6 1e-9 [list $phase $shifted $source]
+
+test filter-3m-bin {a large tone at 3.2 MHz leaves the 3 MHz figure alone} -body {
+    format %.3f [dict get [run_figures filter [file join $work shifted.txt]] atten_3m_db]
+} -result 40.000
+
+# a source without the 3 MHz tone, as an older bench wrote it
+set three {{time} {
+    set pi [expr {acos(-1)}]
+    expr {0.6 + 0.05 * (sin(2 * $pi * 50e3 * $time) + sin(2 * $pi * 500e3 * $time)
+        + sin(2 * $pi * 2e6 * $time))}
+}}
+write_run [file join $work three.txt] 25.2e-6 1e-9 [list $phase $tones $three]
+
+test filter-no-3m-tone {a source without the 3 MHz tone fails} -body {
+    run_figures filter [file join $work three.txt]
+} -returnCodes error -match glob -result {*the source has no tone at bin 60*}
 
 # a step of 1 mV within 5 ns of one read edge, early in the record and then late
 foreach {name moment} {drift_early 6.0e-6 drift_late 24.0e-6} {

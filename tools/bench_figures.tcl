@@ -31,19 +31,26 @@ proc figures::emit {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# three tones at bins 1, 10 and 40 of 160 samples (50 kHz, 500 kHz, 2 MHz)
+# four tones at bins 1, 10, 40 and 60 of 160 samples (50 kHz, 500 kHz, 2 MHz, 3 MHz)
 proc figures::filter {path} {
     set wave [waveform::read_columns $path {phase vout source}]
     set edges [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
     set out [sampled $wave vout $edges]
     set in [sampled $wave source $edges]
 
-    foreach bin {1 10 40} {
-        set gain($bin) [expr {[waveform::amplitude $out $bin] / [waveform::amplitude $in $bin]}]
+    set bins {1 10 40 60}
+    set drive [lmap bin $bins {waveform::amplitude $in $bin}]
+    set largest [tcl::mathfunc::max {*}$drive]
+    foreach bin $bins level $drive {
+        if {$level < 0.01 * $largest} {
+            error "the source has no tone at bin $bin"
+        }
+        set gain($bin) [expr {[waveform::amplitude $out $bin] / $level}]
     }
     emit gain_50k_db [waveform::db $gain(1)]
     emit gain_500k_db [waveform::db [expr {$gain(10) / $gain(1)}]]
     emit atten_2m_db [waveform::db [expr {$gain(1) / $gain(40)}]]
+    emit atten_3m_db [waveform::db [expr {$gain(1) / $gain(60)}]]
 
     # late drift: how far vout still moves in the last 5 ns before each read edge
     set early [waveform::sample [dict get $wave time] [dict get $wave vout] [lmap edge $edges {expr {$edge - 5e-9}}]]
