@@ -272,3 +272,26 @@ Findings
        whole-circuit run takes 10 to 20 minutes (filter at ss_cold 1196 s of wall time in the
        .ci/run of commit 0f3abbe), because the extracted OTA and network carry 2.4 times the
        device work per time point. The budget is open (signoff/pending, doc/cpu_time.rst).
+   * - R22
+     - Reading vout at the end of p2, while the unswitched K2 still carries vin into x2, fills
+       in the bilinear double zero at half the clock rate: 24.6 dB at 2 MHz and 24.2 dB at
+       3 MHz from the coefficients, against 28.1 dB and 43.4 dB.
+     - high
+     - K2 is switched: an lvt gate from vin onto left2 on p1 and p1b, its top plate right2
+       joined to x2 on p1e, both floating through p2, so integrator 2 holds through p2. The
+       filter bench carries a 3 MHz tone, with the rows stopband_3m (38 dB) and stopband_2m
+       (27 dB).
+     - filter and thd at tt; tests/test_filter_coefficients.tcl.
+     - 28.8 dB at 2 MHz and 47.2 dB at 3 MHz, -0.004 dB at 50 kHz, THD -81.5 dBc (filter and
+       thd, tt, extracted ota and sc_network); the extracted core 46.7 dB to 48.1 dB at 3 MHz
+       over the three corners. The whole filter was not run at ss_cold or ff_hot
+       (doc/read_edge.rst).
+   * - R24
+     - Only the leftmost of the three NMOS switch rings of sc_network was joined to vss on
+       metal, and the PMOS switch well was tied at one end.
+     - high
+     - A metal2 bar along each row of rings, with an mcon and via1 at every ring edge, runs to
+       the vss track and to the vdd pad. The layout script stops without a GDS if a ring
+       group has no tie on its own supply's bar or a bar does not reach its supply.
+     - tests/test_body_ties.tcl; DRC and LVS of sc_network and of the core.
+     - SIGNOFF PASS of signoff/sc_network.toml at commit 204e5ef (doc/sc_network_layout.rst).

@@ -11,18 +11,22 @@ Method
 
 Two kinds of source are counted. Each switched capacitor group leaves kT/C on its capacitors
 whenever its switches open. K1 and K4 share their right plate, so they are taken together as
-one charge of variance kT (C1 + C4) per phase, and K5 and K6 likewise. Each group is sampled
-once in each phase, so it puts a charge of variance 2 kT C into its integrator each clock
-period. Each OTA adds its own noise at its inverting input (x1 or x2) in each phase. That noise
+one charge of variance kT (C1 + C4) per phase, and K5 and K6 likewise. Each of these groups is
+sampled once in each phase, so it puts a charge of variance 2 kT C into its integrator each
+clock period. K2 floats through p2 and is sampled once a cycle, as p1e opens. It keeps a charge
+of variance kT C2 and returns it in the next p1, so integrator 2 receives the difference of two
+successive samples. Each OTA adds its own noise at its inverting input (x1 or x2) in each phase. That noise
 is taken from .noise of the leaves held in the phase, as in the stability bench, integrated
 from 10 Hz to 1 GHz. Only the devices of the OTA and the bias block count, because the switches'
 share is already in kT/C. Its variance is then the sampled variance at the end of that phase,
 since the integration covers the OTA's closed-loop bandwidth in that phase's load.
 
 Each source enters the charge equations of the two integrators at its own point. Integrator 1
-(v1) integrates in p2 and integrator 2 (vout) in p1, and K2 couples vin into x2 in both phases.
-The equations include a parasitic capacitance on x1 and on x2, which is found from the ratio of
-an OTA's output noise to its input noise in its hold phase. tools/noise_estimate.tcl runs the
+(v1) integrates in p2 and integrator 2 (vout) in p1 and holds in p2. K2 joins x2 in p1 alone,
+where it passes the change of vin since the last p1 and also keeps the x2 noise of the moment
+until the next p1. The equations include a parasitic capacitance on x1 and on x2, which is
+found from the ratio of an OTA's output noise to its input noise in its hold phase, where only
+the feedback capacitor sits on the inverting input. tools/noise_estimate.tcl runs the
 equations for a unit impulse of each source and sums the squares of vout at the read edges.
 By Parseval's theorem, this sum is the integral of the squared transfer over the first Nyquist
 band, so each source's output variance is its sampled variance times that sum. The same
@@ -92,6 +96,43 @@ made here.
 
 The held-phase estimate that this replaces added each OTA's output noise in the two held
 phases, integrated to 1 GHz, and read 367 uV to 508 uV.
+
+With K2 switched (its gate from vin onto left2 in p1, its top plate floating through p2), the
+noise bench at tt reads as follows, beside the tt column above. ss_cold and ff_hot were not
+rerun.
+
+.. list-table:: Switched K2 (noise, tt, extracted ota and sc_network)
+   :header-rows: 1
+
+   * - source
+     - K2 unswitched
+     - K2 switched
+   * - kT/C of K1 and K4
+     - 71.4
+     - 71.4
+   * - kT/C of K5 and K6
+     - 56.4
+     - 56.4
+   * - kT/C of K2
+     -
+     - 7.3
+   * - OTA1 in p1 (hold)
+     - 149.6
+     - 148.6
+   * - OTA1 in p2 (integrating)
+     - 165.9
+     - 167.0
+   * - OTA2 in p1 (integrating)
+     - 132.4
+     - 135.8
+   * - OTA2 in p2 (hold, read edge)
+     - 277.3
+     - 276.6
+   * - total
+     - 390.7
+     - 391.5
+
+OTA2's noise in p1 rises because K2 keeps the x2 noise at the end of p1 through the hold phase.
 
 Cross-check by transient
 ------------------------

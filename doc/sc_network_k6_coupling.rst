@@ -25,3 +25,22 @@ stubs and 0.4 um trunks), which cuts the crossing area. The extracted K6 is now 
 0.74865 over the three corners (``signoff run signoff/sc_network.toml``, commit 7521292),
 inside the row with 0.07 % to spare at ff_hot. A slot order that keeps the x2-side trunks
 away from the vout-side stubs was not tried.
+
+K2's top plate
+--------------
+
+When K2 was switched, its top plate became right2, which joins x2 in p1 and floats in p2. Its
+first layout gave right2 the trunk slot, bus and track that follow the array order, next to
+right14 and right56. The extracted K6 then read 0.74689 to 0.75019, over the row at ff_hot
+(``signoff run signoff/sc_network.toml``). right2 carried 2.7 fF to the vout side (vout
+1.4 fF, left6 0.9 fF, left4 0.4 fF), where its bus crossed the vout side's trunks in every
+channel and its track lay under the jogs of the K4 and K6 gates. The units' plates have the
+same fringe to their neighbours as before, but K2's now counts in p1 alone.
+
+Fix. The tracks of right56, x2 and right2 moved to the top of the track stack, above every
+jog of the vout side. Tracks of inner nets start at their own bus. right2's trunks sit at the
+top of their channels above the vss trunk and run right to a bus of its own on the right edge
+of the array. right2 then carries 1.2 fF to the vout side (vout 0.68 fF, left6 0.49 fF, left4
+0.04 fF). That rest was not traced further; the fringe of the two K2 plates to their cb and k6
+neighbours is one likely part. The whole coupling from the vout side to the x2 side fell from 25.5 fF to 22.7 fF, and K6 reads
+0.74549 to 0.74835 (``signoff run signoff/sc_network.toml``, commit 204e5ef).

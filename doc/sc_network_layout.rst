@@ -37,7 +37,7 @@ Map of the array as drawn (top row first, a dot is a dummy):
    .  cb cb cb cb k5 cb ca k6 cb k2 k6 k5 k5 k5 .  .
    .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .  .
 
-Centroid offsets, in site pitches (8.06 um across, 11.47 um mean row pitch):
+Centroid offsets, in site pitches (8.06 um across, 11.85 um mean row pitch):
 
 ===== ===== ============ ===============
 group units rows         columns
@@ -62,21 +62,38 @@ of each other. Both plates of a unit reach the channel on metal4 stubs (the top 
 the plate itself, the bottom plate from the generator's metal4 strip), and each net has
 one metal3 trunk in every channel that needs it. The trunks end on metal4 buses left of the
 array, which run down to the signal tracks above the switch row. Top plates are on x1, x2,
-right14 and right56 as the schematic gives them, and bottom plates on v1, vout, vin and the
+right14, right2 and right56 as the schematic gives them, and bottom plates on v1, vout and the
 switched left nodes, never on a virtual ground.
 
+right2 and right56 join x2 in p1 alone, so any wiring capacitance from the vout side (vout,
+left4, left6) onto them adds to K6 (see the note on K6 coupling). The tracks of right56, x2 and
+right2 are therefore the top three, which the vout side's jogs from the switch row do not
+reach, and each track of an inner net starts at its own bus, so the buses further out do not
+cross it. right2's trunks sit at the top of their channels above the vss trunk and run right
+to a bus of their own on the right of the array, where no other trunk or bus crosses them.
+
 Bottom plates and trunks keep 1.2 um from any other metal3 (capm.2b) and the trunks keep
-1.4 um from every MIM plate (capm.11), which sets the 11.05 um channel.
+1.4 um from every MIM plate (capm.11), which sets the 11.7 um channel.
 
 Switches
 --------
 
 The switches are single-finger devices of at most 4 um, so the wider ones are drawn as
 parallel fingers (k5 and k6 pairs as 5 NMOS and 6 PMOS fingers). They stand in one row below
-the array, NMOS first and PMOS after them in one n-well. Neighbours of one size share their
-guard ring. Sources and drains rise on metal2 to the metal3 signal tracks, and gates drop on
-metal2 to the six metal3 phase straps (p1 p1b p1e p2 p2b p2e) that run along the row. p2 and
-p2b have no load in this network and are straps with their ports alone.
+the array, NMOS first and PMOS after them in one n-well. K2's gate is one lvt finger of each
+kind at 4 um, and its switch from right2 to x2 one 4 um finger among the other NMOS switches of
+the virtual grounds. Sources and drains rise on metal2 to the metal3 signal tracks, and gates
+drop on metal2 to the six metal3 phase straps (p1 p1b p1e p2 p2b p2e) that run along the row.
+p2 and p2b have no load in this network and are straps with their ports alone.
+
+Neighbours of one size share their guard ring, which leaves three NMOS ring groups (lvt 4 um,
+regular 4 um and regular 2 um) and one PMOS group in the n-well. Every ring edge carries an mcon
+and a via1 onto a metal2 bar that runs along the row at mid-height of the rings, where no other
+metal2 passes. The NMOS bar rises to the vss track at its left end, and the PMOS bar drops onto
+the vdd pad at its right end, so every NMOS ring is tied to vss and the n-well to vdd along its
+length. LVS merges the substrate taps and cannot see a ring left to the substrate, so the layout
+script checks that every ring group has a tie on its own supply's bar and that each bar reaches
+its supply, and stops without writing the GDS if not (tests/test_body_ties.tcl holds the check).
 
 Ports
 -----
@@ -93,35 +110,35 @@ v1     metal3   left end of its signal track
 x2     metal3   left end of its signal track
 vout   metal3   left end of its signal track
 p1     metal3   left end of its phase strap (same for p1b, p1e, p2, p2b, p2e)
-vdd    metal1   right end of the PMOS ring bar
+vdd    metal1   pad right of the PMOS rings
 vss    metal3   left end of its signal track
 ====== ======== ==========================================
 
 Results
 -------
 
-From ``signoff run signoff/sc_network.toml`` on the layout of commit 7521292 (SIGNOFF PASS):
+From ``signoff run signoff/sc_network.toml`` on the layout of commit 204e5ef (SIGNOFF PASS):
 
 =================================== ===========================================
 check                               result
 =================================== ===========================================
 DRC, KLayout deck and Magic rules   no error
 LVS, Magic and netgen               match
-size                                147.8 um x 161.6 um (23 891 um2 drawn)
-extracted wiring capacitance        1905 fF in all
-k6_ratio (sc_ratio, extracted)      0.74574 to 0.74865 over tt, ss_cold and ff_hot
+size                                148.8 um x 167.7 um (24 952 um2 drawn)
+extracted wiring capacitance        2114 fF in all
+k6_ratio (sc_ratio, extracted)      0.74549 to 0.74835 over tt, ss_cold and ff_hot
 layout_unit_net fault               caught by LVS
 =================================== ===========================================
 
 The k6_ratio row reads K6 = C6/Cb from the AC charge into x2 with the network held in p1
 and in p2, and must lie within 1 % of the bilinear design value 0.7420. The schematic gives
 0.73684 (28/38). The extracted value is higher because p1 couples the vout side (vout, left4,
-left6) onto the x2 side (x2, right56) through stub and trunk crossings, which the p2 reading
-does not see (see the note on K6 coupling).
+left6) onto the x2 side (x2, right56, right2) through stub and trunk crossings, which the p2
+reading does not see (see the note on K6 coupling).
 
 The extracted unit carries about 3 fF of plate-to-plate wiring beside its 53 fF, which
-scales every group alike. Mismatch was not simulated, and no bench of corbi runs on this
-extraction yet.
+scales every group alike. Mismatch was not simulated. signoff/corbi.toml simulates this
+extraction in every row.
 
 .. image:: sc_network_layout.png
    :width: 600

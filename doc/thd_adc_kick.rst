@@ -66,7 +66,7 @@ Reading at the end of p2 with the old ADC phase
 -----------------------------------------------
 
 An earlier trial read at the end of p2 with the ADC tracking while clk was low (see Read
-edge on the switching kick). It was run again at tt on a copy of commit 9750213, with the
+edge and K2). It was run again at tt on a copy of commit 9750213, with the
 fixture's ADC phase turned over and the read edge of the bench figures moved to where clk
 starts to rise (10 % of its level).
 
@@ -157,8 +157,8 @@ before the read edge (thd at tt, ss_cold and ff_hot).
 
 Results after the fix, whole filter on the schematic, one run each (filter and thd,
 ``--samples 0``, circuit of commit 7358434). The figures are those of the bench post script
-that takes vout at the last simulated point at or before the read edge (see Read edge on the
-switching kick):
+that takes vout at the last simulated point at or before the read edge (see Read edge and
+K2):
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ The 2 MHz attenuation at this edge
 In p2 the charge that K2 passes into x2 moves vout by -K2 times the change of vin, so a
 read at the end of p2 sees H(p2) = H(p1) e^(-jwT/2) - K2 (1 - e^(-jwT/2)), with H(p1) the
 response at the end of p1 and T the clock period. With the quantised units this gives
--3.105 dB at 500 kHz and 24.57 dB at 2 MHz (the cont_p2_db column of
+-3.105 dB at 500 kHz and 24.57 dB at 2 MHz (the unswitched_k2_db column of
 tools/filter_coefficients.tcl), and the transistors read -3.09 dB and 24.9 dB at tt. The design
 review of the changed plan quotes 31.6 dB at 2 MHz for this edge from the plan's equations.
 Those equations do not give it, nor does any sign or half-period choice of the K2 term (the

@@ -12,9 +12,9 @@ The filter is a Fleischer-Laker biquad built from two integrators. Each integrat
 two-stage Miller OTA with an lvt PMOS input pair and a nulling resistor, sized by gm/Id.
 Capacitors are arrays of one 5 um x 5 um cap_mim_m3_1 unit (148 units in all), and the
 coefficients are the bilinear map of the analog Butterworth prototype, so the numerator is
-(1 + z^-1)^2 and the DC gain is exactly 1 (inverting about vcm). The switched input branch
-feeds the first integrator and an unswitched one feeds the second, which together place the
-double zero at half the clock rate.
+(1 + z^-1)^2 and the DC gain is exactly 1 (inverting about vcm). One switched input branch
+feeds the first integrator, and a second (K2) passes the change of vin since the last p1 into
+the second, which together place the double zero at half the clock rate.
 
 The first integrator (v1) integrates in p2 and the second (vout) in p1, so p2 is the second
 integrator's hold phase. The read edge is the rising edge of clk at the corbi pin, taken where
@@ -22,11 +22,11 @@ clk starts to rise (10 % of its level), at the end of p2. The ADC that follows t
 and samples it there, and clkgen delays p2e by about 0.7 ns and p2 by about 1.4 ns behind that
 edge, so no switch of the filter moves before the sample. The ADC must not start to track
 until p1 and p1e have opened (about 1.5 ns after clk falls at tt, 2.4 ns at ss_cold), so the
-charge of its sampling capacitor lands on vout while no filter capacitor samples it. In p2
-vout still follows vin through the unswitched K2 branch, which sets the attenuation at 2 MHz
-for this edge (24.6 dB from the coefficients). Switches on vcm and the virtual grounds are
-NMOS and open on the early phases; switches on signal nodes are lvt transmission gates and
-open on the late phases.
+charge of its sampling capacitor lands on vout while no filter capacitor samples it. Both
+plates of K2 float through p2, so integrator 2 holds its output and the read edge sees the
+bilinear response (28.17 dB at 2 MHz and 44.0 dB at 3 MHz from the coefficients,
+doc/read_edge.rst). Switches on vcm and the virtual grounds are NMOS and open on the early
+phases; switches on signal nodes are lvt transmission gates and open on the late phases.
 
 A cascoded NMOS mirror takes the 10 uA reference and gives each OTA and the test buffer its
 own 10 uA. The test controller (SystemVerilog, synthesised to sky130_fd_sc_hd) synchronises
@@ -150,8 +150,9 @@ the extracted core take 259 s to 291 s on the model bench's shorter record, a sp
 to 9200 (model bench, each corner, same run). It differs from the transistors by 0.17 dB to
 0.19 dB at 2 MHz (doc/model.rst).
 
-The filter is read at the end of p2 (doc/thd_adc_kick.rst), which gives 24.6 dB at 2 MHz from
-the coefficients, against 28.1 dB for a held input. The noise figure is an estimate that adds
+The run above read the filter at the end of p2 with K2 unswitched, which gives 24.6 dB at
+2 MHz from the coefficients. K2 is switched since, which restores the bilinear stopband
+(doc/read_edge_stopband.rst). The noise figure is an estimate that adds
 the kT/C of each switched group and each OTA's noise in each phase, carried to the read edge.
 kT/C alone gives 91 uV at tt, and OTA 2's own noise in its hold phase 277 uV, so the stretch row
 is missed and stays on the open list (doc/noise.rst).
