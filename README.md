@@ -83,9 +83,9 @@ A tester sets the code, waits at least 4 us after the last pin change and measur
 
 The biquad core, two OTAs beside the common-centroid capacitor array with its dummy ring and
 switch row, is drawn by Magic Tcl scripts from the kit's device generators (layout/). It
-measures 248.5 um x 161.6 um. The OTA is 91.5 um x 50.2 um, with its lvt input pair
-common-centroid with dummies in its own n-well on the tail, and sc_network is 147.8 um x
-161.6 um. Each passes DRC and LVS in its own configuration, and signoff/corbi.toml simulates
+measures 249.5 um x 167.7 um. The OTA is 91.5 um x 50.2 um, with its lvt input pair
+common-centroid with dummies in its own n-well on the tail, and sc_network is 148.8 um x
+167.7 um. Each passes DRC and LVS in its own configuration, and signoff/corbi.toml simulates
 the extracted ota and sc_network in every row. The wires between them stay estimated loads in
 circuit/biquad.spice. Notes: doc/ota_layout.rst, doc/sc_network_layout.rst and
 doc/biquad_layout.rst.
