@@ -67,11 +67,11 @@ set counts {ca 33 cb 38 k1 9 k2 2 k4 9 k5 29 k6 28}
 set design [noise::farads $counts 53e-15 0 0]
 set coefficients [filter::coefficients {CA 33 CB 38 N1 9 N2 2 N4 9 N5 29 N6 28}]
 
-test signal-matches-coefficients {500 kHz and 2 MHz at the read edge agree with filter::response} -body {
-    lmap f {5e5 2e6} {
+test signal-matches-coefficients {500 kHz, 2 MHz and 3 MHz at the read edge agree with filter::response} -body {
+    lmap f {5e5 2e6 3e6} {
         format %.3f [expr {abs(20 * log10([noise::signal_gain $design $f 8e6]) - [filter::gainDb $f $coefficients p2])}]
     }
-} -result {0.000 0.000}
+} -result {0.000 0.000 0.000}
 
 # netlist and log reading
 

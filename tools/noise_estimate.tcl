@@ -73,7 +73,7 @@ proc noise::energy {samples} {
 # one clock cycle of the charge equations, p1 then p2, with every voltage about vcm.
 # state holds v1 and vout at the end of the last p2, the x2 noise then (u), and what k2 kept
 # when it last opened: x2 and vin at the end of the last p1 and its sampled charge.
-# drive holds vin at the end of p1 and p2, and the noise of this cycle:
+# drive holds vin at the end of p1, and the noise of this cycle:
 # q14 and q56 are charges into the integrating caps, q2 the charge k2 keeps as p1e opens,
 # n1p1 n1p2 (x1) and n2p1 n2p2 (x2) the otas' input noise at the end of each phase.
 proc noise::cycle {caps state drive} {
@@ -101,7 +101,7 @@ proc noise::rest {} {
 }
 
 proc noise::quiet {} {
-    dict create vin_p1 0.0 vin_p2 0.0 q14 0.0 q56 0.0 q2 0.0 n1p1 0.0 n1p2 0.0 n2p1 0.0 n2p2 0.0
+    dict create vin_p1 0.0 q14 0.0 q56 0.0 q2 0.0 n1p1 0.0 n1p2 0.0 n2p1 0.0 n2p2 0.0
 }
 
 # vout at the read edge after a unit impulse of one noise source in cycle 0
@@ -135,7 +135,6 @@ proc noise::signal_gain {caps frequency clock} {
     for {set n 0} {$n < 2 * $cycles} {incr n} {
         set drive [quiet]
         dict set drive vin_p1 [expr {sin(2 * $pi * $frequency * ($n - 0.5) / $clock)}]
-        dict set drive vin_p2 [expr {sin(2 * $pi * $frequency * $n / $clock)}]
         set state [cycle $caps $state $drive]
         if {$n >= $cycles} {
             set angle [expr {2 * $pi * $frequency * $n / $clock}]
