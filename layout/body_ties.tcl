@@ -5,7 +5,7 @@ namespace eval ties {}
 # groups: {body left right}, the x span of one ring group between its outer ring edges
 # ties: {net x}, a via stack from a ring edge at x onto the metal bar of net
 # links: the nets whose bar is joined to the supply of the same name
-# Fails with every fault found; LVS merges all taps through the substrate and cannot see these.
+# Fails with every fault found. LVS merges all taps through the substrate and cannot see them.
 proc ties::check {groups ties links} {
     if {[llength $groups] == 0} {
         error "no ring group to check"

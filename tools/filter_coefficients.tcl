@@ -58,8 +58,8 @@ proc filter::ideal {} {
     dict create K1 $k4 K2 $k2 K4 $k4 K5 $k4 K6 $k6 K45 $k45
 }
 
-# vout and v1 per volt of vin; read is p1 (end of p1) or p2 (end of p2), input held or continuous.
-# k2 switched passes C2 (vin(n) - vin(n-1)) in p1 alone, so integrator 2 holds through p2;
+# vout and v1 per volt of vin, read at the end of p1 or p2, with the input held or continuous.
+# k2 switched passes C2 (vin(n) - vin(n-1)) in p1 alone, so integrator 2 holds through p2.
 # k2 unswitched is the earlier branch from vin straight to x2, which still moves vout in p2.
 proc filter::response {f k read {input continuous} {k2 switched}} {
     variable fs
