@@ -11,7 +11,7 @@ X3 x2 vout sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X4 x2 vout sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X5 right14 left1 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X6 right14 left4 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
-X7 right2 left2 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X7 x2 vin sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X8 right56 left5 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X9 left6 right56 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X10 vss vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5
