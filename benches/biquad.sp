@@ -27,7 +27,7 @@ xgen clk p1 p1b p1e p2 p2b p2e vdd_clk 0 clkgen
 xfilter vin vcm v1 vout ib1 ib2 p1 p1b p1e p2 p2b p2e vdd 0 biquad
 
 * loads: adc sampling capacitor and the test mux inputs
-xadc vout vcm_source clk vdd 0 adc_load
+xadc vout vcm_source vdd 0 adc_load
 cmux_v1 v1 0 30f
 cmux_vout vout 0 30f
 

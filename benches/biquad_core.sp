@@ -41,7 +41,7 @@ xbuf_p2b p2b_raw 0 0 vdd vdd p2b sky130_fd_sc_hd__buf_4
 xcore vin vcm v1 vout ib1 ib2 p1 p1b p1e p2 p2b p2e vdd 0 biquad_core
 
 * loads: adc sampling capacitor and the test mux inputs
-xadc vout vcm_source clk vdd 0 adc_load
+xadc vout vcm_source vdd 0 adc_load
 cmux_v1 v1 0 30f
 cmux_vout vout 0 30f
 

@@ -30,9 +30,11 @@ xbuf bufin pad pad buf_en ib_buf vdd 0 testbuf
 cpad pad 0 20p
 rpad pad 0 1meg
 
-* the adc clock follows the held phase, so the adc tracks vout in held p2 and rests on its reference in held p1
-xadc vout vcm_source clk_adc vdd 0 adc_load
-vadc clk_adc 0 {vdd*phase1}
+* the adc's switches follow the held phase, so the adc tracks vout in held p2 and rests on its reference in held p1
+xadc vout vcm_source track track_bar reset vdd 0 adc_sampler
+vtrack track 0 {vdd*(1-phase1)}
+vtrack_bar track_bar 0 {vdd*phase1}
+vreset reset 0 {vdd*phase1}
 
 ldc1 v1 inn1 1e9
 ldc2 vout inn2 1e9

@@ -35,7 +35,7 @@ cw_vout vout 0 25f
 cw_ib1 ib1 0 10f
 cw_ib2 ib2 0 10f
 
-xadc vout vcm_source clk vdd 0 adc_load
+xadc vout vcm_source vdd 0 adc_load
 
 .option method=gear
 .control

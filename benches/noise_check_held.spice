@@ -29,8 +29,10 @@ cw_x2 x2 0 5f
 cw_v1 v1 0 25f
 cw_vout vout 0 25f
 
-xadc vout vcm_source clk_adc vdd 0 adc_load
-vadc clk_adc 0 {vdd*phase1}
+xadc vout vcm_source track track_bar reset vdd 0 adc_sampler
+vtrack track 0 {vdd*(1-phase1)}
+vtrack_bar track_bar 0 {vdd*phase1}
+vreset reset 0 {vdd*phase1}
 
 ldc1 v1 x1 1e9
 ldc2 vout x2 1e9
