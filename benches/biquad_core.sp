@@ -21,16 +21,18 @@ vtone3 tone3 tone2 sin(0 {amplitude} 2meg)
 rin tone3 vin 1k
 
 * clock and phases, each through a kit buffer
-* The 50 % points follow clkgen at tt (biquad bench): p1e falls 0.5 ns after clk, p1 1.3 ns after,
-* p2e and p2 rise 2.9 ns and 3.8 ns after it, and the rising edge of clk mirrors this with 0.7, 1.4,
-* 3.0 and 3.9 ns. Every source edge is 0.5 ns.
+* The sources follow clkgen's 50 % points at tt (clkgen bench), each 0.2 ns ahead for its buffer,
+* with 0.5 ns edges:
+*   ns after clk    p1e   p1    p1b   p2e   p2    p2b
+*   falling         0.36  1.36  1.62  3.42  3.94  4.38
+*   rising          4.49  5.01  5.22  1.28  2.24  2.68
 xclock clk vdd 0 clk_drive
-vp1e p1e_raw 0 pulse(0 {vdd} 3.25n 0.5n 0.5n 59.5n 125n)
-vp1 p1_raw 0 pulse(0 {vdd} 4.15n 0.5n 0.5n 59.4n 125n)
-vp1b p1b_raw 0 pulse({vdd} 0 4.15n 0.5n 0.5n 59.4n 125n)
-vp2e p2e_raw 0 pulse(0 {vdd} 65.65n 0.5n 0.5n 59.8n 125n)
-vp2 p2_raw 0 pulse(0 {vdd} 66.55n 0.5n 0.5n 59.6n 125n)
-vp2b p2b_raw 0 pulse({vdd} 0 66.55n 0.5n 0.5n 59.6n 125n)
+vp1e p1e_raw 0 pulse(0 {vdd} 4.74n 0.5n 0.5n 58.02n 125n)
+vp1 p1_raw 0 pulse(0 {vdd} 5.25n 0.5n 0.5n 58.51n 125n)
+vp1b p1b_raw 0 pulse({vdd} 0 5.46n 0.5n 0.5n 58.55n 125n)
+vp2e p2e_raw 0 pulse(0 {vdd} 66.31n 0.5n 0.5n 59.71n 125n)
+vp2 p2_raw 0 pulse(0 {vdd} 66.83n 0.5n 0.5n 60.16n 125n)
+vp2b p2b_raw 0 pulse({vdd} 0 67.27n 0.5n 0.5n 60.16n 125n)
 xbuf_p1e p1e_raw 0 0 vdd vdd p1e sky130_fd_sc_hd__buf_4
 xbuf_p1 p1_raw 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_4
 xbuf_p1b p1b_raw 0 0 vdd vdd p1b sky130_fd_sc_hd__buf_4
