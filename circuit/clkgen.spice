@@ -10,7 +10,8 @@ xclk_true_n clk_true clk_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xclk_true_p clk_true clk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * cross-coupled nor pair
-* each gate is held off until the other late phase has fallen; series pfets twice the nfet width
+* each gate waits for the other late phase to fall
+* series pfets at twice the nfet width
 xnor1_clk_n raw1 clk_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnor1_hold_n raw1 hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnor1_hold_p stack1 hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -27,7 +28,7 @@ xearly1_bar_p early1_bar raw1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 * p1e drives 12 um of nfet gates and 30 fF of wire, about 55 fF
 xp1e_n p1e early1_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1e_p p1e early1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a minimum nfet discharges the 16 um^2 gate below, which sets the early lead when the phase ends;
+* a minimum nfet discharges the 16 um^2 gate below, which sets the early lead when the phase ends
 * the wide pfet recharges it quickly, so the late phase closes soon after the early one
 xlate1_n late1 early1_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlate1_p late1 early1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -38,10 +39,11 @@ xlate1_bar_p late1_bar late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 * p1 drives 56 um of lvt nfet gates, the p1b driver and 40 fF of wire, about 160 fF
 xp1_n p1 late1_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1_p p1 late1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* p1b drives 64 um of lvt pfet gates at L 0.35 and 40 fF of wire, about 265 fF; it follows p1
+* p1b drives 64 um of lvt pfet gates at L 0.35 and 40 fF of wire, about 265 fF
+* it takes p1 as its input, which is sharper than late1
 xp1b_n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
 xp1b_p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a minimum nfet discharges the 49 um^2 gate below, which sets the non-overlap from p1 to p2e
+* a minimum nfet discharges the 43 um^2 gate below, which sets the non-overlap from p1 to p2e
 xhold2_n hold2 late1_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold2_p hold2 late1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhold2_cap vss hold2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=8.6 ad=1.45 as=1.45 pd=10.58 ps=10.58
