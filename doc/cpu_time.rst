@@ -127,3 +127,34 @@ whole-circuit run was 10 % to 30 % slower than in the run of commit 2a35ff9: sta
 the biquad core 344 s. The run is CPU-bound: its runs add up to about 18,000 s of CPU time,
 2250 s on 8 cores, so the 40 minutes of the plan are met or missed by the machine's speed on
 the day. Both times are recorded on the open list.
+
+Transistor clkgen
+-----------------
+
+The kit's standard cells in clkgen and in the bench ADC's timing cost most of each
+whole-circuit run, so clkgen became 44 devices on the kit's transistors and the ADC takes its
+timing from pulse sources locked to the clock (design note Clock generator). On a 3 us filter
+run at tt with the extracted core, one thread, the circuit before the change took 75.0 s of
+ngspice analysis time for 7,767 accepted points, and the committed one 13.9 s for 5,409
+points, on the same machine on the same day.
+
+One run each with ``signoff sim -j 1 --samples 0``, user CPU from ``/usr/bin/time``, extracted
+ota and sc_network:
+
+====================== ========= ================ ====================================
+bench                  corner    user CPU (s)     note
+====================== ========= ================ ====================================
+filter                 tt        99               25.2 us
+thd                    tt        103
+thd                    ss_cold   107
+thd                    ff_hot    114
+core (biquad.toml)     tt        87               phases from sources, as before
+model                  tt        56               transistor run 50 s by its own count
+powerup                tt        90               testctl's gates at reltol 1e-4
+ota_stb                tt        32
+clkgen                 any       5                one temperature
+====================== ========= ================ ====================================
+
+The other whole-circuit benches (startup, supply, chip) and the filter bench at ss_cold and
+ff_hot were not timed with this circuit.
+

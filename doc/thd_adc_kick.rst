@@ -109,6 +109,10 @@ reset charge lands after p1 and p1e have opened and has about 58 ns to settle. I
 switch follows clk through the first delay cell, so it closes after the sample and opens
 before tracking starts. No device of the filter changed.
 
+When clkgen moved to transistors, the delay cells gave way to pulse sources locked to the
+fixture's clock, with the same order of edges (design note Clock generator, section "The
+bench ADC"). The figures below are those of the kit-cell timing.
+
 The edges below come from a 1.3 us thd deck with the phases saved, one run at each corner on
 a copy of the project (schematic), measured at half the supply from the read points of clk.
 
