@@ -40,7 +40,7 @@ With the extracted core
 -----------------------
 
 Once signoff/corbi.toml simulates the extracted ota and sc_network, each whole-circuit run
-costs about 2.4 times as much per time point: the extracted OTA had 100 transistors (its units
+costs about 2.4 times as much per time point: the extracted OTA has 100 transistors (its units
 split into fingers, and 26 shorted dummies) where the schematic has 37, and the network's
 switches become 39 fingers from 16 devices. The time points are the same within 2 % (a 3 us
 filter run at tt: 7767 accepted points extracted, 7855 on the schematic, 121 s against 51 s
@@ -83,9 +83,9 @@ open list (signoff/pending).
 
 Three ways to recover them were tried: testctl's RTL in place of its gates in chip and
 startup (kept), a 5 ns maximum step (4 % faster, not kept), and ngspice's bypass (twice as
-fast, rejected for its THD error). Not tried then: layouts with fewer and wider fingers and
-dummy gates drawn as poly over field rather than as transistors, which the OTA now has (see
-"Single-finger OTA units" below).
+fast, rejected for its THD error). Not tried: layouts with fewer and wider fingers and dummy
+gates drawn as poly over field rather than as transistors, which would cut the extracted
+transistor count.
 
 The release run
 ---------------
@@ -128,14 +128,33 @@ the biquad core 344 s. The run is CPU-bound: its runs add up to about 18,000 s o
 2250 s on 8 cores, so the 40 minutes of the plan are met or missed by the machine's speed on
 the day. Both times are recorded on the open list.
 
-Single-finger OTA units
------------------------
+Transistor clkgen
+-----------------
 
-The OTA's units are now drawn as one finger each and its dummies as bare gate stripes, so the
-extracted OTA holds the schematic's 37 transistors and the extracted core 113 in place of 239
-(counts in "OTA layout", section "Extracted devices"). A 3 us copy of the filter bench at tt on
-the extracted core, one thread, kept its accepted points (7783 against 7785) and took 14 % to
-16 % less CPU time: 56.9 s against 65.7 s and 41.9 s against 49.7 s of user time, each pair
-run side by side on the layout after and before. The kit's standard cells in clkgen and the
-bench's ADC timing remain the larger cost. Tying the floating dummy gates to their rings would
-save about 5 % more, from a trial layout that was timed the same way and is not drawn.
+The kit's standard cells in clkgen and in the bench ADC's timing cost most of each
+whole-circuit run, so clkgen became 44 devices on the kit's transistors and the ADC takes its
+timing from pulse sources locked to the clock (design note Clock generator). On a 3 us filter
+run at tt with the extracted core, one thread, the circuit before the change took 75.0 s of
+ngspice analysis time for 7,767 accepted points, and the committed one 13.9 s for 5,409
+points, on the same machine on the same day.
+
+One run each with ``signoff sim -j 1 --samples 0``, user CPU from ``/usr/bin/time``, extracted
+ota and sc_network:
+
+====================== ========= ================ ====================================
+bench                  corner    user CPU (s)     note
+====================== ========= ================ ====================================
+filter                 tt        99               25.2 us
+thd                    tt        103
+thd                    ss_cold   107
+thd                    ff_hot    114
+core (biquad.toml)     tt        87               phases from sources, as before
+model                  tt        56               transistor run 50 s by its own count
+powerup                tt        90               testctl's gates at reltol 1e-4
+ota_stb                tt        32
+clkgen                 any       5                one temperature
+====================== ========= ================ ====================================
+
+The other whole-circuit benches (startup, supply, chip) and the filter bench at ss_cold and
+ff_hot were not timed with this circuit.
+
