@@ -335,15 +335,15 @@ proc plot::response {out runs} {
 # spectrum of vout at the read edges of one thd run
 proc plot::thd {out dir} {
     set wave [waveform::read_columns [run_file $dir thd.txt] {phase vout source}]
-    set edges [waveform::window_edges [figures::read_edges $wave] 5e-6 25e-6 160]
-    set spectrum [spectrum_dbc [figures::sampled $wave vout $edges] 2]
+    set edges [waveform::window_edges [figures::read_edges $wave] 5e-6 15e-6 80]
+    set spectrum [spectrum_dbc [figures::sampled $wave vout $edges] 1]
     set figures [read_figures [run_file $dir post.log]]
     set title "CORBI output spectrum, 0.6 Vpp at 100 kHz, [file tail $dir] (extracted core)"
     if {[dict exists $figures thd_dbc]} {
         append title [format ", THD %.1f dBc" [dict get $figures thd_dbc]]
     }
     set figure [figure $title "frequency (MHz)" "level (dBc)" {0 4} {-120 5}]
-    stems figure [lmap point $spectrum {list [expr {[lindex $point 0] * 0.05}] [lindex $point 1]}] #1f5fa8
+    stems figure [lmap point $spectrum {list [expr {[lindex $point 0] * 0.1}] [lindex $point 1]}] #1f5fa8
     write $figure $out
 }
 
