@@ -414,17 +414,17 @@ proc settling_figures {path} {
 }
 
 test settling-v1-p2e {v1 still moving 2 ns before p2e opens is read on v1 alone} -body {
-    write_settling [file join $work settle_v1.txt] [step_column [expr {10.00000075e-6 - 2e-9}] 0.4e-3] $still
+    write_settling [file join $work settle_v1.txt] [step_column [expr {10.00075e-6 - 2e-9}] 0.4e-3] $still
     settling_figures [file join $work settle_v1.txt]
 } -result {0.40 0.00}
 
 test settling-before-window {a move 6 ns before p2e opens is settled and not read} -body {
-    write_settling [file join $work settle_early.txt] [step_column [expr {10.00000075e-6 - 6e-9}] 0.4e-3] $still
+    write_settling [file join $work settle_early.txt] [step_column [expr {10.00075e-6 - 6e-9}] 0.4e-3] $still
     settling_figures [file join $work settle_early.txt]
 } -result {0.00 0.00}
 
 test settling-vout-p1e {vout still moving before p1e opens is read} -body {
-    write_settling [file join $work settle_vout.txt] $still [step_column [expr {10.00006305e-6 - 1e-9}] -0.3e-3]
+    write_settling [file join $work settle_vout.txt] $still [step_column [expr {10.06305e-6 - 1e-9}] -0.3e-3]
     settling_figures [file join $work settle_vout.txt]
 } -result {0.00 0.30}
 
@@ -438,11 +438,21 @@ test settling-pedestal {a kick on vout between the read edge and p2e is not read
     settling_figures [file join $work settle_kick.txt]
 } -result {0.00 0.00}
 
+# p1e starts to fall 0.5 ns after clk does, and its own edge couples 1 mV onto v1 from then on
+test settling-p1e-kick {the kick of p1e's own edge after the clk edge is not read} -body {
+    set kicked {{time} {
+        set offset [expr {fmod($time, 125e-9)}]
+        expr {0.6 - ($offset > 63e-9 && $offset < 66e-9 ? 1e-3 : 0.0)}
+    }}
+    write_settling [file join $work settle_p1e_kick.txt] $kicked $still
+    settling_figures [file join $work settle_p1e_kick.txt]
+} -result {0.00 0.00}
+
 test settling-worst {the larger of two moves is kept in either order} -body {
-    set small_first {{time} {expr {0.6 + ($time >= 10.00006205e-6 ? 0.2e-3 : 0.0)
-        + ($time >= 20.00006205e-6 ? 0.7e-3 : 0.0)}}}
-    set large_first {{time} {expr {0.6 + ($time >= 10.00006205e-6 ? 0.7e-3 : 0.0)
-        + ($time >= 20.00006205e-6 ? 0.2e-3 : 0.0)}}}
+    set small_first {{time} {expr {0.6 + ($time >= 10.06205e-6 ? 0.2e-3 : 0.0)
+        + ($time >= 20.06205e-6 ? 0.7e-3 : 0.0)}}}
+    set large_first {{time} {expr {0.6 + ($time >= 10.06205e-6 ? 0.7e-3 : 0.0)
+        + ($time >= 20.06205e-6 ? 0.2e-3 : 0.0)}}}
     write_settling [file join $work settle_small.txt] $small_first $still
     write_settling [file join $work settle_large.txt] $large_first $still
     list [settling_figures [file join $work settle_small.txt]] [settling_figures [file join $work settle_large.txt]]

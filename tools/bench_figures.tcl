@@ -62,34 +62,40 @@ proc figures::filter {path} {
 }
 
 # settling of both integrators: how far v1 and vout move in the last 5 ns before p1e and p2e
-# start to open (90 % of their level), over the filter's window. vout is taken up to the read edge
-# in place of p2e, because the adc's sampling pedestal lands on vout between the two.
+# open. Each window ends where the clk edge that opens the phase starts (90 % falling for p1e,
+# 10 % rising for p2e, the read edge), because the first movement of p1e or p2e already couples
+# its own charge onto x1 and x2, and the adc's pedestal follows the read edge.
 proc figures::settling {path} {
     set wave [waveform::read_columns $path {phase v1 vout p1e p2e}]
-    set edges [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
-    set opened {}
-    foreach name {p1e p2e} {
-        set high 0.0
-        foreach value [dict get $wave $name] {
-            set high [expr {max($high, $value)}]
+    set rises [read_edges $wave]
+    set falls [waveform::crossings [dict get $wave time] [dict get $wave phase] \
+        [expr {0.9 * [waveform::top $wave phase]}] fall]
+    set starts {}
+    foreach {name edges} [list p1e $falls p2e $rises] {
+        set opened [waveform::crossings [dict get $wave time] [dict get $wave $name] \
+            [expr {0.9 * [waveform::top $wave $name]}] fall]
+        foreach instant [waveform::window_edges $opened 5e-6 25e-6 160] {
+            set start ""
+            foreach edge $edges {
+                if {$edge <= $instant && $instant - $edge < 5e-9} {
+                    set start $edge
+                }
+            }
+            if {$start eq ""} {
+                error "$name opens at $instant s with no clk edge in the 5 ns before it"
+            }
+            lappend starts $start
         }
-        if {$high < 0.5} {
-            error "$name never rises above 0.5 V"
-        }
-        set falls [waveform::crossings [dict get $wave time] [dict get $wave $name] [expr {0.9 * $high}] fall]
-        dict set opened $name [waveform::window_edges $falls 5e-6 25e-6 160]
     }
+    set starts [lsort -real $starts]
+    set before [lmap start $starts {expr {$start - 5e-9}}]
 
-    set checks [list v1 [concat [dict get $opened p1e] [dict get $opened p2e]] \
-        vout [concat [dict get $opened p1e] $edges]]
-    foreach {name instants} $checks {
-        set instants [lsort -real $instants]
-        set late [sampled $wave $name $instants]
-        set early [waveform::sample [dict get $wave time] [dict get $wave $name] \
-            [lmap instant $instants {expr {$instant - 5e-9}}]]
+    foreach name {v1 vout} {
+        set late [sampled $wave $name $starts]
+        set early [waveform::sample [dict get $wave time] [dict get $wave $name] $before]
         set drift 0.0
-        foreach after $late before $early {
-            set drift [expr {max($drift, abs($after - $before))}]
+        foreach after $late previous $early {
+            set drift [expr {max($drift, abs($after - $previous))}]
         }
         emit drift_${name}_mv [expr {1000.0 * $drift}]
     }

@@ -116,6 +116,18 @@ proc waveform::sample_before {times values instants} {
     return $result
 }
 
+# highest value of one column; a column that never rises above 0.5 V is no logic signal
+proc waveform::top {wave name} {
+    set high 0.0
+    foreach value [dict get $wave $name] {
+        set high [expr {max($high, $value)}]
+    }
+    if {$high < 0.5} {
+        error "$name never rises above 0.5 V"
+    }
+    return $high
+}
+
 # read edges inside [start, stop), exactly count of them
 proc waveform::window_edges {edges start stop count} {
     set inside {}
