@@ -9,6 +9,10 @@ the run that made them, and whether it was on the schematic or on the extracted 
 commit c6c11f1 on the schematic, every bench at tt, ss_cold and ff_hot, which ended SIGNOFF
 OPEN.
 
+R22 to R30 come from a review of the drawn core, the model and the datasheet, and R31 to R35
+from a review of the plan for the stopband, the modes and the whole macro. R26, R30, R32 and
+R33 concern the test path and the modes, which are not built yet, and stand open.
+
 Findings
 --------
 
@@ -287,6 +291,22 @@ Findings
        thd, tt, extracted ota and sc_network); the extracted core 46.7 dB to 48.1 dB at 3 MHz
        over the three corners. The whole filter was not run at ss_cold or ff_hot
        (doc/read_edge.rst).
+   * - R23
+     - CI cost about 18,000 CPU seconds (29,240 s of user CPU at commit 265eb63), over what
+       two cores give in the 120 minutes at which a landing is refused. A 3 us filter run took
+       138 s, most of it in the kit's standard cells of clkgen and of the bench's ADC timing.
+     - high
+     - clkgen is redrawn on the kit's transistors (40 transistors and four gate capacitors);
+       the bench's ADC takes its edges from sources locked to the clock; the OTA's units are
+       one finger each with dummy gates of bare poly tied to their rings, so the extracted OTA
+       has the schematic's 37 transistors in place of 100; supply and powerup keep testctl's
+       gates over shorter windows; thd reads one period. No simulator setting changed.
+       .ci/run runs the configurations one at a time and prints its CPU time.
+     - doc/cpu_time.rst; .ci/run under taskset on two cores.
+     - A 3 us filter run at tt: 13.9 s of analysis time against 75.0 s on the same day
+       (doc/clkgen.rst). Whole-circuit runs of 41 s to 89 s of CPU (filter at ss_cold 65 s,
+       startup at ss_cold 89 s, supply 66 s; one run each, extracted core). The .ci/run
+       figures are in doc/cpu_time.rst.
    * - R24
      - Only the leftmost of the three NMOS switch rings of sc_network was joined to vss on
        metal, and the PMOS switch well was tied at one end.
@@ -296,3 +316,98 @@ Findings
        group has no tie on its own supply's bar or a bar does not reach its supply.
      - tests/test_body_ties.tcl; DRC and LVS of sc_network and of the core.
      - SIGNOFF PASS of signoff/sc_network.toml at commit 204e5ef (doc/sc_network_layout.rst).
+   * - R25
+     - The model's vout at the read edge depended on the order of simulator events: with clk
+       and vin in separate processes it read -2.907 dB at 500 kHz and 24.95 dB at 2 MHz,
+       against -3.104 dB and 24.57 dB in its own bench.
+     - high
+     - The model sets v1 and vout once a period, 1 ps after the falling edge, and holds them
+       through the read edge; no block on vin writes an output.
+     - model/biquad_split_tb.sv in tests/test_model.tcl, both orders.
+     - Both orders agree with the model's own bench within 1e-9 dB (doc/model_event_order.rst).
+   * - R26
+     - The chip bench cannot tell v1 from vout at 100 kHz, so a swap at the mux or at testctl
+       passes.
+     - medium
+     - open: a bench that compares the pad with the selected node on codes 01 and 10, with a
+       planted swap.
+     - open
+     - open
+   * - R27
+     - The model agreed with the transistors by cancellation: its K6 left out the switched
+       wiring to x2, and a gap of 0.17 dB to 0.19 dB at 2 MHz was untraced.
+     - medium
+     - The model's network reader counts every extracted capacitance between nets of the
+       network where it is switched, and the model solves the charge balance over every
+       pair. Putting the K6 wiring into K6 alone, as sc_ratio counts it, made the 500 kHz
+       figure worse by 0.14 dB, so it was not done.
+     - model_agreement; error_2m_db and error_3m_db of the model bench.
+     - Model bench at tt on the old K2 in a copy: 500 kHz, 2 MHz and 3 MHz gaps of 0.005 dB,
+       0.003 dB and 0.015 dB (doc/model.rst). With the switched K2 and the core with its
+       wiring: 0.008 dB, 0.057 dB and 0.52 dB (model bench, tt, extracted core).
+   * - R28
+     - The whole-filter rows ran the extracted ota and sc_network with the wires between them
+       estimated at 5 fF and 10 fF, where the core's extraction finds 13 fF to 17 fF from each
+       virtual ground to vcm and 6 fF to 7 fF between signal nets.
+     - medium
+     - signoff/corbi.toml lists biquad_core with its layout, and corbi instantiates it, so
+       every whole-filter row and the model bench run the drawn core with its wiring.
+     - every whole-filter row; doc/biquad_layout.rst.
+     - Filter at ss_cold on the extracted core: -0.005 dB at 50 kHz, -3.052 dB at 500 kHz,
+       28.71 dB at 2 MHz and 46.66 dB at 3 MHz (one run, doc/biquad_layout.rst).
+   * - R29
+     - Settling before the integrators end their sampling was never measured, and the filter
+       never ran at ss and 125 C, where the OTAs are slowest.
+     - medium
+     - The filter bench prints the drift of v1 and vout in the last 5 ns before p1e and p2e
+       open, up to the start of the clk edge that opens each; rows settle_v1 and settle_vout
+       of at most 0.3 mV. make crossings runs the filter at ss, 1.62 V, 125 C.
+     - filter at every corner; make crossings.
+     - At ss, 1.62 V, 125 C: 0.081 mV on v1 and 0.270 mV on vout, with every filter row met
+       (filter, one run, extracted core). At ss_cold 0.030 mV and 0.235 mV. A first reading
+       taken at p1e's own 90 % crossing read 1.30 mV and 2.06 mV, nearly all of it the early
+       edge's own coupling onto x1 and x2, which is charge injection, not settling.
+   * - R30
+     - The datasheet's test procedure removes only the buffer offset, while the buffer's gain
+       error at ff_hot is 2.3 % at 0.4 V and 17 % at 0.3 V.
+     - medium
+     - open: the pad's accurate range at each corner, and the characteristics table from the
+       run's own files.
+     - open
+     - open
+   * - R31
+     - Reading at the end of p1 leaves p2 30 ns to 40 ns at ss, and under 10 ns at 16 MHz.
+     - high
+     - The read stays at the end of p2, with K2 floating through p2 (R22).
+     - settle_v1, settle_vout; stopband_3m.
+     - See R22 and R29.
+   * - R32
+     - Doubling the bias for 2 Mb/s lifts OTA2's loop-gain shelf in held p2 at ss_cold and
+       -40 C to about +2.4 dB.
+     - high
+     - open: the rate pin lowers Rz to about 1.7 kohm.
+     - open
+     - open
+   * - R33
+     - Pulling each OTA's ibias node to vdd in power-down leaves the bias sinks on.
+     - high
+     - open: iref opened at the pin, the bias mirror and cascode gates pulled to vss.
+     - open
+     - open
+   * - R34
+     - A 28 dB row at 2 MHz would leave 0.17 dB against the quantised bilinear response
+       (28.17 dB).
+     - medium
+     - stopband_2m at 27 dB on the locked 2 MHz figure, stopband_3m at 38 dB.
+     - stopband_2m, stopband_3m.
+     - 28.7 dB to 28.8 dB at 2 MHz and 46.7 dB to 47.3 dB at 3 MHz in the runs so far (filter
+       at tt, ss_cold and ss at 125 C, extracted core).
+   * - R35
+     - The CPU budget did not follow from measured costs; a transistor clkgen might cost
+       375 s per 25 us run.
+     - medium
+     - One 3 us filter run was timed with the first transistor clkgen before the budget per
+       run was set; supply and powerup got their own windows.
+     - doc/cpu_time.rst.
+     - 17.5 s of analysis time for the first transistor clkgen and 13.9 s as committed,
+       against 75.0 s for the kit cells on the same day (doc/clkgen.rst).
