@@ -22,17 +22,18 @@ The network stands at the origin with its switch row and signal tracks at the bo
 channel of six metal2 columns runs up its right side, and the two OTAs are stacked to the
 right of that channel, OTA1 below and OTA2 above, both in the orientation that
 ``layout/ota.tcl`` draws. A horizontal channel lies below OTA1, between the two OTAs and above
-OTA2. Figures are for the layout with the OTA's units drawn as single fingers.
+OTA2. Figures are for the layout with the OTA's units drawn as single fingers and K2's
+switches in the network.
 
 ============== ============================= =================================
 part           place (um)                    size (um)
 ============== ============================= =================================
-xnetwork       0 to 147.8, 0 to 161.6        147.8 x 161.6
-metal2 columns 149.5 to 153.5, pitch 0.8     v1, vout, vss, x1, vcm, x2
-xota1          155.0 to 233.7, 9.7 to 83.3   78.7 x 73.6
-xota2          155.0 to 233.7, 88.7 to 162.3 78.7 x 73.6
-vdd strap      234.7 (metal2, 1 um wide)     from the rail to OTA2's bias ring
-core           0 to 235.7, 0 to 165.6        235.7 x 165.6 (39 027 um2)
+xnetwork       0 to 148.8, 0 to 167.7        148.8 x 167.7
+metal2 columns 150.5 to 154.5, pitch 0.8     v1, vout, vss, x1, vcm, x2
+xota1          156.0 to 234.7, 9.7 to 83.3   78.7 x 73.6
+xota2          156.0 to 234.7, 88.7 to 162.3 78.7 x 73.6
+vdd strap      235.7 (metal2, 1 um wide)     from the rail to OTA2's bias ring
+core           0 to 236.7, 0 to 167.7        236.7 x 167.7 (39 690 um2)
 ============== ============================= =================================
 
 The core fits the 250 um x 200 um budget. Inside each OTA the space between the bias group

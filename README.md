@@ -85,12 +85,12 @@ A tester sets the code, waits at least 4 us after the last pin change and measur
 
 The biquad core, two OTAs beside the common-centroid capacitor array with its dummy ring and
 switch row, is drawn by Magic Tcl scripts from the kit's device generators (layout/). It
-measures 235.7 um x 165.6 um. The OTA is 78.7 um x 73.7 um, with its lvt input pair
-common-centroid with dummies in its own n-well on the tail, and sc_network is 147.8 um x
-161.6 um. Each passes DRC and LVS in its own configuration, and signoff/corbi.toml simulates
-the extracted ota and sc_network in every row. The wires between them stay estimated loads in
-circuit/biquad.spice. Notes: doc/ota_layout.rst, doc/sc_network_layout.rst and
-doc/biquad_layout.rst.
+measures 236.7 um x 167.7 um. The OTA is 78.7 um x 73.7 um, each unit one finger, with its lvt
+input pair common-centroid in its own n-well on the tail and dummy gates of bare poly tied to
+their rings. sc_network is 148.8 um x 167.7 um, with every switch ring tied to its supply on
+metal. Each passes DRC and LVS in its own configuration, and signoff/corbi.toml simulates the
+extracted core, with its wiring between the OTAs and the network, in every whole-filter row.
+Notes: doc/ota_layout.rst, doc/sc_network_layout.rst and doc/biquad_layout.rst.
 
 ![biquad core](doc/biquad_layout.png)
 
@@ -103,7 +103,8 @@ doc/biquad_layout.rst.
 | supply | 1.62 V to 1.98 V, -40 C to 125 C |
 | capacitors | 148 units of 5 um x 5 um cap_mim_m3_1 (ca 33, cb 38, k1 9, k2 2, k4 9, k5 29, k6 28) |
 | OTA | two-stage Miller, lvt PMOS pair, about 205 uA, Cc 0.92 pF, Rz 2.6 kohm |
-| read edge | where clk starts to rise, end of p2 |
+| read edge | where clk starts to rise, end of p2; integrator 2 holds through p2 |
+| clock generator | 40 transistors and four gate capacitors, non-overlap 1.2 ns (ff, -40 C) to 3.0 ns (ss_cold) |
 | test pad | 20 pF, 2 V/us buffer, high impedance in normal mode |
 
 ## Results
