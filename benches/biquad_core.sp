@@ -24,15 +24,15 @@ rin tone3 vin 1k
 * The sources follow clkgen's 50 % points at tt (clkgen bench), each 0.2 ns ahead for its buffer,
 * with 0.5 ns edges:
 *   ns after clk    p1e   p1    p1b   p2e   p2    p2b
-*   falling         0.36  1.36  1.62  3.42  3.94  4.38
-*   rising          4.49  5.01  5.22  1.28  2.24  2.68
+*   falling         2.02  3.03  3.29  5.10  5.63  6.08
+*   rising          5.92  6.44  6.65  2.72  3.69  4.13
 xclock clk vdd 0 clk_drive
-vp1e p1e_raw 0 pulse(0 {vdd} 4.74n 0.5n 0.5n 58.02n 125n)
-vp1 p1_raw 0 pulse(0 {vdd} 5.25n 0.5n 0.5n 58.51n 125n)
-vp1b p1b_raw 0 pulse({vdd} 0 5.46n 0.5n 0.5n 58.55n 125n)
-vp2e p2e_raw 0 pulse(0 {vdd} 66.31n 0.5n 0.5n 59.71n 125n)
-vp2 p2_raw 0 pulse(0 {vdd} 66.83n 0.5n 0.5n 60.16n 125n)
-vp2b p2b_raw 0 pulse({vdd} 0 67.27n 0.5n 0.5n 60.16n 125n)
+vp1e p1e_raw 0 pulse(0 {vdd} 6.14n 0.5n 0.5n 58.26n 125n)
+vp1 p1_raw 0 pulse(0 {vdd} 6.66n 0.5n 0.5n 58.75n 125n)
+vp1b p1b_raw 0 pulse({vdd} 0 6.87n 0.5n 0.5n 58.80n 125n)
+vp2e p2e_raw 0 pulse(0 {vdd} 67.99n 0.5n 0.5n 59.45n 125n)
+vp2 p2_raw 0 pulse(0 {vdd} 68.51n 0.5n 0.5n 59.90n 125n)
+vp2b p2b_raw 0 pulse({vdd} 0 68.96n 0.5n 0.5n 59.89n 125n)
 xbuf_p1e p1e_raw 0 0 vdd vdd p1e sky130_fd_sc_hd__buf_4
 xbuf_p1 p1_raw 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_4
 xbuf_p1b p1b_raw 0 0 vdd vdd p1b sky130_fd_sc_hd__buf_4

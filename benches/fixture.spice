@@ -18,13 +18,13 @@ xbuf raw vss vss vdd vdd out sky130_fd_sc_hd__buf_4
 * adc sampling capacitor on vout
 * Its switches are timed by sources locked to clk_drive's pulse, since the adc is outside the ip.
 * The sampling edge starts 0.85 ns into the period, after clk's 10 % point at every corner, and the
-* switch is open 0.3 ns later, before clkgen lets p2e fall. Tracking starts 68 ns into the period,
-* 5.5 ns after clk's source starts to fall, once p1 and p1e have opened at every corner, so the
+* switch is open 0.3 ns later, before clkgen lets p2e fall. Tracking starts 71 ns into the period,
+* 8.5 ns after clk's source starts to fall, once p1 and p1e have opened at every corner, so the
 * 1 pF reset charge it dumps onto vout meets no filter capacitor and settles long before the sample.
 * The reset goes to the adc's own reference, never to the filter's vcm pin.
 .subckt adc_load in ref vdd vss
-vtrack track vss pulse({vdd} 0 0.85n 0.5n 0.5n 66.65n 125n)
-vtrack_bar track_bar vss pulse(0 {vdd} 0.85n 0.5n 0.5n 66.65n 125n)
+vtrack track vss pulse({vdd} 0 0.85n 0.5n 0.5n 69.65n 125n)
+vtrack_bar track_bar vss pulse(0 {vdd} 0.85n 0.5n 0.5n 69.65n 125n)
 * the reset closes after the sample and opens before tracking starts
 vreset reset vss pulse(0 {vdd} 2n 0.5n 0.5n 61.5n 125n)
 xsampler in ref track track_bar reset vdd vss adc_sampler

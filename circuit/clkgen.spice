@@ -1,10 +1,12 @@
 .subckt clkgen clk p1 p1b p1e p2 p2b p2e vdd vss
 
 * clock input
-* long channel, so clk_bar falls slowly and p2e stays closed until the adc on vout has sampled at the read edge
-xclk_bar_n clk_bar clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* strong pull-up, so p1e and p1 open soon after clk falls and the adc may start to track
-xclk_bar_p clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* the 55 um^2 gate delays both clk edges alike, so p2e opens well after the adc on vout has
+* sampled at the read edge and its kick has died away
+* both edges move together, which leaves the phase widths as they were
+xclk_bar_n clk_bar clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclk_bar_p clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk_bar_cap vss clk_bar vss vss sky130_fd_pr__nfet_01v8 w=5 l=11 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * minimum inverter
 xclk_true_n clk_true clk_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclk_true_p clk_true clk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
