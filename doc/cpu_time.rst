@@ -132,10 +132,10 @@ Transistor clkgen
 -----------------
 
 The kit's standard cells in clkgen and in the bench ADC's timing cost most of each
-whole-circuit run, so clkgen became 44 devices on the kit's transistors and the ADC takes its
+whole-circuit run, so clkgen became 45 devices on the kit's transistors and the ADC takes its
 timing from pulse sources locked to the clock (design note Clock generator). On a 3 us filter
 run at tt with the extracted core, one thread, the circuit before the change took 75.0 s of
-ngspice analysis time for 7,767 accepted points, and the committed one 13.9 s for 5,409
+ngspice analysis time for 7,767 accepted points, and the committed one 11.8 s for 5,805
 points, on the same machine on the same day.
 
 One run each with ``signoff sim -j 1 --samples 0``, user CPU from ``/usr/bin/time``, extracted
@@ -144,17 +144,17 @@ ota and sc_network:
 ====================== ========= ================ ====================================
 bench                  corner    user CPU (s)     note
 ====================== ========= ================ ====================================
-filter                 tt        99               25.2 us
-thd                    tt        103
-thd                    ss_cold   107
-thd                    ff_hot    114
-core (biquad.toml)     tt        87               phases from sources, as before
-model                  tt        56               transistor run 50 s by its own count
-powerup                tt        90               testctl's gates at reltol 1e-4
+filter                 tt        123              25.2 us
+filter                 ss_cold   98
+filter                 ff_hot    103
+thd                    tt        126
+thd                    ss_cold   104
+thd                    ff_hot    107
+core (biquad.toml)     tt        81               phases from sources, as before
+model                  tt        43               transistor run 38 s by its own count
+powerup                tt        87               testctl's gates at reltol 1e-4
 ota_stb                tt        32
-clkgen                 any       5                one temperature
+clkgen                 ff_hot    3                one temperature (-40 C)
 ====================== ========= ================ ====================================
 
-The other whole-circuit benches (startup, supply, chip) and the filter bench at ss_cold and
-ff_hot were not timed with this circuit.
-
+The other whole-circuit benches (startup, supply, chip) were not timed with this circuit.

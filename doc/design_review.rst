@@ -226,7 +226,7 @@ Findings
      - high
      - The ADC starts to track twelve kit delay cells after clk falls, 1.9 ns or more after p1
        opens at every corner. With the transistor clkgen a source locked to the clock starts
-       it 1.78 ns or more after p1 opens (clkgen bench, every corner and temperature).
+       it 2.0 ns or more after p1 opens (clkgen bench, every corner and temperature).
      - The trial rerun at tt; filter and thd at every corner.
      - Rerun: +1.90 dB at 50 kHz and -5.52 dB at 500 kHz (filter, tt, copy of commit
        9750213). Fixed: -0.007 dB to -0.006 dB at 50 kHz and -3.10 dB to -3.09 dB at

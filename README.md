@@ -19,9 +19,9 @@ double zero at half the clock rate.
 The first integrator (v1) integrates in p2 and the second (vout) in p1, so p2 is the second
 integrator's hold phase. The read edge is the rising edge of clk at the corbi pin, taken where
 clk starts to rise (10 % of its level), at the end of p2. The ADC that follows tracks vout in p2
-and samples it there, and clkgen delays p2e by about 1.4 ns and p2 by about 2.3 ns behind that
+and samples it there, and clkgen delays p2e by about 2.8 ns and p2 by about 3.8 ns behind that
 edge (tt), so no switch of the filter moves before the sample. The ADC must not start to track
-until p1 and p1e have opened (about 1.9 ns after clk falls at tt, 2.8 ns at ss_cold), so the
+until p1 and p1e have opened (about 3.5 ns after clk falls at tt, 5.5 ns at ss_cold), so the
 charge of its sampling capacitor lands on vout while no filter capacitor samples it. In p2
 vout still follows vin through the unswitched K2 branch, which sets the attenuation at 2 MHz
 for this edge (24.6 dB from the coefficients). Switches on vcm and the virtual grounds are
@@ -63,7 +63,7 @@ and the long records (doc/model.rst, doc/logic_model.rst).
 | pin | direction | function |
 |---|---|---|
 | vin | input | filter input, 0.3 V to 0.9 V about vcm, driven through 1 kohm |
-| vout | output | filter output, read as clk starts to rise (end of p2); loaded by the ADC's 1 pF sampling capacitor, which tracks from about 5 ns after clk falls until clk rises |
+| vout | output | filter output, read as clk starts to rise (end of p2); loaded by the ADC's 1 pF sampling capacitor, which tracks from about 7.5 ns after clk falls until clk rises |
 | vcm | input | signal ground, 0.6 V through 100 ohm |
 | iref | input | reference current, 10 uA into the pin |
 | clk | input | 8 MHz clock, 50 % duty |
