@@ -95,9 +95,9 @@ p2b    40 fF wire                              40         0.65 / 1.3
 ====== ======================================= ========== ==================
 
 The phase edges take 0.2 ns to 1.0 ns from 10 % to 90 %, with one rise and one fall in each
-period (waveforms of the clkgen bench at each corner at -40 C and 125 C, in a copy of the deck). The
-complement drivers take their input from the late outputs. Driven from late1 instead, p1b took
-0.53 ns and 0.62 ns for its two edges at tt, against 0.28 ns and 0.40 ns now.
+period (waveforms of the clkgen bench at each corner at -40 C and 125 C, in a copy of the
+deck). The complement drivers take their input from the late outputs. Driven from late1
+instead, p1b took 0.53 ns and 0.62 ns for its two edges at tt, against 0.28 ns and 0.40 ns now.
 
 Figures
 -------
