@@ -438,15 +438,25 @@ test settling-pedestal {a kick on vout between the read edge and p2e is not read
     settling_figures [file join $work settle_kick.txt]
 } -result {0.00 0.00}
 
-# p1e starts to fall 0.5 ns after clk does, and its own edge couples 1 mV onto v1 from then on
-test settling-p1e-kick {the kick of p1e's own edge after the clk edge is not read} -body {
+# p1e starts to fall 63 ns into each period, and its own edge couples 1 mV onto v1 from 63.1 ns
+test settling-p1e-kick {the kick of p1e's own edge is not read} -body {
     set kicked {{time} {
         set offset [expr {fmod($time, 125e-9)}]
-        expr {0.6 - ($offset > 63e-9 && $offset < 66e-9 ? 1e-3 : 0.0)}
+        expr {0.6 - ($offset > 63.1e-9 && $offset < 66e-9 ? 1e-3 : 0.0)}
     }}
     write_settling [file join $work settle_p1e_kick.txt] $kicked $still
     settling_figures [file join $work settle_p1e_kick.txt]
 } -result {0.00 0.00}
+
+# a clk edge kick that has not died away when p2e starts to open is read on v1
+test settling-clk-kick {v1 still recovering from a kick of the clk edge is read} -body {
+    set kicked {{time} {
+        set offset [expr {fmod($time, 125e-9)}]
+        expr {0.6 - ($offset > 0.2e-9 && $offset < 0.6e-9 ? 0.5e-3 : 0.0)}
+    }}
+    write_settling [file join $work settle_clk_kick.txt] $kicked $still
+    settling_figures [file join $work settle_clk_kick.txt]
+} -result {0.50 0.00}
 
 test settling-worst {the larger of two moves is kept in either order} -body {
     set small_first {{time} {expr {0.6 + ($time >= 10.06205e-6 ? 0.2e-3 : 0.0)

@@ -62,40 +62,42 @@ proc figures::filter {path} {
 }
 
 # settling of both integrators: how far v1 and vout move in the last 5 ns before p1e and p2e
-# open. Each window ends where the clk edge that opens the phase starts (90 % falling for p1e,
-# 10 % rising for p2e, the read edge), because the first movement of p1e or p2e already couples
-# its own charge onto x1 and x2, and the adc's pedestal follows the read edge.
+# open. Each window ends where the early phase starts to fall (98 % of its level), because its
+# own edge couples charge onto x1 and x2 from then on. vout ends at the read edge in place of
+# p2e, since the adc's pedestal lands on it in between and nothing samples vout at p2e.
 proc figures::settling {path} {
     set wave [waveform::read_columns $path {phase v1 vout p1e p2e}]
-    set rises [read_edges $wave]
-    set falls [waveform::crossings [dict get $wave time] [dict get $wave phase] \
-        [expr {0.9 * [waveform::top $wave phase]}] fall]
-    set starts {}
-    foreach {name edges} [list p1e $falls p2e $rises] {
-        set opened [waveform::crossings [dict get $wave time] [dict get $wave $name] \
-            [expr {0.9 * [waveform::top $wave $name]}] fall]
-        foreach instant [waveform::window_edges $opened 5e-6 25e-6 160] {
+    set ends {}
+    foreach name {p1e p2e} {
+        set top [waveform::top $wave $name]
+        set starts [waveform::crossings [dict get $wave time] [dict get $wave $name] [expr {0.98 * $top}] fall]
+        set opens [waveform::crossings [dict get $wave time] [dict get $wave $name] [expr {0.9 * $top}] fall]
+        set kept {}
+        foreach open [waveform::window_edges $opens 5e-6 25e-6 160] {
             set start ""
-            foreach edge $edges {
-                if {$edge <= $instant && $instant - $edge < 5e-9} {
-                    set start $edge
+            foreach instant $starts {
+                if {$instant <= $open && $open - $instant < 2e-9} {
+                    set start $instant
                 }
             }
             if {$start eq ""} {
-                error "$name opens at $instant s with no clk edge in the 5 ns before it"
+                error "$name falls from 98 % to 90 % of its level in more than 2 ns at $open s"
             }
-            lappend starts $start
+            lappend kept $start
         }
+        dict set ends $name $kept
     }
-    set starts [lsort -real $starts]
-    set before [lmap start $starts {expr {$start - 5e-9}}]
+    set reads [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
 
-    foreach name {v1 vout} {
-        set late [sampled $wave $name $starts]
-        set early [waveform::sample [dict get $wave time] [dict get $wave $name] $before]
+    foreach {name instants} [list v1 [concat [dict get $ends p1e] [dict get $ends p2e]] \
+            vout [concat [dict get $ends p1e] $reads]] {
+        set instants [lsort -real $instants]
+        set late [sampled $wave $name $instants]
+        set early [waveform::sample [dict get $wave time] [dict get $wave $name] \
+            [lmap instant $instants {expr {$instant - 5e-9}}]]
         set drift 0.0
-        foreach after $late previous $early {
-            set drift [expr {max($drift, abs($after - $previous))}]
+        foreach after $late before $early {
+            set drift [expr {max($drift, abs($after - $before))}]
         }
         emit drift_${name}_mv [expr {1000.0 * $drift}]
     }
