@@ -448,6 +448,23 @@ test settling-p1e-kick {the kick of p1e's own edge is not read} -body {
     settling_figures [file join $work settle_p1e_kick.txt]
 } -result {0.00 0.00}
 
+# p1e's driver lifts it by 2 % just before it falls, which couples 0.5 mV onto v1
+test settling-phase-lift {a lift of the phase ahead of its fall ends the window} -body {
+    set lifted {{time} {
+        set offset [expr {fmod($time, 125e-9)}]
+        if {$offset >= 62.7e-9 && $offset <= 63.1e-9} {
+            return 1.836
+        }
+        pulse_at $time 3e-9 63e-9
+    }}
+    set kicked {{time} {
+        set offset [expr {fmod($time, 125e-9)}]
+        expr {0.6 + ($offset >= 62.7e-9 && $offset < 66e-9 ? 0.5e-3 : 0.0)}
+    }}
+    write_run [file join $work settle_lift.txt] 25.2e-6 0.25e-9 [list $phase $kicked $still $lifted $p2e]
+    settling_figures [file join $work settle_lift.txt]
+} -result {0.00 0.00}
+
 # a clk edge kick that has not died away when p2e starts to open is read on v1
 test settling-clk-kick {v1 still recovering from a kick of the clk edge is read} -body {
     set kicked {{time} {

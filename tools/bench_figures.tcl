@@ -62,28 +62,29 @@ proc figures::filter {path} {
 }
 
 # settling of both integrators: how far v1 and vout move in the last 5 ns before p1e and p2e
-# open. Each window ends where the early phase starts to fall (98 % of its level), because its
-# own edge couples charge onto x1 and x2 from then on. vout ends at the read edge in place of
-# p2e, since the adc's pedestal lands on it in between and nothing samples vout at p2e.
+# open (90 % of their level). Each window ends at the last simulated point before the early
+# phase leaves its level by 0.25 %, up or down, because its own edge couples charge onto x1 and
+# x2 from then on (0.4 mV on v1 from the first 30 mV of p2e at ff_hot, and its driver lifts it
+# by 8 mV first). vout ends at the read edge in
+# place of p2e, since the adc's pedestal lands on it in between and nothing samples vout at p2e.
 proc figures::settling {path} {
     set wave [waveform::read_columns $path {phase v1 vout p1e p2e}]
+    set times [dict get $wave time]
     set ends {}
     foreach name {p1e p2e} {
-        set top [waveform::top $wave $name]
-        set starts [waveform::crossings [dict get $wave time] [dict get $wave $name] [expr {0.98 * $top}] fall]
-        set opens [waveform::crossings [dict get $wave time] [dict get $wave $name] [expr {0.9 * $top}] fall]
+        set values [dict get $wave $name]
+        set opens [waveform::crossings $times $values [expr {0.9 * [waveform::top $wave $name]}] fall]
         set kept {}
         foreach open [waveform::window_edges $opens 5e-6 25e-6 160] {
-            set start ""
-            foreach instant $starts {
-                if {$instant <= $open && $open - $instant < 2e-9} {
-                    set start $instant
-                }
+            set level [lindex [waveform::sample $times $values [list [expr {$open - 5e-9}]]] 0]
+            set index [lsearch -sorted -real -bisect $times $open]
+            while {$index > 0 && abs([lindex $values $index] - $level) > 0.0025 * $level} {
+                incr index -1
             }
-            if {$start eq ""} {
-                error "$name falls from 98 % to 90 % of its level in more than 2 ns at $open s"
+            if {$open - [lindex $times $index] > 5e-9} {
+                error "$name leaves its level more than 5 ns before it opens at $open s"
             }
-            lappend kept $start
+            lappend kept [lindex $times $index]
         }
         dict set ends $name $kept
     }
@@ -93,7 +94,7 @@ proc figures::settling {path} {
             vout [concat [dict get $ends p1e] $reads]] {
         set instants [lsort -real $instants]
         set late [sampled $wave $name $instants]
-        set early [waveform::sample [dict get $wave time] [dict get $wave $name] \
+        set early [waveform::sample $times [dict get $wave $name] \
             [lmap instant $instants {expr {$instant - 5e-9}}]]
         set drift 0.0
         foreach after $late before $early {
