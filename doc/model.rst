@@ -302,9 +302,9 @@ records with its parameters: the frequency response from 10 kHz to 3.99 MHz in 1
 (build/model/response_CORNER.txt, lines of frequency in Hz and gain in dB), the image
 response to inputs at 8 MHz - f and 8 MHz + f read at f, and a 4096-sample spectrum. Each
 writes doc/tables/model_CORNER.rst, or the failure if a run fails. The tables for tt, ss_cold
-and ff_hot in doc/tables were made with the earlier model at the earlier read edge, where vout
-followed vin through the unswitched K2 in p2 (24.99 dB at 2 MHz and 24.80 dB at 3 MHz at tt).
-They are not this model's records and are to be made again from a later run.
+and ff_hot in doc/tables are this model's, with the switched K2, from the rnm runs of commit
+08ec965. With both input branches sampling vin, an input near 8 MHz reaches the read edge at
+the gain of its alias, where the earlier unswitched K2 had given about 0.93 dB of loss.
 
 Planted fault
 -------------

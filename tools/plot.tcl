@@ -259,14 +259,17 @@ proc plot::svg {figure} {
     append out [format "<text x=\"10\" y=\"%d\" font-size=\"14\">%s</text>\n" \
         [expr {$top - 10}] [escape [dict get $figure ylabel]]]
 
-    # legend, top right inside the frame unless the figure asks for the bottom
+    # legend, top right inside the frame unless the figure asks for the bottom, right or left
     set row [expr {$top + 20}]
-    if {[dict exists $figure legend_at] && [dict get $figure legend_at] eq "bottom"} {
+    set start [expr {$plotRight - 250}]
+    if {[dict exists $figure legend_at] && [dict get $figure legend_at] in {bottom bottom_left}} {
         set row [expr {$plotBottom - 20 * [llength [dict get $figure legend]] + 8}]
+        if {[dict get $figure legend_at] eq "bottom_left"} {
+            set start [expr {$left + 20}]
+        }
     }
     foreach entry [dict get $figure legend] {
         lassign $entry text color kind dash
-        set start [expr {$plotRight - 250}]
         if {$kind eq "marker"} {
             append out [format "<circle cx=\"%d\" cy=\"%d\" r=\"4\" fill=\"%s\"/>\n" [expr {$start + 14}] [expr {$row - 4}] $color]
         } else {
@@ -301,7 +304,8 @@ proc plot::run_file {dir name} {
 # when it has been made, the model's curve; arguments are run folders of bench response
 proc plot::response {out runs} {
     set figure [figure "CORBI gain, vout read at the end of p2 (extracted core)" \
-        "frequency (Hz)" "gain (dB)" {4e4 4e6} {-35 5} log]
+        "frequency (Hz)" "gain (dB)" {4e4 4e6} {-70 5} log]
+    dict set figure legend_at bottom_left
 
     set k [filter::coefficients [filter::quantise [filter::scale [filter::ideal]]]]
     set curve {}

@@ -2,7 +2,7 @@ Model records at ff_hot
 =======================
 
 Made by tools/model_records.tcl, which ``make model-records CORNER=ff_hot`` calls, on
-the real-number model with the parameters of the rnm bench at ff_hot (signoff sim --samples 0, extracted ota and sc_network, commit cab7f7e).
+the real-number model with the parameters of the rnm bench at ff_hot (signoff sim --samples 0, extracted ota and sc_network, commit 08ec965).
 Gains are of vout read at the read edge over vin.
 
 Frequency response
@@ -13,20 +13,20 @@ The whole sweep, 800 read samples a run, is in build/model/response_ff_hot.txt.
 ========== =========
 f (kHz)    gain (dB)
 ========== =========
-10            -0.012
-50            -0.013
-100           -0.022
-200           -0.133
-300           -0.564
-400           -1.557
-500           -3.152
-600           -5.146
-800           -9.420
-1000         -13.397
-1500         -21.179
-2000         -25.096
-3000         -24.949
-3990         -23.323
+10            -0.008
+50            -0.008
+100           -0.010
+200           -0.099
+300           -0.508
+400           -1.492
+500           -3.088
+600           -5.082
+800           -9.326
+1000         -13.264
+1500         -21.549
+2000         -28.825
+3000         -47.174
+3990         -51.242
 ========== =========
 
 Image response
@@ -37,17 +37,17 @@ Inputs at 8 MHz - f and 8 MHz + f are read as their alias at f, beside the gain 
 ========== =============== =============== ==========
 f (kHz)    8 MHz - f (dB)  8 MHz + f (dB)  f (dB)
 ========== =============== =============== ==========
-10                  -0.920          -0.926     -0.012
-20                  -0.916          -0.928     -0.012
-40                  -0.904          -0.928     -0.012
-50                  -0.896          -0.927     -0.013
-80                  -0.870          -0.919     -0.017
-120                 -0.830          -0.901     -0.031
-190                 -0.777          -0.886     -0.112
-280                 -0.865          -1.012     -0.439
-430                 -1.853          -2.036     -1.978
-660                 -5.165          -5.325     -6.426
-1000               -10.052         -10.043    -13.397
+10                   0.018           0.021     -0.008
+20                   0.017           0.022     -0.008
+40                   0.015           0.026     -0.008
+50                   0.014           0.027     -0.008
+80                   0.009           0.031     -0.008
+120                 -0.003           0.029     -0.015
+190                 -0.078          -0.026     -0.081
+280                 -0.396          -0.319     -0.387
+430                 -1.940          -1.821     -1.913
+660                 -6.413          -6.226     -6.357
+1000               -13.363         -13.063    -13.264
 ========== =============== =============== ==========
 
 Spectrum
@@ -60,7 +60,7 @@ build/model/spectrum_bins_ff_hot.txt.
 ======================================== =========
 figure                                   dBc
 ======================================== =========
-2 MHz tone                                  -34.62
-largest other bin (91.8 kHz)               -167.15
+2 MHz tone                                  -38.36
+largest other bin (121.1 kHz)              -165.77
 ======================================== =========
 

@@ -2,7 +2,7 @@ Model records at ss_cold
 ========================
 
 Made by tools/model_records.tcl, which ``make model-records CORNER=ss_cold`` calls, on
-the real-number model with the parameters of the rnm bench at ss_cold (signoff sim --samples 0, extracted ota and sc_network, commit cab7f7e).
+the real-number model with the parameters of the rnm bench at ss_cold (signoff sim --samples 0, extracted ota and sc_network, commit 08ec965).
 Gains are of vout read at the read edge over vin.
 
 Frequency response
@@ -13,20 +13,20 @@ The whole sweep, 800 read samples a run, is in build/model/response_ss_cold.txt.
 ========== =========
 f (kHz)    gain (dB)
 ========== =========
-10            -0.005
-50            -0.006
-100           -0.015
-200           -0.124
-300           -0.552
-400           -1.541
-500           -3.134
-600           -5.127
-800           -9.405
-1000         -13.382
-1500         -21.116
-2000         -24.878
-3000         -24.628
-3990         -23.015
+10            -0.003
+50            -0.002
+100           -0.005
+200           -0.093
+300           -0.498
+400           -1.470
+500           -3.053
+600           -5.033
+800           -9.259
+1000         -13.186
+1500         -21.442
+2000         -28.665
+3000         -46.438
+3990         -53.147
 ========== =========
 
 Image response
@@ -37,17 +37,17 @@ Inputs at 8 MHz - f and 8 MHz + f are read as their alias at f, beside the gain 
 ========== =============== =============== ==========
 f (kHz)    8 MHz - f (dB)  8 MHz + f (dB)  f (dB)
 ========== =============== =============== ==========
-10                  -0.949          -0.952     -0.005
-20                  -0.946          -0.953     -0.005
-40                  -0.936          -0.950     -0.006
-50                  -0.930          -0.947     -0.006
-80                  -0.907          -0.934     -0.010
-120                 -0.870          -0.910     -0.023
-190                 -0.821          -0.882     -0.103
-280                 -0.909          -0.990     -0.428
-430                 -1.888          -1.986     -1.961
-660                 -5.174          -5.252     -6.408
-1000               -10.008          -9.977    -13.382
+10                   0.007           0.009     -0.003
+20                   0.007           0.010     -0.003
+40                   0.005           0.013     -0.002
+50                   0.004           0.014     -0.002
+80                   0.001           0.017     -0.003
+120                 -0.011           0.013     -0.010
+190                 -0.082          -0.045     -0.075
+280                 -0.393          -0.338     -0.378
+430                 -1.917          -1.831     -1.887
+660                 -6.353          -6.218     -6.302
+1000               -13.271         -13.057    -13.186
 ========== =============== =============== ==========
 
 Spectrum
@@ -60,7 +60,7 @@ build/model/spectrum_bins_ss_cold.txt.
 ======================================== =========
 figure                                   dBc
 ======================================== =========
-2 MHz tone                                  -34.41
-largest other bin (87.9 kHz)               -166.93
+2 MHz tone                                  -38.20
+largest other bin (107.4 kHz)              -165.87
 ======================================== =========
 

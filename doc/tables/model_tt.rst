@@ -2,7 +2,7 @@ Model records at tt
 ===================
 
 Made by tools/model_records.tcl, which ``make model-records CORNER=tt`` calls, on
-the real-number model with the parameters of the rnm bench at tt (signoff sim --samples 0, extracted ota and sc_network, commit cab7f7e).
+the real-number model with the parameters of the rnm bench at tt (signoff sim --samples 0, extracted ota and sc_network, commit 08ec965).
 Gains are of vout read at the read edge over vin.
 
 Frequency response
@@ -13,20 +13,20 @@ The whole sweep, 800 read samples a run, is in build/model/response_tt.txt.
 ========== =========
 f (kHz)    gain (dB)
 ========== =========
-10            -0.006
-50            -0.007
-100           -0.016
-200           -0.125
-300           -0.554
-400           -1.544
-500           -3.136
-600           -5.130
-800           -9.406
-1000         -13.382
-1500         -21.143
-2000         -24.990
-3000         -24.797
-3990         -23.176
+10            -0.003
+50            -0.003
+100           -0.005
+200           -0.093
+300           -0.499
+400           -1.475
+500           -3.064
+600           -5.049
+800           -9.284
+1000         -13.216
+1500         -21.484
+2000         -28.728
+3000         -46.726
+3990         -52.209
 ========== =========
 
 Image response
@@ -37,17 +37,17 @@ Inputs at 8 MHz - f and 8 MHz + f are read as their alias at f, beside the gain 
 ========== =============== =============== ==========
 f (kHz)    8 MHz - f (dB)  8 MHz + f (dB)  f (dB)
 ========== =============== =============== ==========
-10                  -0.933          -0.937     -0.006
-20                  -0.929          -0.938     -0.006
-40                  -0.918          -0.937     -0.007
-50                  -0.911          -0.935     -0.007
-80                  -0.886          -0.925     -0.011
-120                 -0.847          -0.904     -0.024
-190                 -0.795          -0.882     -0.104
-280                 -0.882          -0.999     -0.429
-430                 -1.864          -2.008     -1.964
-660                 -5.163          -5.284     -6.411
-1000               -10.025         -10.003    -13.382
+10                   0.015           0.017     -0.003
+20                   0.013           0.018     -0.003
+40                   0.012           0.021     -0.003
+50                   0.011           0.023     -0.003
+80                   0.007           0.026     -0.003
+120                 -0.005           0.024     -0.010
+190                 -0.078          -0.032     -0.075
+280                 -0.392          -0.324     -0.378
+430                 -1.925          -1.819     -1.894
+660                 -6.378          -6.212     -6.321
+1000               -13.312         -13.047    -13.216
 ========== =============== =============== ==========
 
 Spectrum
@@ -60,7 +60,7 @@ build/model/spectrum_bins_tt.txt.
 ======================================== =========
 figure                                   dBc
 ======================================== =========
-2 MHz tone                                  -34.52
-largest other bin (87.9 kHz)               -166.98
+2 MHz tone                                  -38.27
+largest other bin (111.3 kHz)              -165.77
 ======================================== =========
 
