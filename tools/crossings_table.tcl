@@ -36,8 +36,9 @@ proc crossings::write_table {output runs} {
     set lines {}
     lappend lines "Crossings" "=========" ""
     lappend lines "Made by ``make crossings``: each block's shortest bench once at each crossing, with" \
-        "no mismatch sample, on the extracted ota and sc_network as signoff/corbi.toml simulates" \
-        "them, and the switch sweep on the schematic, since it probes the switches' devices by name." \
+        "no mismatch sample, on the extracted ota and sc_network, and the whole filter on the extracted" \
+        "core, as signoff/corbi.toml simulates them, and the switch sweep on the schematic, since it" \
+        "probes the switches' devices by name." \
         "A row's figure is its worst over the temperatures the row names." ""
     foreach {label path benches} $runs {
         lassign [read_log $path [split $benches ,]] rows figures
