@@ -296,17 +296,17 @@ Findings
        two cores give in the 120 minutes at which a landing is refused. A 3 us filter run took
        138 s, most of it in the kit's standard cells of clkgen and of the bench's ADC timing.
      - high
-     - clkgen is redrawn on the kit's transistors (40 transistors and four gate capacitors);
+     - clkgen is redrawn on the kit's transistors (40 transistors and five gate capacitors);
        the bench's ADC takes its edges from sources locked to the clock; the OTA's units are
        one finger each with dummy gates of bare poly tied to their rings, so the extracted OTA
        has the schematic's 37 transistors in place of 100; supply and powerup keep testctl's
        gates over shorter windows; thd reads one period. No simulator setting changed.
        .ci/run runs the configurations one at a time and prints its CPU time.
      - doc/cpu_time.rst; .ci/run under taskset on two cores.
-     - A 3 us filter run at tt: 13.9 s of analysis time against 75.0 s on the same day
-       (doc/clkgen.rst). Whole-circuit runs of 41 s to 89 s of CPU (filter at ss_cold 65 s,
-       startup at ss_cold 89 s, supply 66 s; one run each, extracted core). The .ci/run
-       figures are in doc/cpu_time.rst.
+     - A 3 us filter run at tt: 11.8 s of analysis time against 75.0 s on the same day
+       (doc/clkgen.rst). The .ci/run of commit 08ec965 under taskset on two cores took 1511 s
+       of wall time and 2797 s of CPU time, every configuration SIGNOFF PASS; its longest run
+       was testctl_alone at ff_hot, 240 s (doc/cpu_time.rst).
    * - R24
      - Only the leftmost of the three NMOS switch rings of sc_network was joined to vss on
        metal, and the PMOS switch well was tied at one end.
@@ -353,8 +353,8 @@ Findings
      - signoff/corbi.toml lists biquad_core with its layout, and corbi instantiates it, so
        every whole-filter row and the model bench run the drawn core with its wiring.
      - every whole-filter row; doc/biquad_layout.rst.
-     - Filter at ss_cold on the extracted core: -0.005 dB at 50 kHz, -3.052 dB at 500 kHz,
-       28.71 dB at 2 MHz and 46.66 dB at 3 MHz (one run, doc/biquad_layout.rst).
+     - -0.004 dB to -0.002 dB at 50 kHz and -3.088 dB to -3.054 dB at 500 kHz over the three
+       corners (filter, .ci/run of commit 08ec965, extracted core; doc/biquad_layout.rst).
    * - R29
      - Settling before the integrators end their sampling was never measured, and the filter
        never ran at ss and 125 C, where the OTAs are slowest.
@@ -363,10 +363,13 @@ Findings
        open, up to the start of the clk edge that opens each; rows settle_v1 and settle_vout
        of at most 0.3 mV. make crossings runs the filter at ss, 1.62 V, 125 C.
      - filter at every corner; make crossings.
-     - At ss, 1.62 V, 125 C: 0.081 mV on v1 and 0.270 mV on vout, with every filter row met
-       (filter, one run, extracted core). At ss_cold 0.030 mV and 0.235 mV. A first reading
-       taken at p1e's own 90 % crossing read 1.30 mV and 2.06 mV, nearly all of it the early
-       edge's own coupling onto x1 and x2, which is charge injection, not settling.
+     - Worst 0.287 mV on v1 (ss_cold) and 0.296 mV on vout (ff_hot) in the .ci/run of commit
+       08ec965, extracted core, so the rows are met with little margin; at ss, 1.62 V, 125 C
+       0.139 mV and 0.272 mV with every filter row met (make crossings). Each window ends where
+       p1e or p2e leaves its level by 0.25 %. A first reading taken at their 90 % crossing
+       read 1.30 mV and 2.06 mV at ss_cold, nearly all of it the early edge's own coupling onto
+       x1 and x2, which is charge injection, not settling. What remains on v1 is the ADC's
+       kick at the read edge, 1.9 ns to 4.2 ns before p2e opens.
    * - R30
      - The datasheet's test procedure removes only the buffer offset, while the buffer's gain
        error at ff_hot is 2.3 % at 0.4 V and 17 % at 0.3 V.
@@ -400,8 +403,8 @@ Findings
      - medium
      - stopband_2m at 27 dB on the locked 2 MHz figure, stopband_3m at 38 dB.
      - stopband_2m, stopband_3m.
-     - 28.7 dB to 28.8 dB at 2 MHz and 46.7 dB to 47.3 dB at 3 MHz in the runs so far (filter
-       at tt, ss_cold and ss at 125 C, extracted core).
+     - 28.71 dB to 28.93 dB at 2 MHz and 46.65 dB to 48.18 dB at 3 MHz (filter, .ci/run of
+       commit 08ec965, extracted core).
    * - R35
      - The CPU budget did not follow from measured costs; a transistor clkgen might cost
        375 s per 25 us run.
@@ -409,5 +412,6 @@ Findings
      - One 3 us filter run was timed with the first transistor clkgen before the budget per
        run was set; supply and powerup got their own windows.
      - doc/cpu_time.rst.
-     - 17.5 s of analysis time for the first transistor clkgen and 13.9 s as committed,
-       against 75.0 s for the kit cells on the same day (doc/clkgen.rst).
+     - 17.5 s of analysis time for the first transistor clkgen and 11.8 s as committed,
+       against 75.0 s for the kit cells on the same day (doc/clkgen.rst). Every whole-circuit
+       run of the release .ci/run took 45 s to 169 s; the mode rows are not counted yet.

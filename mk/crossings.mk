@@ -51,25 +51,25 @@ crossings: $(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing).log $(CR
 	cat doc/tables/crossings.rst
 
 # corner_gain and offset with 30 mismatch samples at tt and ss_cold, outside CI, which keeps the
-# locked sample counts. The filter runs on the schematic (--schematic), since one extracted run
-# takes about 15 CPU minutes.
+# locked sample counts. The filter runs on the extracted core, about a CPU minute a sample.
 MISMATCH_DIR := build/mismatch_30
 
 .PHONY: mismatch-30
 
 mismatch-30: logic layout
 	@mkdir -p $(MISMATCH_DIR) doc/tables
-	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --schematic --out $(MISMATCH_DIR)/filter_tt $(CONFIG) filter \
+	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --out $(MISMATCH_DIR)/filter_tt $(CONFIG) filter \
 	    --corner tt > $(MISMATCH_DIR)/filter_tt.log 2>&1 & \
-	$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --schematic --out $(MISMATCH_DIR)/filter_ss_cold $(CONFIG) filter \
+	$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --out $(MISMATCH_DIR)/filter_ss_cold $(CONFIG) filter \
 	    --corner ss_cold > $(MISMATCH_DIR)/filter_ss_cold.log 2>&1; wait
 	-$(SIGNOFF) sim -j $(CROSSINGS_JOBS) --samples 30 --out $(MISMATCH_DIR)/offset $(CONFIG) offset \
 	    --corner tt,ss_cold > $(MISMATCH_DIR)/offset.log 2>&1
 	{ echo "Mismatch, 30 samples"; \
 	  echo "===================="; \
 	  echo; \
-	  echo "Made by \`\`make mismatch-30\`\`: the filter bench on the schematic and the offset bench on the"; \
-	  echo "extracted OTA, 30 fixed-seed mismatch samples at tt and at ss_cold, as signoff sim tabled them."; \
+	  echo "Made by \`\`make mismatch-30\`\`: the filter bench on the extracted core and the offset bench on"; \
+	  echo "the extracted OTA, 30 fixed-seed mismatch samples at tt and at ss_cold, as signoff sim tabled"; \
+	  echo "them, at commit $$(git rev-parse --short HEAD)."; \
 	  echo; \
 	  echo "::"; \
 	  echo; \

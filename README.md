@@ -104,69 +104,76 @@ Notes: doc/ota_layout.rst, doc/sc_network_layout.rst and doc/biquad_layout.rst.
 | capacitors | 148 units of 5 um x 5 um cap_mim_m3_1 (ca 33, cb 38, k1 9, k2 2, k4 9, k5 29, k6 28) |
 | OTA | two-stage Miller, lvt PMOS pair, about 205 uA, Cc 0.92 pF, Rz 2.6 kohm |
 | read edge | where clk starts to rise, end of p2; integrator 2 holds through p2 |
-| clock generator | 40 transistors and four gate capacitors, non-overlap 1.2 ns (ff, -40 C) to 3.0 ns (ss_cold) |
+| clock generator | 40 transistors and five gate capacitors, non-overlap 1.16 ns (ff, -40 C) to 2.94 ns (ss_cold, -40 C) |
 | test pad | 20 pF, 2 V/us buffer, high impedance in normal mode |
 
 ## Results
 
 Every figure is from the `signoff run` of each configuration inside one .ci/run of commit
-2a35ff9 on a clean clone with an empty HOME, worst over tt, ss_cold (ss, 1.62 V, -40 C, res and
-cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). "Extracted" means the drawn ota and
-sc_network were extracted (capacitance only) and the other blocks simulated from their
-schematics with estimated wire loads. All four configurations ended SIGNOFF PASS, with every
-planted fault caught (k5_count_slip, mode_decode and ota_rz_width in corbi, and one fault each
-in sc_network and biquad). The datasheet (doc/datasheet.rst) lists least, typical and greatest
-values from the same run.
+08ec965 on a clean clone with an empty HOME, run under `taskset -c 0,1` on two cores, worst over
+tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap
+low). In the netlist column, "extracted core" means the drawn core, both OTAs and sc_network
+with the wiring between them, extracted (capacitance only); "extracted ota" and "extracted
+sc_network" mean those blocks extracted alone; "schematic" means no drawn block takes part.
+bias, clkgen, testmux and testbuf always run from their schematics with estimated wire loads,
+which is why signoff's own table calls every whole-circuit row "met on the schematic". All four
+configurations ended SIGNOFF PASS, with every planted fault caught (k5_count_slip, mode_decode
+and ota_rz_width in corbi, and one fault each in sc_network and biquad).
 
 | row | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
-| OTA DC gain, output at 0.6 V | at least 65 dB | 66.8 dB | ff_hot, 125 C | extracted ota | ota_ac |
-| OTA phase margin, each held phase, mux open and closed | at least 55 deg | 75.6 deg | ff_hot, 125 C | extracted | ota_stb |
-| gain at 50 kHz | -0.5 dB to 0.5 dB | -0.013 dB | ff_hot | extracted | filter |
-| gain at 500 kHz | -3.5 dB to -2.5 dB | -3.104 dB | ss_cold | extracted | filter |
-| gain at 500 kHz, 5 mismatch samples | -3.5 dB to -2.5 dB | -3.108 dB | tt | extracted | filter |
-| attenuation at 2 MHz | at least 22 dB | 25.0 dB | ss_cold | extracted | filter |
-| THD, 0.6 Vpp at 100 kHz | at most -55 dBc | -70.6 dBc | ss_cold | extracted | thd |
-| start-up settling | at most 20 us | 3.25 us | ff_hot | extracted | startup |
-| supply current, buffer off | at most 1.6 mA | 0.433 mA | tt | extracted | supply |
-| input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | 0.0003 dB | tt | extracted | chip |
+| OTA DC gain, output at 0.6 V | at least 65 dB | 66.9 dB | ff_hot, 125 C | extracted ota | ota_ac |
+| OTA phase margin, each held phase, mux open and closed | at least 55 deg | 75.8 deg | ff_hot, 125 C | extracted ota and sc_network | ota_stb |
+| gain at 50 kHz | -0.5 dB to 0.5 dB | -0.004 dB | ss_cold | extracted core | filter |
+| gain at 500 kHz | -3.5 dB to -2.5 dB | -3.088 dB | ff_hot | extracted core | filter |
+| gain at 500 kHz, 5 mismatch samples | -3.5 dB to -2.5 dB | -3.077 dB | tt | extracted core | filter |
+| attenuation at 2 MHz | at least 22 dB | 28.71 dB | ss_cold | extracted core | filter |
+| THD, 0.6 Vpp at 100 kHz | at most -55 dBc | -71.4 dBc | ss_cold | extracted core | thd |
+| start-up settling | at most 20 us | 3.25 us | ff_hot | extracted core | startup |
+| supply current, buffer off | at most 1.6 mA | 0.446 mA | tt | extracted core | supply |
+| input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | 0.008 dB | tt | extracted core | chip |
 | test-path gain error | at most 1 % | 0.19 % | ff_hot | schematic | testpath |
 | test buffer phase margin | at least 55 deg | 74.1 deg | ff_hot, 125 C | schematic | buffer_stb |
-| model gain at 500 kHz, parameters from block runs | -3.5 dB to -2.5 dB | -3.139 dB | ff_hot | model, extracted blocks | rnm |
-| model against transistors, gain at 500 kHz | at most 0.3 dB | 0.037 dB | ff_hot | model and extracted | model |
-| testctl bench around the corbi-level model | no failure | 0 of 1220 checks | | RTL and model | logic |
-| unknown outputs of testctl after reset | none | 0 of 1708 samples | | RTL | reset |
+| model gain at 500 kHz, parameters from block runs | -3.5 dB to -2.5 dB | -3.081 dB | ff_hot | model, extracted ota and sc_network | rnm |
+| model against transistors, gain at 500 kHz | at most 0.3 dB | 0.015 dB | tt | model and extracted core | model |
+| testctl bench around the corbi-level model | no failure | 0 | | RTL and model | logic |
+| unknown outputs of testctl after reset | none | 0 | | RTL | reset |
 | testctl slack, setup and hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.102 ns | fast, hold | routed | flow |
 | testctl routing and antenna violations | none | 0 | | routed | flow |
-| vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.660 V | ss_cold | extracted | filter |
-| vout drift in the last 5 ns before the read edge (own row) | at most 0.6 mV | 0.224 mV | tt | extracted | filter |
-| wrong output edges of testctl's gates against the RTL (own row) | none | none | every corner | schematic | testctl_alone |
-| supply above which testctl's outputs stay low at power-up (own row) | at most 1.0 V | 0.616 V | tt | schematic | powerup |
-| OTA open-loop margin in 3.0 pF (ota.toml) | at least 55 deg | 61.4 deg | ff_hot, 125 C | extracted | ota_loop |
-| K6 ratio of the arrays (sc_network.toml) | 0.7346 to 0.7494 | 0.7487 | ff_hot | extracted | sc_ratio |
-| core gain at 500 kHz (biquad.toml) | -3.5 dB to -2.5 dB | -3.109 dB | ss_cold | extracted core | core |
-| output noise, sampled estimate (stretch) | at most 200 uV | 458 uV, missed | ff_hot | extracted | noise |
-| OTA offset sigma, 30 samples (stretch) | at most 3 mV | 1.97 mV | tt | extracted ota | offset |
+| attenuation at 3 MHz (own row, stopband_3m) | at least 38 dB | 46.65 dB | ss_cold | extracted core | filter |
+| attenuation at 2 MHz (own row, stopband_2m) | at least 27 dB | 28.71 dB | ss_cold | extracted core | filter |
+| v1 drift in the last 5 ns before p1e and p2e open (own row) | at most 0.3 mV | 0.287 mV | ss_cold | extracted core | filter |
+| vout drift in the last 5 ns before p1e opens and before the read edge (own row) | at most 0.3 mV | 0.296 mV | ff_hot | extracted core | filter |
+| vout drift in the last 5 ns before the read edge (own row) | at most 0.6 mV | 0.004 mV | ss_cold | extracted core | filter |
+| vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.660 V | ss_cold | extracted core | filter |
+| clock non-overlap, least and greatest (own rows) | 1 ns to 4 ns | 1.163 ns, 2.937 ns | ff_hot -40 C, ss_cold -40 C | schematic clkgen, extracted sc_network | clkgen |
+| early phase ahead of late (own row) | at least 0.5 ns | 0.685 ns | ff_hot, -40 C | schematic clkgen, extracted sc_network | clkgen |
+| read edge to p2e opening (own row) | at least 0.7 ns | 1.853 ns | ff_hot, -40 C | schematic clkgen, extracted sc_network | clkgen |
+| wrong output edges of testctl's gates against the RTL (own row) | none | 0 | every corner | schematic | testctl_alone |
+| supply above which testctl's outputs stay low at power-up (own row) | at most 1.0 V | 0.617 V | tt | schematic | powerup |
+| OTA open-loop margin in 3.0 pF (ota.toml) | at least 55 deg | 62.0 deg | ff_hot, 125 C | extracted ota | ota_loop |
+| K6 ratio of the arrays (sc_network.toml) | 0.7346 to 0.7494 | 0.7484 | ff_hot | extracted sc_network | sc_ratio |
+| core gain at 500 kHz (biquad.toml) | -3.5 dB to -2.5 dB | -3.092 dB | ff_hot | extracted core | core |
+| core attenuation at 3 MHz (biquad.toml) | at least 38 dB | 46.71 dB | ss_cold | extracted core | core |
+| output noise, sampled estimate (stretch) | at most 200 uV | 464 uV, missed | ff_hot | extracted ota and sc_network | noise |
+| OTA offset sigma, 30 samples (stretch) | at most 3 mV | 2.32 mV | tt | extracted ota | offset |
 
-The model runs the filter bench's record in about 0.03 s of CPU time where the transistors with
-the extracted core take 259 s to 291 s on the model bench's shorter record, a speed-up of 7500
-to 9200 (model bench, each corner, same run). It differs from the transistors by 0.17 dB to
-0.19 dB at 2 MHz (doc/model.rst).
+vout is read at the end of p2 with K2 switched, so integrator 2 holds through p2 and the read
+edge sees the bilinear response (doc/read_edge.rst, doc/read_edge_stopband.rst). The model
+differs from the transistors by 0.002 dB to 0.015 dB at 500 kHz, 0.04 dB to 0.10 dB at 2 MHz
+and 0.26 dB to 0.92 dB at 3 MHz, where vout is 47 dB down (model bench, each corner, same run,
+doc/model.rst). Its transistor run of 9.2 us took 28 s to 38 s of CPU time. The noise figure is
+an estimate that adds the kT/C of each switched group and each OTA's noise in each phase,
+carried to the read edge; OTA 2's own noise in its hold phase is the largest term, so the
+stretch row is missed and stays on the open list (doc/noise.rst). The two settling rows are met
+with little margin; what remains is the ADC's sampling kick at the read edge, 1.9 ns to 4.2 ns
+before p2e opens, and the OTAs' last settling in p1 (design review R29).
 
-The run above read the filter at the end of p2 with K2 unswitched, which gives 24.6 dB at
-2 MHz from the coefficients. K2 is switched since, which restores the bilinear stopband
-(doc/read_edge_stopband.rst). The noise figure is an estimate that adds
-the kT/C of each switched group and each OTA's noise in each phase, carried to the read edge.
-kT/C alone gives 91 uV at tt, and OTA 2's own noise in its hold phase 277 uV, so the stretch row
-is missed and stays on the open list (doc/noise.rst).
-
-That .ci/run took 2130 s (36 minutes) of wall time on 8 cores, with the four configurations run
-side by side. A second .ci/run, of commit 32e8c06 (the noise cross-check's sizing, the
-characteristics generator and documents since), ended the same way with the same figure in
-every row, and took 2464 s (41 minutes), over the 40 minutes allowed with the extracted core,
-because every whole-circuit run took 10 % to 30 % longer on the same machine. The longest single runs are still over the plan's 10 minutes a run, which stands
-on the open list (doc/cpu_time.rst). The crossings and 30-sample mismatch runs outside CI are
-in doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
+That .ci/run took 1511 s (25 minutes) of wall time and 2797 s of CPU time (2756 s user, 41 s
+system), against 90 minutes on two cores and an aim of 6,000 CPU seconds. The longest single
+run was testctl_alone at ff_hot, 240 s, under the 400 s a run (doc/cpu_time.rst). The
+crossings, the whole filter at ss, 1.62 V, 125 C among them, and the 30-sample mismatch runs
+outside CI are in doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
 
 ## Commands
 
@@ -188,7 +195,7 @@ The tests, which .ci/run calls:
 | `make flow` | testctl through the stock OpenROAD flow, with its slack and violations |
 | `make layout` | draws ota, sc_network and the biquad core into build/layout |
 | `make layout-png`, `make layout-png-ota` | redraw the layout pictures in doc |
-| `make crossings` | each block's shortest bench at the five crossings (run with -j5) |
+| `make crossings` | each block's shortest bench at the five crossings and the whole filter at ss, 1.62 V, 125 C (run with -j5) |
 | `make mismatch-30` | corner_gain and offset with 30 samples at tt and ss_cold |
 | `make cpu-time` | wall time of each run of the last signoff run of corbi.toml |
 | `make cpu-time-gates` | one filter run at ss_cold with tie cells and with testctl's gates |
