@@ -287,10 +287,10 @@ Findings
        filter bench carries a 3 MHz tone, with the rows stopband_3m (38 dB) and stopband_2m
        (27 dB).
      - filter and thd at tt; tests/test_filter_coefficients.tcl.
-     - 28.8 dB at 2 MHz and 47.2 dB at 3 MHz, -0.004 dB at 50 kHz, THD -81.5 dBc (filter and
-       thd, tt, extracted ota and sc_network); the extracted core 46.7 dB to 48.1 dB at 3 MHz
-       over the three corners. The whole filter was not run at ss_cold or ff_hot
-       (doc/read_edge.rst).
+     - 28.71 dB to 28.93 dB at 2 MHz and 46.65 dB to 48.18 dB at 3 MHz, -0.004 dB to
+       -0.002 dB at 50 kHz, THD -71.4 dBc at worst (ss_cold), in the .ci/run of commit 08ec965
+       (filter and thd, every corner, extracted core); the core bench 46.71 dB to 48.30 dB at
+       3 MHz (doc/read_edge.rst).
    * - R23
      - CI cost about 18,000 CPU seconds (29,240 s of user CPU at commit 265eb63), over what
        two cores give in the 120 minutes at which a landing is refused. A 3 us filter run took
