@@ -85,52 +85,54 @@ vss                        metal3   the network's port, left end of its track
 Results
 -------
 
-From ``signoff run signoff/biquad.toml`` in a clean clone of commit a2c1e72, after
-``make layout`` (SIGNOFF PASS). The layout is the one of commit eb68654. The configuration
-lists ota, sc_network and biquad_core, each with its layout, so DRC and LVS run on all three.
+From ``signoff run signoff/biquad.toml`` inside the .ci/run of commit 08ec965 on a clean clone
+(SIGNOFF PASS). The configuration lists ota, sc_network and biquad_core, each with its layout,
+so DRC and LVS run on all three.
 
 ===================================== ==========================================
 check                                 result
 ===================================== ==========================================
 DRC, KLayout deck and Magic rules     no error (ota, sc_network, biquad_core)
 LVS, Magic and netgen                 match (ota, sc_network, biquad_core)
-extracted wiring capacitance          3150 fF for the core, 129 fF more than the
-                                      network (1905 fF) and two OTAs (558 fF each)
+extracted wiring capacitance          3174 fF for the core, 108 fF more than the
+                                      network (2114 fF) and two OTAs (476 fF each)
 core_swapped_inputs fault             caught by the LVS of biquad_core
 ===================================== ==========================================
 
 The planted fault lands OTA1's channel wires on the wrong inputs (x1 on inp, vcm on inn),
 which DRC accepts and the closed loop would turn into positive feedback.
 
-The row of this configuration, ``core_gain_500k``, runs the bench ``core``
-(``benches/biquad_core.sp``) on the extracted core. Three tones of 50 mV at 50 kHz, 500 kHz
-and 2 MHz enter through 1 kohm, and vout is read at the falling edge of clk with the ADC's
-1 pF load in place. The phases come from sources through kit buffers (sky130_fd_sc_hd__buf_4)
-at the timing that clkgen gives at tt, and each ibias pin sinks the 10 uA corner current from
-an ideal source. The limit is the specification's for the whole filter, -3.5 dB to -2.5 dB.
+The rows of this configuration, ``core_gain_500k`` and ``core_stopband_3m``, run the bench
+``core`` (``benches/biquad_core.sp``) on the extracted core. Four tones of 50 mV at 50 kHz,
+500 kHz, 2 MHz and 3 MHz enter through 1 kohm, and vout is read where clk starts to rise, at
+the end of p2, with the ADC's 1 pF load in place. The phases come from sources through kit
+buffers (sky130_fd_sc_hd__buf_4) at the timing that clkgen gives at tt, and each ibias pin sinks
+the 10 uA corner current from an ideal source. The 500 kHz limit is the specification's for the
+whole filter, -3.5 dB to -2.5 dB, and the 3 MHz limit is the whole filter's stopband_3m row.
 
-======= =============== ============== ==================== =====
-corner  gain at 500 kHz gain at 50 kHz attenuation at 2 MHz drift
-        (dB)            (dB)           (dB)                 (mV)
-======= =============== ============== ==================== =====
-tt      -3.103          +0.041         28.29                0.130
-ss_cold -2.955          -0.089         28.14                0.120
-ff_hot  -3.152          +0.079         28.37                0.270
-======= =============== ============== ==================== =====
+======= =============== ============== ==================== ==================== =====
+corner  gain at 500 kHz gain at 50 kHz attenuation at 2 MHz attenuation at 3 MHz drift
+        (dB)            (dB)           (dB)                 (dB)                 (uV)
+======= =============== ============== ==================== ==================== =====
+tt      -3.083          +0.017         28.82                47.37                1.1
+ss_cold -3.054          -0.004         28.71                46.71                2.7
+ff_hot  -3.092          +0.001         28.94                48.30                1.6
+======= =============== ============== ==================== ==================== =====
 
-The drift is how far vout still moves in the last 5 ns before the read edge. The same bench
-on the schematic of the core (``signoff sim`` with ``--schematic``, tt only) gives -2.922 dB at
-500 kHz, -0.056 dB at 50 kHz and 27.88 dB at 2 MHz, close to the biquad bench with clkgen
-(-2.938 dB, -0.041 dB, 27.89 dB). The layout therefore lowers the 500 kHz gain by about
-0.18 dB at tt. The extracted network's K6 is higher than the schematic's (row k6_ratio of
-sc_network), which adds damping and lowers the gain near the corner. How the 0.18 dB splits
-between the network and the core's own wiring was not run.
+The drift is how far vout still moves in the last 5 ns before the read edge. Integrator 2 holds
+through p2 now that K2 is switched, so it is a few microvolts. The whole filter, with clkgen on
+transistors in place of the sources, reads -0.004 dB to -0.002 dB at 50 kHz, -3.088 dB to
+-3.054 dB at 500 kHz, 28.71 dB to 28.93 dB at 2 MHz and 46.65 dB to 48.18 dB at 3 MHz over the
+same corners (filter, same .ci/run). The core bench's 50 kHz gain of +0.017 dB at tt, against
+-0.002 dB for the whole filter, follows the sources' timing and was not traced further.
 
-Beyond what sc_network and ota carry alone, the core's wiring adds 2 fF to 7 fF between
-signal nets (v1 to vout 6.1 fF, x1 to x2 6.8 fF, v1 to x2 2.1 fF), mostly where the metal3
-tracks run 66 um side by side from the network to the columns, and 13 fF to 17 fF from each
-virtual ground to vcm. Mismatch was not simulated. corbi.toml does not simulate this
-extraction yet, so the whole-filter rows still run on the schematic.
+Beyond what sc_network and ota carry alone, the core's wiring adds 2 fF to 7 fF between signal
+nets (v1 to vout, x1 to x2, v1 to x2), mostly where the metal3 tracks run side by side from the
+network to the columns, and 13 fF to 17 fF from each virtual ground to vcm (figures of the
+layout before K2 was switched, not measured again). signoff/corbi.toml lists biquad_core with
+this layout, so every whole-filter row and the model bench's transistor run simulate the
+extracted core with this wiring, in place of the estimated wire loads of ``biquad``. Mismatch of
+the core was simulated only through the filter bench's five samples at tt.
 
 .. image:: biquad_layout.png
    :width: 600
