@@ -48,6 +48,7 @@ crossings: $(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing).log $(CR
 	    "Switches, ff, 1.62 V, 125 C, res and cap low" $(CROSSINGS_DIR)/fast_hot_low_switches.log switch_sweep \
 	    "Switches, ss, 1.62 V, -40 C, res and cap low" $(CROSSINGS_DIR)/ss_passive_low_switches.log switch_sweep \
 	    "Switches, ff, 1.98 V, 125 C, res and cap high" $(CROSSINGS_DIR)/ff_passive_high_switches.log switch_sweep
+	printf '\nEvery run of this table was made at commit %s.\n' "$$(git rev-parse --short HEAD)" >> doc/tables/crossings.rst
 	cat doc/tables/crossings.rst
 
 # corner_gain and offset with 30 mismatch samples at tt and ss_cold, outside CI, which keeps the
