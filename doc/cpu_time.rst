@@ -68,3 +68,7 @@ The command benches (model, flow) have no deck, so their times are the spread of
 in their folders. Every other bench took under 15 s in all, and the three planted faults of
 corbi.toml took about 90 s together (ota_rz_width 74 s). testctl_alone and powerup, which run
 testctl's gates at reltol 1e-4, are now the longest runs; every run is under 400 s.
+
+The .ci/run of commit f785a16, with documents, the CPU-time print and the benches' default
+time-outs since, ran the same way and ended SIGNOFF PASS on all four configurations in 1523 s
+of wall time and 2744 s of CPU time (2702 s user, 42 s system).

@@ -1,36 +1,38 @@
 Mismatch, 30 samples
 ====================
 
-Made by ``make mismatch-30``: the filter bench on the schematic and the offset bench on the
-extracted OTA, 30 fixed-seed mismatch samples at tt and at ss_cold, as signoff sim tabled them.
+Made by ``make mismatch-30``: the filter bench on the extracted core and the offset bench on
+the extracted OTA, 30 fixed-seed mismatch samples at tt and at ss_cold, as signoff sim tabled
+them, at commit f785a16.
 
 ::
 
     | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
     |---|---|---|---|---|---|---|---|
-    | Filter gain at 50 kHz, whole circuit | at least -0.5, at most 0.5 | -0.011241 | dB | tt | -0.011241 | -0.011241 | met on the schematic |
-    | Gain at 500 kHz relative to 50 kHz, whole circuit | at least -3.5, at most -2.5 | -3.0961 | dB | tt | -3.0961 | -3.0961 | met on the schematic |
-    | Gain at 500 kHz relative to 50 kHz, whole circuit, under mismatch | at least -3.5, at most -2.5 |  | dB |  |  |  | not measured |
-    | Attenuation at 2 MHz relative to 50 kHz, whole circuit | at least 22 | 24.899 | dB | tt | 24.899 | 24.899 | met on the schematic |
+    | Filter gain at 50 kHz, whole circuit | at least -0.5, at most 0.5 | -0.002353 | dB | tt | -0.002353 | -0.002353 | met on the schematic |
+    | Gain at 500 kHz relative to 50 kHz, whole circuit | at least -3.5, at most -2.5 | -3.0629 | dB | tt | -3.0629 | -3.0629 | met on the schematic |
+    | Gain at 500 kHz relative to 50 kHz, whole circuit, under mismatch | at least -3.5, at most -2.5 | -3.0822 | dB | tt sample 9 | -3.0822 | -3.0501 | met on the schematic |
+    | Attenuation at 2 MHz relative to 50 kHz, whole circuit | at least 22 | 28.792 | dB | tt | 28.792 | 28.792 | met on the schematic |
     | Supply minus the iref pin voltage at 10 uA, so a reference on the same supply keeps its current | at least 0.3 | 0.89299 | V | tt | 0.89299 | 0.89299 | met on the schematic |
-    | Movement of vout in the last 5 ns before the read edge, with the ADC's 1 pF sampling capacitor on vout | at most 0.6 | 0.248 | mV | tt | 0.248 | 0.248 | met on the schematic |
+    | Movement of vout in the last 5 ns before the read edge, with the ADC's 1 pF sampling capacitor on vout | at most 0.6 | 0.0011513 | mV | tt | 0.0011513 | 0.0011513 | met on the schematic |
+    | Movement of v1 in the last 5 ns before p1e and p2e open, up to where each early phase leaves its level by 0.25 % | at most 0.3 | 0.23247 | mV | tt | 0.23247 | 0.23247 | met on the schematic |
+    | Movement of vout in the last 5 ns before p1e opens, up to where p1e leaves its level by 0.25 %, and before the read edge, which comes ahead of p2e | at most 0.3 | 0.26105 | mV | tt | 0.26105 | 0.26105 | met on the schematic |
+    | Gain at 50 kHz over the gain at 3 MHz at the read edge, where blockers beyond the adjacent channel fall. The quantised bilinear response gives 44.0 dB | at least 38 | 47.156 | dB | tt | 47.156 | 47.156 | met on the schematic |
+    | Gain at 50 kHz over the gain at 2 MHz at the read edge, with K2 switched so that the bilinear double zero at half the clock rate holds. The quantised response gives 28.17 dB | at least 27 | 28.792 | dB | tt | 28.792 | 28.792 | met on the schematic |
 
     | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
     |---|---|---|---|---|---|---|---|
-    | Filter gain at 50 kHz, whole circuit | at least -0.5, at most 0.5 | -0.009351 | dB | ss_cold | -0.009351 | -0.009351 | met on the schematic |
-    | Gain at 500 kHz relative to 50 kHz, whole circuit | at least -3.5, at most -2.5 | -3.0939 | dB | ss_cold | -3.0939 | -3.0939 | met on the schematic |
-    | Gain at 500 kHz relative to 50 kHz, whole circuit, under mismatch | at least -3.5, at most -2.5 |  | dB |  |  |  | not measured |
-    | Attenuation at 2 MHz relative to 50 kHz, whole circuit | at least 22 | 24.86 | dB | ss_cold | 24.86 | 24.86 | met on the schematic |
+    | Filter gain at 50 kHz, whole circuit | at least -0.5, at most 0.5 | -0.0039463 | dB | ss_cold | -0.0039463 | -0.0039463 | met on the schematic |
+    | Gain at 500 kHz relative to 50 kHz, whole circuit | at least -3.5, at most -2.5 | -3.0542 | dB | ss_cold | -3.0542 | -3.0542 | met on the schematic |
+    | Gain at 500 kHz relative to 50 kHz, whole circuit, under mismatch | at least -3.5, at most -2.5 | -3.0606 | dB | ss_cold sample 21 | -3.0606 | -3.0467 | met on the schematic |
+    | Attenuation at 2 MHz relative to 50 kHz, whole circuit | at least 22 | 28.709 | dB | ss_cold | 28.709 | 28.709 | met on the schematic |
     | Supply minus the iref pin voltage at 10 uA, so a reference on the same supply keeps its current | at least 0.3 | 0.66042 | V | ss_cold | 0.66042 | 0.66042 | met on the schematic |
-    | Movement of vout in the last 5 ns before the read edge, with the ADC's 1 pF sampling capacitor on vout | at most 0.6 | 0.24063 | mV | ss_cold | 0.24063 | 0.24063 | met on the schematic |
+    | Movement of vout in the last 5 ns before the read edge, with the ADC's 1 pF sampling capacitor on vout | at most 0.6 | 0.003748 | mV | ss_cold | 0.003748 | 0.003748 | met on the schematic |
+    | Movement of v1 in the last 5 ns before p1e and p2e open, up to where each early phase leaves its level by 0.25 % | at most 0.3 | 0.28713 | mV | ss_cold | 0.28713 | 0.28713 | met on the schematic |
+    | Movement of vout in the last 5 ns before p1e opens, up to where p1e leaves its level by 0.25 %, and before the read edge, which comes ahead of p2e | at most 0.3 | 0.23681 | mV | ss_cold | 0.23681 | 0.23681 | met on the schematic |
+    | Gain at 50 kHz over the gain at 3 MHz at the read edge, where blockers beyond the adjacent channel fall. The quantised bilinear response gives 44.0 dB | at least 38 | 46.65 | dB | ss_cold | 46.65 | 46.65 | met on the schematic |
+    | Gain at 50 kHz over the gain at 2 MHz at the read edge, with K2 switched so that the bilinear double zero at half the clock rate holds. The quantised response gives 28.17 dB | at least 27 | 28.709 | dB | ss_cold | 28.709 | 28.709 | met on the schematic |
 
     | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
     |---|---|---|---|---|---|---|---|
-    | Untrimmed OTA input offset sigma | at most 3 | 1.9684 | mV | tt, sigma of 30 samples | 1.9471 | 1.9684 | met on the schematic (stretch) |
-
-Four samples at each corner (tt samples 8 to 11 and the same at ss_cold) passed signoff's
-30 minute time-out while a .ci/run shared the machine, so signoff printed the mismatch row as
-not measured. The 26 samples that finished at each corner, read from their post.log files,
-give 500 kHz gains of -3.1023 dB to -3.0801 dB at tt (mean -3.0939 dB, sigma 0.0059 dB) and
--3.1055 dB to -3.0891 dB at ss_cold (mean -3.0972 dB, sigma 0.0043 dB), against -3.5 dB to
--2.5 dB. The four missing samples were not rerun.
+    | Untrimmed OTA input offset sigma | at most 3 | 2.3203 | mV | tt, sigma of 30 samples | 2.2774 | 2.3203 | met on the schematic (stretch) |

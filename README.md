@@ -170,7 +170,10 @@ with little margin; what remains is the ADC's sampling kick at the read edge, 1.
 before p2e opens, and the OTAs' last settling in p1 (design review R29).
 
 That .ci/run took 1511 s (25 minutes) of wall time and 2797 s of CPU time (2756 s user, 41 s
-system), against 90 minutes on two cores and an aim of 6,000 CPU seconds. The longest single
+system), against 90 minutes on two cores and an aim of 6,000 CPU seconds. A second .ci/run, of
+commit f785a16 (documents, the CPU-time print and the benches' time-outs since), ran the same
+way, ended SIGNOFF PASS on all four configurations and took 1523 s of wall time and 2744 s of CPU
+time. The longest single
 run was testctl_alone at ff_hot, 240 s, under the 400 s a run (doc/cpu_time.rst). The
 crossings, the whole filter at ss, 1.62 V, 125 C among them, and the 30-sample mismatch runs
 outside CI are in doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
