@@ -73,7 +73,7 @@ clk_bar         0.42/0.15 nfet and    445      1.6 / 3.1        read delay
 =============== ===================== ======== ================ =========================
 
 The simulated figures below lie within 0.3 ns of these estimates at ff, and up to 0.6 ns above
-them at ss for the lead and the non-overlap and 1.1 ns for the read delay, from the inverters
+them at ss for the early lead and the non-overlap and 1.1 ns for the read delay, from the inverters
 and drivers in each path. The lengths of the two hold gates were set in simulation so that the
 two non-overlaps agree within 0.1 ns. The read delay was set by the THD at ff_hot (see Read
 delay and THD below), far above the 0.7 ns that the ADC's sample needs.
