@@ -56,6 +56,11 @@ left and right groups carries inp, inn, mirror, first, tail, ibias and out, and 
 ends at its own column with a via2. The tracks of a ring's own net (tail, vdd, vss) also get
 a via1 where they cross that ring, so vdd and vss need no column.
 
+The tail column carries a label, tail, which is no port. ``make ring-ties`` traces the GDS
+through li, the metals and their contacts, with the wells and the substrate left out, and
+holds the p tap ring to vss, the bias ring to vdd and the pair's ring to the tail. It finds
+three rings, all tied.
+
 A 15 um gate contacted at one end has about 0.2 kohm of effective poly resistance, which with
 its gate capacitance puts a pole near 5 GHz. This is a hand estimate, since the extraction
 takes capacitance only.

@@ -91,9 +91,14 @@ regular 4 um and regular 2 um) and one PMOS group in the n-well. Every ring edge
 and a via1 onto a metal2 bar that runs along the row at mid-height of the rings, where no other
 metal2 passes. The NMOS bar rises to the vss track at its left end, and the PMOS bar drops onto
 the vdd pad at its right end, so every NMOS ring is tied to vss and the n-well to vdd along its
-length. LVS merges the substrate taps and cannot see a ring left to the substrate, so the layout
-script checks that every ring group has a tie on its own supply's bar and that each bar reaches
-its supply, and stops without writing the GDS if not (tests/test_body_ties.tcl holds the check).
+length. LVS merges the substrate taps and cannot see a ring left to the substrate, so ``make
+ring-ties`` traces the written GDS (tools/ring_ties.py). The trace conducts through li, the
+metals and their contacts alone, with the wells and the substrate left out, and each p tap ring
+must land on the net labelled vss and each n tap ring on vdd. On the drawn network it finds four
+rings, all tied. .ci/run runs it after the layout, and the planted fault ring_via of
+sc_network's configuration, which leaves the last NMOS ring group without its vias onto the bar,
+is caught by it. An earlier check built its list of ties from the same ring edges that placed
+the vias, so it could not fail on a drawn fault, and was dropped.
 
 Ports
 -----

@@ -370,6 +370,12 @@ port_label ibias metal3 [dict get $columns ibias] [lindex [dict get $column_span
 port_label vdd metal1 [lindex $bias_ring 0] [expr {([lindex $bias_ring 1] + [lindex $bias_ring 3]) / 2.0}] 5
 port_label vss metal1 [lindex $nmos_ring 0] [expr {([lindex $nmos_ring 1] + [lindex $nmos_ring 3]) / 2.0}] 6
 
+# tail named on its column, so the ring trace can hold the pair's well ring to it
+set tail_x [dict get $columns tail]
+set tail_y [expr {[tcl::mathop::+ {*}[dict get $column_span tail]] / 2.0}]
+box values [grid [expr {$tail_x - 0.1}]] [grid [expr {$tail_y - 0.1}]] [grid [expr {$tail_x + 0.1}]] [grid [expr {$tail_y + 0.1}]]
+label tail c metal3
+
 select top cell
 puts "ota bounding box (um): [expr {[lindex [box values] 0] / 200.0}] [expr {[lindex [box values] 1] / 200.0}] [expr {[lindex [box values] 2] / 200.0}] [expr {[lindex [box values] 3] / 200.0}]"
 

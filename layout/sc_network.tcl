@@ -5,7 +5,6 @@ source [file join $root tools filter_coefficients.tcl]
 source [file join $root tools sc_network_parts.tcl]
 source [file join $root layout placement.tcl]
 source [file join $root layout draw.tcl]
-source [file join $root layout body_ties.tcl]
 set output [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : [file join $root build layout]}]
 file mkdir $output
 
@@ -185,7 +184,6 @@ set fingers [lsort -index 4 -decreasing [lsort -index 6 -real -decreasing [lsort
 set x [expr {$arrayX + 1.0}]
 set previous vss
 set bodyLeft {}
-set ringGroups {}
 set ringEdges {}
 set offsets {}
 set rowRight $x
@@ -222,14 +220,12 @@ foreach finger $fingers {
     }
     if {$index > 0 && $body eq [lindex $fingers $index-1 4] && $kind eq $lastKind} {
         set centre [expr {$lastRing + $ring}]
-        lset ringGroups end 2 [expr {$centre + $ring}]
     } else {
         if {$index > 0 && $body eq [lindex $fingers $index-1 4]} {
             set centre [expr {$lastRing + 0.8 + $ring}]
         } else {
             set centre [expr {$x + ($right - $left)/2}]
         }
-        lappend ringGroups [list $body [expr {$centre - $ring}] [expr {$centre + $ring}]]
     }
     dict lappend ringEdges $body [expr {$centre - $ring}] [expr {$centre + $ring}]
     set lastKind $kind
@@ -278,15 +274,12 @@ foreach finger $fingers {
 }
 
 # body ties: a metal2 bar along each row of rings, joined through li and metal1 at every ring edge
-set ties {}
-set links {}
 dict for {body edges} $ringEdges {
     set y [expr {([dict get $tieLow $body] + [dict get $tieHigh $body])/2}]
     dict set tieY $body $y
     foreach x [lsort -real -unique [lmap edge $edges {format %.3f $edge}]] {
         draw::via viali $x $y
         draw::via m2contact $x $y
-        lappend ties [list $body $x]
     }
 }
 
@@ -297,7 +290,6 @@ set tieVss [dict get $tieY vss]
 draw::rect m2 [expr {$nLeft - 1.25}] [expr {$tieVss - 0.15}] [expr {$nRight + 0.22}] [expr {$tieVss + 0.15}]
 draw::rect m2 [expr {$nLeft - 1.25}] [expr {$tieVss - 0.15}] [expr {$nLeft - 0.95}] [trackY vss]
 draw::via m3contact [expr {$nLeft - 1.1}] [trackY vss]
-lappend links vss
 
 # vdd bar out to the right and down onto the vdd pad
 set wellY [dict get $ringBottom vdd]
@@ -308,13 +300,6 @@ draw::rect m1 [expr {$pRight + 0.8}] [expr {$wellY - 0.3}] [expr {$pRight + 2.2}
 draw::rect m2 [expr {$pLeft - 0.22}] [expr {$tieVdd - 0.15}] [expr {$pRight + 1.95}] [expr {$tieVdd + 0.15}]
 draw::rect m2 [expr {$pRight + 1.65}] $wellY [expr {$pRight + 1.95}] [expr {$tieVdd + 0.15}]
 draw::via m2contact [expr {$pRight + 1.8}] $wellY
-lappend links vdd
-
-# a ring left to the substrate or well alone is an error, and no gds is written
-if {[catch {ties::check $ringGroups $ties $links} message]} {
-    puts stderr "sc_network: $message"
-    exit 1
-}
 
 # signal and phase tracks on metal3
 set right [expr {max(max($rowRight, [busX [lindex $arrayNets 0]]) + 1.0, [busX [lindex $arrayNets end]] + 0.5)}]

@@ -9,7 +9,7 @@ layout: $(LAYOUT_DIR)/sc_network.gds $(LAYOUT_DIR)/biquad.gds
 layout-sc-network: $(LAYOUT_DIR)/sc_network.gds
 
 # magic leaves its scratch files in the working folder, so it runs inside build/layout
-$(LAYOUT_DIR)/sc_network.gds: layout/sc_network.tcl layout/draw.tcl layout/placement.tcl layout/body_ties.tcl \
+$(LAYOUT_DIR)/sc_network.gds: layout/sc_network.tcl layout/draw.tcl layout/placement.tcl \
 		tools/sc_network_parts.tcl tools/filter_coefficients.tcl
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $(LAYOUT_DIR)/sc_network.mag $@
@@ -26,6 +26,17 @@ $(LAYOUT_DIR)/biquad.gds: layout/biquad.tcl layout/draw.tcl $(LAYOUT_DIR)/ota.gd
 	    || { tail -20 biquad.log; exit 1; }
 	@grep -E '^biquad_core:' $(LAYOUT_DIR)/biquad.log
 	@test -s $@ || { rm -f $@; echo "layout: $@ was not written"; exit 1; }
+
+# every tap ring traced on metal to its supply; LVS merges taps through the substrate and cannot see a lost via
+.PHONY: ring-ties
+ring-ties: $(LAYOUT_DIR)/ota.gds $(LAYOUT_DIR)/sc_network.gds tools/ring_ties.py
+	@status=0; \
+	for cell in ota sc_network; do \
+	    case $$cell in ota) wells="--well tail";; *) wells="";; esac; \
+	    python3 tools/ring_ties.py $(LAYOUT_DIR)/$$cell.gds $$wells > $(LAYOUT_DIR)/$$cell.rings || { status=1; continue; }; \
+	    sed "s/^/$$cell: /" $(LAYOUT_DIR)/$$cell.rings; \
+	    grep -q '^untied_rings = 0$$' $(LAYOUT_DIR)/$$cell.rings || status=1; \
+	done; exit $$status
 
 # pictures for the layout notes, drawn from the built GDS
 layout-png: $(LAYOUT_DIR)/sc_network.gds $(LAYOUT_DIR)/biquad.gds tools/layout_png.py

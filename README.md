@@ -88,7 +88,9 @@ switch row, is drawn by Magic Tcl scripts from the kit's device generators (layo
 measures 236.7 um x 167.7 um. The OTA is 78.7 um x 73.7 um, each unit one finger, with its lvt
 input pair common-centroid in its own n-well on the tail and dummy gates of bare poly tied to
 their rings. sc_network is 148.8 um x 167.7 um, with every switch ring tied to its supply on
-metal. Each passes DRC and LVS in its own configuration, and signoff/corbi.toml simulates the
+metal. `make ring-ties` traces each tap ring of both drawn blocks on li and metal alone to its
+supply, since LVS merges taps through the substrate. Each passes DRC and LVS in its own
+configuration, and signoff/corbi.toml simulates the
 extracted core, with its wiring between the OTAs and the network, in every whole-filter row.
 Notes: doc/ota_layout.rst, doc/sc_network_layout.rst and doc/biquad_layout.rst.
 
@@ -197,6 +199,7 @@ The tests, which .ci/run calls:
 | `make logic-bench`, `make logic-reset` | the self-checking bench around the corbi-level model, and testctl's reset test |
 | `make flow` | testctl through the stock OpenROAD flow, with its slack and violations |
 | `make layout` | draws ota, sc_network and the biquad core into build/layout |
+| `make ring-ties` | traces every tap ring of the drawn ota and sc_network on metal to its supply |
 | `make layout-png`, `make layout-png-ota` | redraw the layout pictures in doc |
 | `make crossings` | each block's shortest bench at the five crossings and the whole filter at ss, 1.62 V, 125 C (run with -j5) |
 | `make mismatch-30` | corner_gain and offset with 30 samples at tt and ss_cold |
