@@ -382,118 +382,148 @@ test powerup-missing-column {a run with too few columns fails} -body {
     run_figures powerup [file join $cases wave_good.txt]
 } -returnCodes error -match glob -result {*fields, expected 10}
 
-# settling: p1e high while clk is high, from 3 ns after clk rises to 0.5 ns after it falls, and
-# p2e from 3.5 ns after clk falls to 0.7 ns after it rises, each edge 0.5 ns long. At 90 % of the
-# level p1e opens 63.05 ns and p2e 0.75 ns after the start of each clk period.
-proc pulse_at {time start stop} {
-    set offset [expr {fmod($time, 125e-9)}]
-    if {$offset < $start || $offset > $stop + 0.5e-9} {
+# settling: window1 marks the 12 ns before each clk period starts and window2 the 12 ns before
+# 62.5 ns into it, from 5 us on, each a trapezoid of three 4 ns steps as the bench draws it
+proc marker_at {time end} {
+    set start [expr {$end - 12e-9}]
+    if {$time < 5e-6 + $start} {
         return 0.0
-    } elseif {$offset < $start + 0.5e-9} {
-        return [expr {1.8 * ($offset - $start) / 0.5e-9}]
-    } elseif {$offset > $stop} {
-        return [expr {1.8 * ($stop + 0.5e-9 - $offset) / 0.5e-9}]
     }
-    return 1.8
+    set offset [expr {fmod($time - $start + 1e-15, 125e-9) - 1e-15}]
+    if {$offset < 4e-9} {
+        return [expr {$offset / 4e-9}]
+    } elseif {$offset < 8e-9} {
+        return 1.0
+    } elseif {$offset < 12e-9} {
+        return [expr {(12e-9 - $offset) / 4e-9}]
+    }
+    return 0.0
 }
-set p1e {{time} {pulse_at $time 3e-9 63e-9}}
-set p2e {{time} {pulse_at [expr {$time + 62.5e-9}] 3.5e-9 63.2e-9}}
+set window1 {{time} {marker_at $time 0.0}}
+set window2 {{time} {marker_at $time 62.5e-9}}
 set still {{time} {expr {0.6}}}
 
-# a step of size volts from the instant start on
-proc step_column {start size} {
-    return [list time [format {expr {0.6 + ($time >= %.12g ? %g : 0.0)}} $start $size]]
+# an exponential tail that leaves size volts at the end of the phase ending at end, with a
+# time constant of tau, over the 40 ns before that end and flat elsewhere
+proc tail_at {time end size tau} {
+    set periods [expr {($end - $time) / 125e-9}]
+    set ahead [expr {($periods - floor($periods + 1e-6)) * 125e-9}]
+    if {$ahead > 40e-9} {
+        return 0.0
+    }
+    expr {-$size * exp($ahead / $tau)}
 }
-proc write_settling {path v1 vout} {
-    global phase p1e p2e
-    write_run $path 25.2e-6 0.25e-9 [list $phase $v1 $vout $p1e $p2e]
+
+proc write_settling {path v1 vout {vin {}}} {
+    global window1 window2 still
+    if {$vin eq ""} {
+        set vin $still
+    }
+    write_run $path 25.2e-6 0.5e-9 [list $window1 $v1 $window2 $vout $vin]
 }
 proc settling_figures {path} {
     set figures [run_figures settling $path]
-    list [format %.2f [dict get $figures drift_v1_mv]] [format %.2f [dict get $figures drift_vout_mv]]
+    list [format %.3f [dict get $figures settle_v1_mv]] [format %.3f [dict get $figures settle_vout_mv]]
 }
 
-test settling-v1-p2e {v1 still moving 2 ns before p2e opens is read on v1 alone} -body {
-    write_settling [file join $work settle_v1.txt] [step_column [expr {10.00075e-6 - 2e-9}] 0.4e-3] $still
-    settling_figures [file join $work settle_v1.txt]
-} -result {0.40 0.00}
+test tail-error-known {four samples of a tail on a line give what is left of the tail} -body {
+    set samples {}
+    foreach k {0 1 2 3} {
+        lappend samples [expr {0.6 + 2e-4 * $k + 1e-3 * 0.5 ** $k}]
+    }
+    format %.4e [figures::tail_error $samples]
+} -result 1.2500e-04
 
-test settling-before-window {a move 6 ns before p2e opens is settled and not read} -body {
-    write_settling [file join $work settle_early.txt] [step_column [expr {10.00075e-6 - 6e-9}] 0.4e-3] $still
-    settling_figures [file join $work settle_early.txt]
-} -result {0.00 0.00}
+test tail-error-line {a straight line leaves no tail} -body {
+    figures::tail_error {0.6 0.6001 0.6002 0.6003}
+} -result 0.0
 
-test settling-vout-p1e {vout still moving before p1e opens is read} -body {
-    write_settling [file join $work settle_vout.txt] $still [step_column [expr {10.06305e-6 - 1e-9}] -0.3e-3]
-    settling_figures [file join $work settle_vout.txt]
-} -result {0.00 0.30}
+test tail-error-three {three samples fail} -body {
+    figures::tail_error {0.6 0.6001 0.6002}
+} -returnCodes error -result {a tail takes four samples, not 3}
 
-# the adc's pedestal lands on vout after the read edge and before p2e opens
-test settling-pedestal {a kick on vout between the read edge and p2e is not read} -body {
+# 0.2 mV left on v1 at the end of p2 (8 ns), 0.1 mV left on vout at the end of p1 (5 ns), on a
+# slow ramp; a reading off by half, or from the other phase's window, shows
+test settling-known-tails {a known tail on each output comes out at its size} -body {
+    set v1 {{time} {expr {0.6 + 1e3 * $time + [tail_at $time 0.0 0.2e-3 8e-9]}}}
+    set vout {{time} {expr {0.6 - 1e3 * $time + [tail_at $time 62.5e-9 -0.1e-3 5e-9]}}}
+    write_settling [file join $work settle_tails.txt] $v1 $vout
+    settling_figures [file join $work settle_tails.txt]
+} -result {0.200 0.100}
+
+# the four tones of the bench on vin reach vout through K2 as 2/66 of vin, here 2 ns late as
+# behind a real OTA; v1 carries a 50 kHz sine whose steepest slope is the same 0.053 mV/ns
+set tones_in {{time} {
+    set pi [expr {acos(-1)}]
+    expr {0.6 + 0.05 * (sin(2 * $pi * 50e3 * $time) + sin(2 * $pi * 500e3 * $time)
+        + sin(2 * $pi * 2e6 * $time) + sin(2 * $pi * 3e6 * $time))}
+}}
+set through_k2 [list {time} [format {
+    set pi [expr {acos(-1)}]
+    set late [expr {$time - 2e-9}]
+    expr {0.6 %s 2.0 / 66.0 * 0.05 * (sin(2 * $pi * 50e3 * $late) + sin(2 * $pi * 500e3 * $late)
+        + sin(2 * $pi * 2e6 * $late) + sin(2 * $pi * 3e6 * $late))}
+} -]]
+set slow {{time} {expr {0.6 + 0.169 * sin(2 * acos(-1) * 50e3 * $time)}}}
+
+test settling-by-design {vout following vin through K2 and a slow sine on v1 read near zero} -body {
+    write_settling [file join $work settle_design.txt] $slow $through_k2 $tones_in
+    lmap value [settling_figures [file join $work settle_design.txt]] {expr {$value < 0.01}}
+} -result {1 1}
+
+test settling-k2-sign {vout moving with vin instead of against it reads high} -body {
+    set wrong [string map {{0.6 -} {0.6 +}} $through_k2]
+    write_settling [file join $work settle_sign.txt] $still $wrong $tones_in
+    expr {[lindex [settling_figures [file join $work settle_sign.txt]] 1] > 0.05}
+} -result 1
+
+test settling-worst {the larger tail is kept in either order} -body {
+    set results {}
+    foreach {first second} {0.1e-3 0.25e-3 0.25e-3 0.1e-3} {
+        set v1 [list {time} [format {
+            expr {0.6 + ($time > 10e-6 && $time < 10.2e-6 ? [tail_at $time 0.0 %g 8e-9] : 0.0)
+                + ($time > 20e-6 && $time < 20.2e-6 ? [tail_at $time 0.0 %g 8e-9] : 0.0)}
+        } $first $second]]
+        write_settling [file join $work settle_order.txt] $v1 $still
+        lappend results [settling_figures [file join $work settle_order.txt]]
+    }
+    set results
+} -result {{0.250 0.000} {0.250 0.000}}
+
+# the adc samples 0.85 ns after the clk source rises and the clk edge couples from 0.3 ns on
+test settling-after-window {a kick that starts after the window ends is not read} -body {
     set kicked {{time} {
         set offset [expr {fmod($time, 125e-9)}]
-        expr {0.6 + ($offset > 0.3e-9 && $offset < 2.5e-9 ? 2e-3 : 0.0)}
+        expr {0.6 + ($offset > 0.3e-9 && $offset < 5e-9 ? 1e-3 : 0.0)}
     }}
-    write_settling [file join $work settle_kick.txt] $still $kicked
-    settling_figures [file join $work settle_kick.txt]
-} -result {0.00 0.00}
+    write_settling [file join $work settle_late_kick.txt] $kicked $kicked
+    settling_figures [file join $work settle_late_kick.txt]
+} -result {0.000 0.000}
 
-# p1e starts to fall 63 ns into each period, and its own edge couples 1 mV onto v1 from 63.1 ns
-test settling-p1e-kick {the kick of p1e's own edge is not read} -body {
+test settling-in-window {a kick 2 ns before the window ends is read} -body {
     set kicked {{time} {
         set offset [expr {fmod($time, 125e-9)}]
-        expr {0.6 - ($offset > 63.1e-9 && $offset < 66e-9 ? 1e-3 : 0.0)}
+        expr {0.6 + ($offset > 123e-9 || $offset < 5e-9 ? 1e-3 : 0.0)}
     }}
-    write_settling [file join $work settle_p1e_kick.txt] $kicked $still
-    settling_figures [file join $work settle_p1e_kick.txt]
-} -result {0.00 0.00}
+    write_settling [file join $work settle_early_kick.txt] $kicked $still
+    expr {[lindex [settling_figures [file join $work settle_early_kick.txt]] 0] > 1.0}
+} -result 1
 
-# p1e's driver lifts it by 2 % just before it falls, which couples 0.5 mV onto v1
-test settling-phase-lift {a lift of the phase ahead of its fall ends the window} -body {
-    set lifted {{time} {
-        set offset [expr {fmod($time, 125e-9)}]
-        if {$offset >= 62.7e-9 && $offset <= 63.1e-9} {
-            return 1.836
-        }
-        pulse_at $time 3e-9 63e-9
-    }}
-    set kicked {{time} {
-        set offset [expr {fmod($time, 125e-9)}]
-        expr {0.6 + ($offset >= 62.7e-9 && $offset < 66e-9 ? 0.5e-3 : 0.0)}
-    }}
-    write_run [file join $work settle_lift.txt] 25.2e-6 0.25e-9 [list $phase $kicked $still $lifted $p2e]
-    settling_figures [file join $work settle_lift.txt]
-} -result {0.00 0.00}
-
-# a clk edge kick that has not died away when p2e starts to open is read on v1
-test settling-clk-kick {v1 still recovering from a kick of the clk edge is read} -body {
-    set kicked {{time} {
-        set offset [expr {fmod($time, 125e-9)}]
-        expr {0.6 - ($offset > 0.2e-9 && $offset < 0.6e-9 ? 0.5e-3 : 0.0)}
-    }}
-    write_settling [file join $work settle_clk_kick.txt] $kicked $still
-    settling_figures [file join $work settle_clk_kick.txt]
-} -result {0.50 0.00}
-
-test settling-worst {the larger of two moves is kept in either order} -body {
-    set small_first {{time} {expr {0.6 + ($time >= 10.06205e-6 ? 0.2e-3 : 0.0)
-        + ($time >= 20.06205e-6 ? 0.7e-3 : 0.0)}}}
-    set large_first {{time} {expr {0.6 + ($time >= 10.06205e-6 ? 0.7e-3 : 0.0)
-        + ($time >= 20.06205e-6 ? 0.2e-3 : 0.0)}}}
-    write_settling [file join $work settle_small.txt] $small_first $still
-    write_settling [file join $work settle_large.txt] $large_first $still
-    list [settling_figures [file join $work settle_small.txt]] [settling_figures [file join $work settle_large.txt]]
-} -result {{0.70 0.00} {0.70 0.00}}
-
-test settling-no-p2e {a run whose p2e never rises fails} -body {
+test settling-no-marker {a run whose window marker never rises fails} -body {
     set flat {{time} {expr {0.0}}}
-    write_run [file join $work settle_dead.txt] 25.2e-6 1e-9 [list $phase $still $still $p1e $flat]
+    write_run [file join $work settle_dead.txt] 25.2e-6 1e-9 [list $flat $still $window2 $still $still]
     run_figures settling [file join $work settle_dead.txt]
-} -returnCodes error -match glob -result {*p2e never rises above 0.5 V*}
+} -returnCodes error -match glob -result {*settling marker never rises through 0.5 V*}
 
-test settling-missing-column {a filter record without the phases fails} -body {
-    run_figures settling [file join $cases wave_good.txt]
-} -returnCodes error -match glob -result {*fields, expected 10}
+test settling-short-run {a run cut short fails on its window count} -body {
+    write_run [file join $work settle_short.txt] 20e-6 0.5e-9 [list $window1 $still $window2 $still $still]
+    run_figures settling [file join $work settle_short.txt]
+} -returnCodes error -match glob -result {*found 121 read edges*expected 160*}
+
+test settling-missing-column {a record without the vin column fails} -body {
+    write_run [file join $work settle_no_vin.txt] 25.2e-6 1e-9 [list $window1 $still $window2 $still]
+    run_figures settling [file join $work settle_no_vin.txt]
+} -returnCodes error -match glob -result {*has 8 fields, expected 10}
 
 test unknown-bench {an unknown bench name fails} -body {
     exec tclsh [file join $root tools bench_figures.tcl] filtre [file join $cases wave_good.txt]

@@ -2,6 +2,7 @@
 # usage: tclsh tools/bench_figures.tcl filter|settling|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?
 
 source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] filter_coefficients.tcl]
 
 namespace eval figures {}
 
@@ -61,46 +62,86 @@ proc figures::filter {path} {
     emit settle_drift_mv [expr {1000.0 * $drift}]
 }
 
-# settling of both integrators: how far v1 and vout move in the last 5 ns before p1e and p2e
-# open (90 % of their level). Each window ends at the last simulated point before the early
-# phase leaves its level by 0.25 %, up or down, because its own edge couples charge onto x1 and
-# x2 from then on (0.4 mV on v1 from the first 30 mV of p2e at ff_hot, and its driver lifts it
-# by 8 mV first). vout ends at the read edge in
-# place of p2e, since the adc's pedestal lands on it in between and nothing samples vout at p2e.
-proc figures::settling {path} {
-    set wave [waveform::read_columns $path {phase v1 vout p1e p2e}]
-    set times [dict get $wave time]
-    set ends {}
-    foreach name {p1e p2e} {
-        set values [dict get $wave $name]
-        set opens [waveform::crossings $times $values [expr {0.9 * [waveform::top $wave $name]}] fall]
-        set kept {}
-        foreach open [waveform::window_edges $opens 5e-6 25e-6 160] {
-            set level [lindex [waveform::sample $times $values [list [expr {$open - 5e-9}]]] 0]
-            set index [lsearch -sorted -real -bisect $times $open]
-            while {$index > 0 && abs([lindex $values $index] - $level) > 0.0025 * $level} {
-                incr index -1
-            }
-            if {$open - [lindex $times $index] > 5e-9} {
-                error "$name leaves its level more than 5 ns before it opens at $open s"
-            }
-            lappend kept [lindex $times $index]
-        }
-        dict set ends $name $kept
+# settling windows of one marker column. The marker rises over the first of three equal steps
+# and falls over the third, so its half-level crossings lie half a step after the window starts
+# and half a step before it ends. Returns the start of each window and the step.
+proc figures::settling_windows {times marker} {
+    set rises [waveform::crossings $times $marker 0.5 rise]
+    set falls [waveform::crossings $times $marker 0.5 fall]
+    if {[llength $rises] == 0} {
+        error "the settling marker never rises through 0.5 V"
     }
-    set reads [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
-
-    foreach {name instants} [list v1 [concat [dict get $ends p1e] [dict get $ends p2e]] \
-            vout [concat [dict get $ends p1e] $reads]] {
-        set instants [lsort -real $instants]
-        set late [sampled $wave $name $instants]
-        set early [waveform::sample $times [dict get $wave $name] \
-            [lmap instant $instants {expr {$instant - 5e-9}}]]
-        set drift 0.0
-        foreach after $late before $early {
-            set drift [expr {max($drift, abs($after - $before))}]
+    set windows {}
+    set step 0.0
+    foreach rise $rises {
+        set index [lsearch -sorted -real -bisect $falls $rise]
+        set fall [lindex $falls [expr {$index + 1}]]
+        if {$fall eq ""} {
+            break
         }
-        emit drift_${name}_mv [expr {1000.0 * $drift}]
+        set length [expr {($fall - $rise) / 2.0}]
+        if {$step == 0.0} {
+            set step $length
+        } elseif {abs($length - $step) > 0.01 * $step} {
+            error "settling windows of [expr {3 * $step}] s and [expr {3 * $length}] s"
+        }
+        lappend windows [expr {$rise - $length / 2.0}]
+    }
+    return [list $windows $step]
+}
+
+# remaining settling error after the last of four samples one step apart, for a decaying
+# exponential on a straight line, x(k) = a + b k + c q^k. The second differences drop the
+# line, so q = g2 / g1, and the tail left at the last sample is c q^3 = g2 q^2 / (1 - q)^2.
+# q is taken by its size and held to exp(-1/3), a time constant as long as the window, since
+# a slower tail cannot be told apart from the curvature of a slow signal.
+proc figures::tail_error {samples} {
+    if {[llength $samples] != 4} {
+        error "a tail takes four samples, not [llength $samples]"
+    }
+    lassign $samples x0 x1 x2 x3
+    set first [expr {$x2 - 2.0 * $x1 + $x0}]
+    set second [expr {$x3 - 2.0 * $x2 + $x1}]
+    set slowest [expr {exp(-1.0 / 3.0)}]
+    if {$second == 0.0} {
+        return 0.0
+    } elseif {$first == 0.0} {
+        set ratio $slowest
+    } else {
+        set ratio [expr {min(abs($second / $first), $slowest)}]
+    }
+    return [expr {abs($second) * $ratio ** 2 / (1.0 - $ratio) ** 2}]
+}
+
+# settling error of each integrator when its phase ends, worst over the 160 windows of each
+# marker from 5 us on. window1 ends where the clk source starts to rise, at the end of p2. In
+# p2 integrator 1 takes only the charge that K1 and K4 sampled in p1, so nothing but its own
+# settling moves v1, and v1 is read as it is. window2 ends where the clk source starts to fall,
+# at the end of p1. The charge on x2 is conserved through p1, so vout follows vin by
+# -C2 / (CB + C6) on top of its own settling. That share is added back, from the unit counts,
+# before the tail is read.
+proc figures::settling {path} {
+    set wave [waveform::read_columns $path {window1 v1 window2 vout vin}]
+    set times [dict get $wave time]
+
+    set units [filter::quantise [filter::scale [filter::ideal]]]
+    set through_k2 [expr {double([dict get $units N2]) / ([dict get $units CB] + [dict get $units N6])}]
+    set output {}
+    foreach vin [dict get $wave vin] vout [dict get $wave vout] {
+        lappend output [expr {$vout + $through_k2 * $vin}]
+    }
+
+    foreach {name marker values} [list v1 window1 [dict get $wave v1] vout window2 $output] {
+        lassign [settling_windows $times [dict get $wave $marker]] starts step
+        set ends [lmap start $starts {expr {$start + 3.0 * $step}}]
+        set kept [waveform::window_edges $ends 4.99e-6 24.99e-6 160]
+        set worst 0.0
+        foreach end $kept {
+            set instants [lmap count {3 2 1 0} {expr {$end - $count * $step}}]
+            set error [tail_error [waveform::sample $times $values $instants]]
+            set worst [expr {max($worst, $error)}]
+        }
+        emit settle_${name}_mv [expr {1000.0 * $worst}]
     }
 }
 
