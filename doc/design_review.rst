@@ -9,9 +9,10 @@ the run that made them, and whether it was on the schematic or on the extracted 
 commit c6c11f1 on the schematic, every bench at tt, ss_cold and ff_hot, which ended SIGNOFF
 OPEN.
 
-R22 to R30 come from a review of the drawn core, the model and the datasheet, and R31 to R35
-from a review of the plan for the stopband, the modes and the whole macro. R26, R30, R32 and
-R33 concern the test path and the modes, which are not built yet, and stand open.
+R22 to R30 come from a review of the drawn core, the model and the datasheet, R31 to R35
+from a review of the plan for the stopband, the modes and the whole macro, and R36 and R37
+from a review of the settling rows. R26, R30, R32 and R33 concern the test path and the
+modes, which are not built yet, and stand open.
 
 Findings
 --------
@@ -359,17 +360,14 @@ Findings
      - Settling before the integrators end their sampling was never measured, and the filter
        never ran at ss and 125 C, where the OTAs are slowest.
      - medium
-     - The filter bench prints the drift of v1 and vout in the last 5 ns before p1e and p2e
-       open, up to the start of the clk edge that opens each; rows settle_v1 and settle_vout
-       of at most 0.3 mV. make crossings runs the filter at ss, 1.62 V, 125 C.
+     - The filter bench prints the settling error that each integrator leaves on its output
+       when its phase ends (R36, R37); rows settle_v1 and settle_vout of at most 0.3 mV. make
+       crossings runs the filter at ss, 1.62 V, 125 C.
      - filter at every corner; make crossings.
-     - Worst 0.287 mV on v1 (ss_cold) and 0.296 mV on vout (ff_hot) in the .ci/run of commit
-       08ec965, extracted core, so the rows are met with little margin; at ss, 1.62 V, 125 C
-       0.139 mV and 0.272 mV with every filter row met (make crossings). Each window ends where
-       p1e or p2e leaves its level by 0.25 %. A first reading taken at their 90 % crossing
-       read 1.30 mV and 2.06 mV at ss_cold, nearly all of it the early edge's own coupling onto
-       x1 and x2, which is charge injection, not settling. What remains on v1 is the ADC's
-       kick at the read edge, 1.9 ns to 4.2 ns before p2e opens.
+     - 0.0565 mV on v1 (ss_cold) and 0.0236 mV on vout (ff_hot) at worst (filter, tt, ss_cold
+       and ff_hot, extracted core, commit 27b229c; doc/settling.rst). The drift figures that
+       came first read 0.287 mV and 0.296 mV (.ci/run of commit 08ec965) and 0.139 mV and
+       0.272 mV at ss, 1.62 V, 125 C (make crossings), which has not been rerun since.
    * - R30
      - The datasheet's test procedure removes only the buffer offset, while the buffer's gain
        error at ff_hot is 2.3 % at 0.4 V and 17 % at 0.3 V.
@@ -415,3 +413,24 @@ Findings
      - 17.5 s of analysis time for the first transistor clkgen and 11.8 s as committed,
        against 75.0 s for the kit cells on the same day (doc/clkgen.rst). Every whole-circuit
        run of the release .ci/run took 45 s to 169 s; the mode rows are not counted yet.
+   * - R36
+     - settle_vout read vin's own path, not settling. In p1 vout follows vin by C2 / (CB + C6)
+       = 2/66, and the four tones' steepest slope gives 0.264 mV in 5 ns of the 0.296 mV
+       printed.
+     - high
+     - The rows read the rest of an exponential tail fitted on a straight line. vout is read
+       with 2/66 of vin added back, and v1, whose input arrives as a step from p1, as it is.
+     - settle_vout; the fault ota_cc_count; tests/test_bench_figures.tcl.
+     - 0.0151 mV, 0.0231 mV and 0.0236 mV at tt, ss_cold and ff_hot (filter, extracted core,
+       commit 27b229c). Cc at twice its units reads 0.589 mV on v1 and 0.380 mV on vout at
+       ss_cold, and two tail units left out read 0.288 mV and 0.150 mV (doc/settling.rst).
+   * - R37
+     - settle_v1 ended its windows inside p2e's edge, and the bench ADC's kick fell inside
+       them, so the figure moved from cycle to cycle with the same signal.
+     - high
+     - Each window ends where the clk source starts its edge, 2.4 ns to 5.1 ns ahead of p1e and
+       p2e and ahead of the ADC's sample, with breakpoints on its four samples.
+     - settle_v1; the run at ss_cold with the maximum step halved.
+     - 0.0081 mV, 0.0565 mV and 0.0019 mV at tt, ss_cold and ff_hot (filter, extracted core,
+       commit 27b229c). With the step halved, ss_cold reads 0.0619 mV on v1 and 0.0270 mV on
+       vout.

@@ -142,8 +142,8 @@ and ota_rz_width in corbi, and one fault each in sc_network and biquad).
 | testctl routing and antenna violations | none | 0 | | routed | flow |
 | attenuation at 3 MHz (own row, stopband_3m) | at least 38 dB | 46.65 dB | ss_cold | extracted core | filter |
 | attenuation at 2 MHz (own row, stopband_2m) | at least 27 dB | 28.71 dB | ss_cold | extracted core | filter |
-| v1 drift in the last 5 ns before p1e and p2e open (own row) | at most 0.3 mV | 0.287 mV | ss_cold | extracted core | filter |
-| vout drift in the last 5 ns before p1e opens and before the read edge (own row) | at most 0.3 mV | 0.296 mV | ff_hot | extracted core | filter |
+| settling error left on v1 when p2 ends (own row, redone since, see below) | at most 0.3 mV | 0.057 mV | ss_cold | extracted core | filter |
+| settling error left on vout when p1 ends (own row, redone since, see below) | at most 0.3 mV | 0.024 mV | ff_hot | extracted core | filter |
 | vout drift in the last 5 ns before the read edge (own row) | at most 0.6 mV | 0.004 mV | ss_cold | extracted core | filter |
 | vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.660 V | ss_cold | extracted core | filter |
 | clock non-overlap, least and greatest (own rows) | 1 ns to 4 ns | 1.163 ns, 2.937 ns | ff_hot -40 C, ss_cold -40 C | schematic clkgen, extracted sc_network | clkgen |
@@ -165,9 +165,12 @@ and 0.26 dB to 0.92 dB at 3 MHz, where vout is 47 dB down (model bench, each cor
 doc/model.rst). Its transistor run of 9.2 us took 28 s to 38 s of CPU time. The noise figure is
 an estimate that adds the kT/C of each switched group and each OTA's noise in each phase,
 carried to the read edge; OTA 2's own noise in its hold phase is the largest term, so the
-stretch row is missed and stays on the open list (doc/noise.rst). The two settling rows are met
-with little margin; what remains is the ADC's sampling kick at the read edge, 1.9 ns to 4.2 ns
-before p2e opens, and the OTAs' last settling in p1 (design review R29).
+stretch row is missed and stays on the open list (doc/noise.rst). The two settling rows were
+redone after that run, because they had read vin's own path through K2 and the edge kicks
+(design review R36 and R37). They now hold the settling error that each integrator leaves when
+its phase ends, and their figures come from one filter run at each corner with the bench of
+commit 27b229c (doc/settling.rst). An OTA with twice its Cc fails settle_v1 at ss_cold and is
+planted as ota_cc_count.
 
 That .ci/run took 1511 s (25 minutes) of wall time and 2797 s of CPU time (2756 s user, 41 s
 system), against 90 minutes on two cores and an aim of 6,000 CPU seconds. A second .ci/run, of
