@@ -525,6 +525,41 @@ test settling-missing-column {a record without the vin column fails} -body {
     run_figures settling [file join $work settle_no_vin.txt]
 } -returnCodes error -match glob -result {*has 8 fields, expected 10}
 
+# alias tones: the source carries 50 kHz and four tones above 4 MHz; vout holds at each read
+# edge the 50 kHz tone at unity and each alias at a known gain, so the figures are those gains
+proc alias_source {tones} {
+    return [list {time} [format {
+        set pi [expr {acos(-1)}]
+        set sum 0.6
+        foreach {frequency amplitude} {%s} {
+            set sum [expr {$sum + $amplitude * sin(2 * $pi * $frequency * $time)}]
+        }
+        return $sum
+    } $tones]]
+}
+set alias_in {50e3 0.05 8.2e6 0.05 7.5e6 0.05 6e6 0.05 11e6 0.05}
+
+test alias-known {each alias reads its own gain over the 50 kHz gain} -body {
+    write_run [file join $work alias.txt] 25.2e-6 1e-9 [list $phase \
+        [alias_source {50e3 0.025 8.2e6 0.025 7.5e6 0.0125 6e6 0.0025 11e6 0.0005}] \
+        [alias_source $alias_in]]
+    lmap value [dict values [run_figures alias [file join $work alias.txt]]] {format %.2f [expr {round($value * 100) / 100.0}]}
+} -result {0.00 -6.02 -20.00 -33.98}
+
+test alias-order {swapping the gains of two aliases swaps their figures} -body {
+    write_run [file join $work alias.txt] 25.2e-6 1e-9 [list $phase \
+        [alias_source {50e3 0.025 8.2e6 0.0005 7.5e6 0.0125 6e6 0.0025 11e6 0.025}] \
+        [alias_source $alias_in]]
+    lmap value [dict values [run_figures alias [file join $work alias.txt]]] {format %.2f [expr {round($value * 100) / 100.0}]}
+} -result {-33.98 -6.02 -20.00 0.00}
+
+test alias-no-tone {a source without the 6 MHz tone fails} -body {
+    write_run [file join $work alias.txt] 25.2e-6 1e-9 [list $phase \
+        [alias_source {50e3 0.025 8.2e6 0.025 7.5e6 0.0125 11e6 0.0005}] \
+        [alias_source {50e3 0.05 8.2e6 0.05 7.5e6 0.05 11e6 0.05}]]
+    run_figures alias [file join $work alias.txt]
+} -returnCodes error -match glob -result {*no tone landing at bin 40*}
+
 test unknown-bench {an unknown bench name fails} -body {
     exec tclsh [file join $root tools bench_figures.tcl] filtre [file join $cases wave_good.txt]
 } -returnCodes error -match glob -result {*unknown bench filtre*}

@@ -1,5 +1,5 @@
 # figures of the whole-circuit benches from vout sampled at the read edge
-# usage: tclsh tools/bench_figures.tcl filter|settling|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?
+# usage: tclsh tools/bench_figures.tcl filter|settling|response|alias|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?
 
 source [file join [file dirname [info script]] waveform.tcl]
 source [file join [file dirname [info script]] filter_coefficients.tcl]
@@ -158,6 +158,28 @@ proc figures::response {path} {
     }
 }
 
+# a 50 kHz tone and four tones above half the clock rate (8.2, 7.5, 6 and 11 MHz), each read
+# against the source at the bin it lands on (200 kHz, 500 kHz, 2 MHz, 3 MHz) and over the 50 kHz gain
+proc figures::alias {path} {
+    set wave [waveform::read_columns $path {phase vout source}]
+    set edges [waveform::window_edges [read_edges $wave] 5e-6 25e-6 160]
+    set out [sampled $wave vout $edges]
+    set in [sampled $wave source $edges]
+
+    set bins {1 4 10 40 60}
+    set drive [lmap bin $bins {waveform::amplitude $in $bin}]
+    set largest [tcl::mathfunc::max {*}$drive]
+    foreach bin $bins level $drive {
+        if {$level < 0.01 * $largest} {
+            error "the source has no tone landing at bin $bin"
+        }
+        set gain($bin) [expr {[waveform::amplitude $out $bin] / $level}]
+    }
+    foreach bin {4 10 40 60} name {alias_200k_db alias_500k_db alias_2m_db alias_3m_db} {
+        emit $name [waveform::db [expr {$gain($bin) / $gain(1)}]]
+    }
+}
+
 # rms of vout at 200 read edges from 5 us, about their mean, with only the injected noise driving it
 proc figures::noise_check {path} {
     set wave [waveform::read_columns $path {phase vout source}]
@@ -267,10 +289,10 @@ proc figures::powerup {path} {
 
 proc figures::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: bench_figures.tcl filter|settling|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?"
+        error "usage: bench_figures.tcl filter|settling|response|alias|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?"
     }
     set bench [lindex $arguments 0]
-    if {$bench ni {filter settling response noise_check thd startup chip testctl_alone powerup}} {
+    if {$bench ni {filter settling response alias noise_check thd startup chip testctl_alone powerup}} {
         error "unknown bench $bench"
     }
     if {[llength $arguments] == 2} {
