@@ -12,7 +12,7 @@ vdd_clk vdd_clk 0 {vdd}
 vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 100
 xref iref vdd 0 iref_source
-xbias iref 0 ib1 ib2 ib_buf vdd 0 bias
+xbias iref vdd 0 ib1 ib2 ib_buf vdd 0 bias
 
 * tones at 50 kHz, 500 kHz, 2 MHz and 3 MHz, whole periods in the 20 us window
 vtone1 tone1 vcm_source sin(0 {amplitude} 50k)

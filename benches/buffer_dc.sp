@@ -9,7 +9,7 @@ ven_src en_raw 0 {vdd}
 xen en_raw vss vss vdd vdd buf_en sky130_fd_sc_hd__buf_2
 
 * buffer on its bias, input swept through the mux source resistance
-xbias iref buf_en ib1 ib2 ib_buf vdd vss bias
+xbias iref vdd buf_en ib1 ib2 ib_buf vdd vss bias
 xbuffer in pad pad buf_en ib_buf vdd vss testbuf
 vin_src in_src 0 {vcm}
 rin in_src in 100

@@ -10,7 +10,7 @@ ven_src en_raw 0 {vdd}
 xen en_raw vss vss vdd vdd buf_en sky130_fd_sc_hd__buf_2
 
 * buffer on its bias, input held at vcm
-xbias iref buf_en ib1 ib2 ib_buf vdd vss bias
+xbias iref vdd buf_en ib1 ib2 ib_buf vdd vss bias
 xbuffer in fb pad buf_en ib_buf vdd vss testbuf
 rvcm vcm_src in 100
 cpad pad 0 20p

@@ -14,7 +14,8 @@ rin source vin 1k
 vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vtm1 tm1 0 pwl(0 0 3u 0 3.001u {vdd})
 vtm0 tm0 0 pwl(0 {vdd*code0} {3u+skew} {vdd*code0} {3.001u+skew} 0)
-xdut vin vout vcm iref clk rst_n tm0 tm1 pad vdd 0 corbi
+ven en 0 {vdd}
+xdut vin vout vcm iref clk rst_n tm0 tm1 en pad vdd 0 corbi
 xsurround vcm iref clk vout pad vdd 0 surround pad_rest={pad_rest}
 
 .ic v(pad)={pad_rest}

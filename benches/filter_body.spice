@@ -8,7 +8,8 @@ rin source vin 1k
 vrst rst_n 0 {vdd}
 vtm0 tm0 0 0
 vtm1 tm1 0 0
-xdut vin vout vcm iref clk rst_n tm0 tm1 pad vdd 0 corbi
+ven en 0 {vdd}
+xdut vin vout vcm iref clk rst_n tm0 tm1 en pad vdd 0 corbi
 xsurround vcm iref clk vout pad vdd 0 surround
 
 .option method=gear

@@ -14,7 +14,7 @@ vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 100
 rin vcm_source vin 1k
 xref iref vdd 0 iref_source
-xbias iref 0 ib1 ib2 ib_buf vdd 0 bias
+xbias iref vdd 0 ib1 ib2 ib_buf vdd 0 bias
 
 xclock clk vdd 0 clk_drive
 xgen clk p1 p1b p1e p2 p2b p2e vdd_clk 0 clkgen

@@ -9,7 +9,7 @@ vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 100
 rin vcm_source vin 1k
 xref iref vdd 0 iref_source
-xbias iref 0 ib1 ib2 ib_buf vdd 0 bias
+xbias iref vdd 0 ib1 ib2 ib_buf vdd 0 bias
 
 vp1 p1 0 {vdd*phase1}
 vp1b p1b 0 {vdd*(1-phase1)}

@@ -13,7 +13,7 @@ rinput input_source inp 1k
 * bias with the buffer sink cut
 xreference iref vdd 0 iref_source
 xtie 0 0 vdd vdd tie_high buf_en sky130_fd_sc_hd__conb_1
-xbias iref buf_en ib1 ib2 ib_buf vdd 0 bias
+xbias iref vdd buf_en ib1 ib2 ib_buf vdd 0 bias
 xother_ota ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbuffer_diode ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

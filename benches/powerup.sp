@@ -10,9 +10,9 @@ vvcm vcm 0 {vcm}
 vrst rst_n 0 pwl(0 0 2.5u 0 2.501u {vdd})
 vtm0 tm0 0 0
 vtm1 tm1 0 0
-xcontrol clk rst_n tm0 tm1 sel_v1 sel_out sel_vcm buf_en vdd 0 testctl
+xcontrol clk rst_n tm0 tm1 vdd sel_v1 sel_out sel_vcm buf_en vdd 0 testctl
 xclock clk p1 p1b p1e p2 p2b p2e vdd 0 clkgen
-xbias iref buf_en ib1 ib2 ib_buf vdd 0 bias
+xbias iref vdd buf_en ib1 ib2 ib_buf vdd 0 bias
 xmux vcm vcm vcm bufin sel_v1 sel_out sel_vcm vdd 0 testmux
 xbuffer bufin pad pad buf_en ib_buf vdd 0 testbuf
 cpad pad 0 20p

@@ -10,7 +10,7 @@ vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vtm1 tm1 0 pwl(0 0 3u 0 3.001u {vdd})
 vtm0 tm0 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 * outputs unloaded: this bench checks the order and timing of the gates' states, not their drive
-xcontrol clk rst_n tm0 tm1 sel_v1 sel_out sel_vcm buf_en vdd 0 testctl
+xcontrol clk rst_n tm0 tm1 vdd sel_v1 sel_out sel_vcm buf_en vdd 0 testctl
 
 .option method=gear
 .control

@@ -4,14 +4,14 @@
 * Its outputs drive the analog blocks through kit buffer cells, so the mux and the buffer see real
 * edges from the supply. testctl_alone still runs the gates on transistors at every corner, and
 * supply and powerup keep them.
-.subckt testctl clk rst_n tm0 tm1 sel_v1 sel_out sel_vcm buf_en vdd vss
+.subckt testctl clk rst_n tm0 tm1 en sel_v1 sel_out sel_vcm buf_en vdd vss
 
 * pins into the rtl
-abridge_in [clk rst_n tm0 tm1] [clk_d rst_n_d tm0_d tm1_d] pins_in
+abridge_in [clk rst_n tm0 tm1 en] [clk_d rst_n_d tm0_d tm1_d en_d] pins_in
 .model pins_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
 
 * rtl compiled by make logic
-actl [clk_d rst_n_d tm0_d tm1_d] [sel_v1_d sel_out_d sel_vcm_d buf_en_d] rtl
+actl [clk_d rst_n_d tm0_d tm1_d en_d] [sel_v1_d sel_out_d sel_vcm_d buf_en_d] rtl
 .model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/testctl.vvp"]
 
 * kit buffers on the outputs

@@ -29,7 +29,7 @@ rvout vout_src vout 100
 rvcm vcm_src vcm 100
 
 * test path on its bias
-xbias iref buf_en ib1 ib2 ib_buf vdd vss bias
+xbias iref vdd buf_en ib1 ib2 ib_buf vdd vss bias
 xmux v1 vout vcm bufin sel_v1 sel_out sel_vcm vdd vss testmux
 xbuffer bufin pad pad buf_en ib_buf vdd_buffer vss testbuf
 cpad pad 0 20p

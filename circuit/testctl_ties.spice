@@ -1,4 +1,4 @@
-.subckt testctl clk rst_n tm0 tm1 sel_v1 sel_out sel_vcm buf_en vdd vss
+.subckt testctl clk rst_n tm0 tm1 en sel_v1 sel_out sel_vcm buf_en vdd vss
 
 * outputs held at their reset level, the controller's inputs are left unloaded
 xtie_v1 vss vss vdd vdd tie_v1_high sel_v1 sky130_fd_sc_hd__conb_1

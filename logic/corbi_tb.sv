@@ -21,6 +21,7 @@ module corbi_tb;
     logic rst_n = 1'b0;
     logic tm0 = 1'b0;
     logic tm1 = 1'b0;
+    logic en = 1'b1;
     logic pad_driven;
 
     int checks = 0;
@@ -92,7 +93,7 @@ module corbi_tb;
     end
 
     always @(negedge buf_en) begin
-        check(selects == 3'b000 || rst_n === 1'b0, "buffer turned off under a closed gate");
+        check(selects == 3'b000 || rst_n === 1'b0 || en === 1'b0, "buffer turned off under a closed gate");
     end
 
     // pins change off the clock edge, tm0 first for a positive skew
@@ -235,6 +236,18 @@ module corbi_tb;
         rst_n = 1'b1;
         last_pin_change = $realtime;
         expect_pad("10 after reset with a gate closed");
+
+        // power-down with a gate closed, the clock left running
+        change(2'b01, 0.0, "01 before power-down");
+        #(PERIOD + 40.0);
+        en = 1'b0;
+        #(1.0);
+        check({selects, buf_en} === 4'b0000 && pad_driven === 1'b0, "outputs right after en fell with a gate closed");
+        #(20 * PERIOD);
+        check({selects, buf_en} === 4'b0000 && pad_driven === 1'b0, "outputs after 20 cycles of power-down");
+        en = 1'b1;
+        last_pin_change = $realtime;
+        expect_pad("01 after power-down");
         change(2'b00, 0.0, "normal at the end");
 
         $display("checks = %0d", checks);

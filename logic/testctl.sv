@@ -3,6 +3,7 @@ module testctl (
     input  logic rst_n,
     input  logic tm0,
     input  logic tm1,
+    input  logic en,
     output logic sel_v1,
     output logic sel_out,
     output logic sel_vcm,
@@ -21,10 +22,14 @@ module testctl (
     logic [2:0] count;
     step_t      step;
     logic       code_stable;
+    logic       reset_n;
+
+    // power-down holds the controller in reset, as rst_n does
+    assign reset_n = rst_n & en;
 
     // pin synchroniser and stability history
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             pins_meta  <= NORMAL;
             pins_sync  <= NORMAL;
             pins_last  <= NORMAL;
@@ -41,8 +46,8 @@ module testctl (
     assign code_stable = (pins_sync == pins_last) && (pins_last == pins_prior);
 
     // break-before-make sequencer
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             mode    <= NORMAL;
             step    <= IDLE;
             count   <= '0;

@@ -10,6 +10,7 @@ module testctl_reset_tb;
     logic rst_n = 1'bx;
     logic tm0 = 1'bx;
     logic tm1 = 1'bx;
+    logic en = 1'b1;
     logic sel_v1, sel_out, sel_vcm, buf_en;
 
     int  samples = 0;

@@ -6,6 +6,7 @@ module testctl_tb;
     logic rst_n = 1'b0;
     logic tm0 = 1'b0;
     logic tm1 = 1'b0;
+    logic en = 1'b1;
     logic sel_v1, sel_out, sel_vcm, buf_en;
 
     int passed = 0;

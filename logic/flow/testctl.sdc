@@ -15,7 +15,8 @@ set_load 0.05 [all_outputs]
 set_false_path -from [get_ports {tm0 tm1}]
 
 # every flop's D equals its reset value while reset is held, except the synchroniser's first stage, so an unaligned release is safe
-set_false_path -from [get_ports rst_n]
+# en resets the flops as rst_n does, and the clock is stopped while it is low
+set_false_path -from [get_ports {rst_n en}]
 
 # the mux gates and buf_en must follow the clock edge within 20 ns
 set_output_delay 105.0 -clock clk [all_outputs]
