@@ -196,6 +196,80 @@ test startup-two-events {each event gets its own settling time} -body {
     lmap value $times {format %.2f $value}
 } -result {4.63 9.75}
 
+# wake-up: en rises from 0.5 us, and between the 5 ns points of the run its half level falls at
+# 0.5025 us. At the read edge vout is 0.5 V plus 0.2 V decaying with 0.5 us, which is within
+# 1 mV from 3.149 us, so the read edge at 3.25 us is the first to stay in. The other half of
+# each period carries 20 mV more, decaying with 2 us, so a run read on the falling edge reads
+# about 5 us.
+proc wakeup_level {time bump} {
+    if {$time < 0.5e-6} {
+        set level 0.7
+    } else {
+        set level [expr {0.5 + 0.2 * exp(-($time - 0.5e-6) / 0.5e-6)}]
+    }
+    if {fmod($time - 72.5e-9, 125e-9) >= 62.5e-9 && $time >= 0.5e-6} {
+        set level [expr {$level + 0.02 * exp(-($time - 0.5e-6) / 2e-6)}]
+    }
+    lassign $bump from to size
+    if {$time >= $from && $time < $to} {
+        set level [expr {$level + $size}]
+    }
+    return $level
+}
+proc en_rising {at} {
+    return [list {time} [format {
+        if {$time <= %1$s} {
+            return 0.0
+        } elseif {$time < %1$s + 1e-9} {
+            return [expr {1.8 * ($time - %1$s) / 1e-9}]
+        }
+        return 1.8
+    } $at]]
+}
+set en_once [en_rising 0.5e-6]
+set woken {{time} {wakeup_level $time {0 0 0}}}
+write_run [file join $work wakeup.txt] 8e-6 5e-9 [list $phase $woken $en_once]
+
+test wakeup-known {a known decay settles at the first read edge inside 1 mV} -body {
+    set figures [run_figures wakeup [file join $work wakeup.txt]]
+    list [format %.3f [dict get $figures wakeup_us]] [format %.4f [dict get $figures vout_settled_v]]
+} -result {2.748 0.5000}
+
+test wakeup-late-move {a 3 mV move from 5 us to 5.2 us counts over the earlier settling} -body {
+    set bumped {{time} {wakeup_level $time {5e-6 5.2e-6 0.003}}}
+    write_run [file join $work wakeup_bump.txt] 8e-6 5e-9 [list $phase $bumped $en_once]
+    format %.3f [dict get [run_figures wakeup [file join $work wakeup_bump.txt]] wakeup_us]
+} -result 4.748
+
+test wakeup-later-en {en rising 1 us later shortens the figure by 1 us} -body {
+    set en_late [en_rising 1.5e-6]
+    write_run [file join $work wakeup_late.txt] 8e-6 5e-9 [list $phase $woken $en_late]
+    format %.3f [dict get [run_figures wakeup [file join $work wakeup_late.txt]] wakeup_us]
+} -result 1.748
+
+test wakeup-never {vout still moving over the last microsecond fails} -body {
+    set slow {{time} {expr {0.5 + 0.2 * exp(-$time / 5e-6)}}}
+    write_run [file join $work wakeup_slow.txt] 8e-6 5e-9 [list $phase $slow $en_once]
+    run_figures wakeup [file join $work wakeup_slow.txt]
+} -returnCodes error -match glob -result {*still moving*}
+
+test wakeup-no-rise {en that never rises fails} -body {
+    set low {{time} {return 0.0}}
+    write_run [file join $work wakeup_low.txt] 8e-6 5e-9 [list $phase $woken $low]
+    run_figures wakeup [file join $work wakeup_low.txt]
+} -returnCodes error -match glob -result {*never rises above 0.5 V*}
+
+test wakeup-twice {en rising twice fails} -body {
+    set pulsed {{time} {expr {($time > 0.5e-6 && $time < 1e-6) || $time > 2e-6 ? 1.8 : 0.0}}}
+    write_run [file join $work wakeup_twice.txt] 8e-6 5e-9 [list $phase $woken $pulsed]
+    run_figures wakeup [file join $work wakeup_twice.txt]
+} -returnCodes error -match glob -result {*en rises 2 times, expected once*}
+
+test wakeup-missing-column {a run without the en column fails} -body {
+    write_run [file join $work wakeup_short.txt] 8e-6 5e-9 [list $phase $woken]
+    run_figures wakeup [file join $work wakeup_short.txt]
+} -returnCodes error -match glob -result {*has 4 fields, expected 6*}
+
 # chip: pad at 0.98 of the source amplitude
 set pad {{time} {
     set pi [expr {acos(-1)}]

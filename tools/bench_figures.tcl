@@ -1,5 +1,5 @@
 # figures of the whole-circuit benches from vout sampled at the read edge
-# usage: tclsh tools/bench_figures.tcl filter|settling|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?
+# usage: tclsh tools/bench_figures.tcl filter|settling|response|noise_check|thd|startup|wakeup|chip|testctl_alone|powerup ?waveform file?
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -151,6 +151,22 @@ proc figures::startup {path} {
     }
 }
 
+# wake-up: from en rising through half its top level until vout, read at each read edge, stays
+# within 1 mV of its settled value, the mean of the last eight reads of the run
+proc figures::wakeup {path} {
+    set wave [waveform::read_columns $path {phase vout en}]
+    set times [dict get $wave time]
+    set rises [waveform::crossings $times [dict get $wave en] [expr {0.5 * [waveform::top $wave en]}] rise]
+    if {[llength $rises] != 1} {
+        error "en rises [llength $rises] times, expected once"
+    }
+    set edges [read_edges $wave]
+    set out [sampled $wave vout $edges]
+    set settle [waveform::settle_time $edges $out [lindex $rises 0] [lindex $times end] 1e-3 8]
+    emit wakeup_us [expr {1e6 * $settle}]
+    emit vout_settled_v [waveform::mean [lrange $out end-7 end]]
+}
+
 # pad against source at 100 kHz over one period, from 4 us after the mode change at 3 us
 proc figures::chip {path} {
     set wave [waveform::read_columns $path {phase pad source}]
@@ -226,10 +242,10 @@ proc figures::powerup {path} {
 
 proc figures::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: bench_figures.tcl filter|settling|response|noise_check|thd|startup|chip|testctl_alone|powerup ?waveform file?"
+        error "usage: bench_figures.tcl filter|settling|response|noise_check|thd|startup|wakeup|chip|testctl_alone|powerup ?waveform file?"
     }
     set bench [lindex $arguments 0]
-    if {$bench ni {filter settling response noise_check thd startup chip testctl_alone powerup}} {
+    if {$bench ni {filter settling response noise_check thd startup wakeup chip testctl_alone powerup}} {
         error "unknown bench $bench"
     }
     if {[llength $arguments] == 2} {
