@@ -72,3 +72,13 @@ testctl's gates at reltol 1e-4, are now the longest runs; every run is under 400
 The .ci/run of commit f785a16, with documents, the CPU-time print and the benches' default
 time-outs since, ran the same way and ended SIGNOFF PASS on all four configurations in 1523 s
 of wall time and 2744 s of CPU time (2702 s user, 42 s system).
+
+Power-down rows
+---------------
+
+The power-down rows add two benches to corbi.toml, timed here with ``signoff sim`` one run at a
+time (user CPU time of the whole command). powerdown takes 18 s to 23 s a corner, since its
+held clock lets the steps grow to 0.5 us, and wakeup 47 s to 56 s a corner for 8 us of the whole
+circuit with testctl's RTL. With the planted fault ota1_pullup_missing, which reruns powerdown
+at tt and ss_cold, they add about 250 s to a .ci/run. The bench powerdown_entry (about 45 s a
+run) and the powerdown bench with a running clock (470 s at tt) are records outside CI.

@@ -10,8 +10,8 @@ commit c6c11f1 on the schematic, every bench at tt, ss_cold and ff_hot, which en
 OPEN.
 
 R22 to R30 come from a review of the drawn core, the model and the datasheet, and R31 to R35
-from a review of the plan for the stopband, the modes and the whole macro. R26, R30, R32 and
-R33 concern the test path and the modes, which are not built yet, and stand open.
+from a review of the plan for the stopband, the modes and the whole macro. R26, R30 and R32
+concern the test path and the 2 Mb/s mode, which are not built yet, and stand open.
 
 Findings
 --------
@@ -394,9 +394,13 @@ Findings
    * - R33
      - Pulling each OTA's ibias node to vdd in power-down leaves the bias sinks on.
      - high
-     - open: iref opened at the pin, the bias mirror and cascode gates pulled to vss.
-     - open
-     - open
+     - iref opened at the pin by an lvt pfet, the bias mirror and cascode gates and the nodes
+       between them pulled to vss, ib1 and ib2 pulled to vdd in the bias block (design note
+       Power-down).
+     - powerdown prints each sink's current beside the total; powerdown_current,
+       powerdown_current_hot; fault ota1_pullup_missing.
+     - Each sink below 1 nA at every corner; 0.012 uA at tt, 0.0008 uA at ss_cold and
+       4.08 uA at ff_hot in all (powerdown, extracted core).
    * - R34
      - A 28 dB row at 2 MHz would leave 0.17 dB against the quantised bilinear response
        (28.17 dB).

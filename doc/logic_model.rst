@@ -17,6 +17,7 @@ iref           input      real    reference current, A (not used by the model)
 clk            input      logic   8 MHz clock, p1 while high
 rst_n          input      logic   asynchronous reset of testctl, active low
 tm0, tm1       input      logic   test-mode pins
+en             input      logic   enable; low holds testctl in reset
 pad            output     real    voltage on the 20 pF tester pad, V
 pad_driven     output     logic   high while the test buffer drives the pad
 vdd, vss       input      real    supplies, V; the pad is clipped to them
@@ -72,7 +73,9 @@ These sequences are run, each checked 4 us after the last pin change:
   orders, 200 ns apart, and 250 ns (two cycles) apart in both orders;
 - a new code, a skewed code and normal, each set during the warm-up of the code before;
 - a one-cycle glitch on tm1 in normal mode;
-- rst_n pulsed during a warm-up and again with a gate closed, with code 10 on the pins.
+- rst_n pulsed during a warm-up and again with a gate closed, with code 10 on the pins;
+- en low for 20 cycles with code 01 and its gate closed and the clock left running, which must
+  clear every output at once and keep them clear, and code 01 taken again after en rises.
 
 In an observe mode the pad must be within 5 mV of the selected node, and that node must be more
 than 50 mV from the other two, so that a wrong gate cannot pass unseen. In normal mode the pad
@@ -109,3 +112,6 @@ model of the same interface before the filter model was in the project, gave the
 copy of testctl whose reset branch left buf_en out gave unknown_outputs = 8, which shows that
 the reset test sees an output that reset does not clear. That copy was run once and is not kept
 as a fault.
+
+With the en pin and the power-down sequence, ``make logic-bench`` gives 1241 checks and
+failures = 0, and a copy of testctl whose reset ignores en gives failures = 2.

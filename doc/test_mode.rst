@@ -23,7 +23,8 @@ Controller
 
 testctl is synthesisable SystemVerilog on one clock, clk, with every output taken straight from a
 flop clocked on the rising edge, so a gate opens or closes on the edge that starts p1. rst_n is
-an asynchronous, active-low reset that clears every output.
+an asynchronous, active-low reset that clears every output, and en low holds the controller in
+the same reset while CORBI is powered down.
 
 =======  =========  =====================================================
 port     direction  function
@@ -32,6 +33,7 @@ clk      input      filter clock, 8 MHz
 rst_n    input      asynchronous reset, active low
 tm0      input      test pin, asynchronous
 tm1      input      test pin, asynchronous
+en       input      enable of corbi; low holds the controller in reset
 sel_v1   output     closes the v1 gate of the mux
 sel_out  output     closes the vout gate of the mux
 sel_vcm  output     closes the vcm gate of the mux

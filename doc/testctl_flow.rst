@@ -23,14 +23,16 @@ derate                      0.95 early, 1.05 late, on cells and nets
 inputs                      driven by sky130_fd_sc_hd__buf_2
 outputs                     0.05 pF, output delay 105 ns, so every output follows clk in 20 ns
 tm0, tm1                    false path, since they enter only the two-flop synchroniser
-rst_n                       false path (see below)
+rst_n, en                   false path (see below)
 conb_1                      one site of padding on each side before every legalisation
 ==========================  ==================================================================
 
 The reset is released without a synchroniser. While rst_n is held, every flop's D input equals
 its reset value except the first synchroniser stage, which samples the pins anyway, so a
 release close to a clock edge cannot leave two flops in disagreement. For that reason the
-recovery and removal paths from rst_n are not timed.
+recovery and removal paths from rst_n are not timed. en resets the flops through the same net
+(an AND gate with rst_n), and clk is stopped while en is low, so its paths are not timed
+either.
 
 The conb_1 padding is set by master name (``set_placement_padding -masters``) in a hook that
 the flow sources before global placement, resizing, detailed placement, timing repair, clock

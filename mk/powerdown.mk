@@ -14,10 +14,7 @@ powerdown-nodes: logic layout
 	    grep -q '^node ' $$run/run.log || { echo "powerdown-nodes: no node levels in $$run/run.log"; exit 1; }; \
 	done
 	@mkdir -p doc/tables
-	{ echo "Power-down node levels"; \
-	  echo "======================"; \
-	  echo; \
-	  echo "Made by \`\`make powerdown-nodes\`\` (bench powerdown_entry, extracted core, testctl's RTL). Each"; \
+	{ echo "Made by \`\`make powerdown-nodes\`\` (bench powerdown_entry, extracted core, testctl's RTL). Each"; \
 	  echo "cell is a node's least and greatest level in volts from en falling to 40 us later, after 6 us"; \
 	  echo "of normal mode with vin 0.3 V below vcm. clk stops low in the first three columns and high"; \
 	  echo "in the last. The well rows give the highest level of each input pair's drains above the"; \

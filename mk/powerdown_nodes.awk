@@ -21,7 +21,7 @@ END {
     }
     rule = "================================ ================= ================= ================= ================="
     print rule
-    printf "%-32s %-17s %-17s %-17s %-17s\n", "node", "tt, clk low", "ss_cold, clk low", "ff_hot, clk low", "tt, clk high"
+    printf "%-32s %-17s %-17s %-17s %s\n", "node", "tt, clk low", "ss_cold, clk low", "ff_hot, clk low", "tt, clk high"
     print rule
     for (row = 1; row <= count; row++) {
         name = order[row]
@@ -33,7 +33,7 @@ END {
                 print "powerdown_nodes.awk: " order[row] " is missing from run " column > "/dev/stderr"
                 exit 1
             }
-            printf " %-17s", value
+            printf column < 4 ? " %-17s" : " %s", value
         }
         printf "\n"
     }

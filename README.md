@@ -30,11 +30,13 @@ phases; switches on signal nodes are lvt transmission gates and open on the late
 clkgen is a cross-coupled NOR pair on the kit's transistors, whose early lead and non-overlap
 come from minimum nfets discharging nfet gate capacitors (design note Clock generator).
 
-A cascoded NMOS mirror takes the 10 uA reference and gives each OTA and the test buffer its
-own 10 uA. The test controller (SystemVerilog, synthesised to sky130_fd_sc_hd) synchronises
-tm0 and tm1, waits for a stable code, opens every mux gate, enables the buffer and closes the
-new gate eight cycles later. testctl also goes through the stock OpenROAD flow on sky130hd
-(doc/testctl_flow.rst).
+A cascoded NMOS mirror takes the 10 uA reference and gives each OTA and the test buffer its own
+10 uA. With en low, the bias block opens iref at the pin, pulls its mirror and cascode gates to
+vss and the OTAs' mirror gates to vdd, and the test controller is held in reset, so the IP
+draws only leakage (design note Power-down). The test controller (SystemVerilog, synthesised to
+sky130_fd_sc_hd) synchronises tm0 and tm1, waits for a stable code, opens every mux gate,
+enables the buffer and closes the new gate eight cycles later. testctl also goes through the
+stock OpenROAD flow on sky130hd (doc/testctl_flow.rst).
 
 A real-number SystemVerilog model (model/) evaluates the charge balance of each integrator once
 a phase, with the capacitors of the extracted arrays, each OTA's DC gain and its settling in
@@ -69,7 +71,8 @@ and the long records (doc/model.rst, doc/logic_model.rst).
 | clk | input | 8 MHz clock, 50 % duty |
 | rst_n | input | asynchronous reset of the test controller, active low |
 | tm0, tm1 | input | test-mode pins, asynchronous |
-| pad | output | tester pad, 20 pF; high impedance in normal mode |
+| en | input | enable; low powers the filter down, with clk stopped first |
+| pad | output | tester pad, 20 pF; high impedance in normal mode and in power-down |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 | tm1 tm0 | mode | pad shows |
@@ -208,6 +211,7 @@ The tests, which .ci/run calls:
 | `make model-params` | writes model/nominal.params from the unit counts with an ideal OTA |
 | `make model-records CORNER=tt` | the rnm bench at the corner, then the model's frequency response, image response and spectrum (doc/tables/model_tt.rst) |
 | `make -j3 plots` | the datasheet's plots from their own runs (doc/tables/plots.rst) |
+| `make powerdown-nodes` | every node's range in power-down at each corner (doc/tables/powerdown_nodes.rst) |
 | `make noise-check` | the seeded transient noise run at tt beside the estimate for the same sources |
 | `make characteristics VALUES=...` | the datasheet's table of electrical characteristics from a signoff run |
 
