@@ -201,9 +201,10 @@ within 0.064 V of vss.
 The planted fault ota1_pullup_missing, with OTA 1's pull-up left out, does not show in the
 current. The floating ib1 rises as OTA 1's diode discharges it, and OTA 1's current falls with
 it, to 12.5 nA after 40 us, which adds 12.6 nA to a total of 24.7 nA at tt (powerdown bench with
-the patch, before the check below). The bench therefore
-accepts no figure while ib1, ib2 or ib_buf stands more than 0.1 V below vdd, or the bias gates
-more than 0.1 V above vss; with the fault ib1 stood at 1.15 V.
+the patch). The powerdown bench therefore also prints the largest distance of ib1, ib2 and
+ib_buf from vdd and of the bias block's gates from vss, and the row powerdown_gates holds it to
+0.1 V. It reads 0.06 mV at tt, and 0.651 V with the fault (powerdown bench at tt with the patch,
+ib1 at 1.15 V), so the fault fails that row.
 
 A held clock written as a pulse with equal levels still set a breakpoint at each of its edges,
 and cut the time step to nanoseconds through the whole run (8,800 points, 230 s of CPU time).
