@@ -206,6 +206,14 @@ ib_buf from vdd and of the bias block's gates from vss, and the row powerdown_ga
 0.1 V. It reads 0.06 mV at tt, and 0.651 V with the fault (powerdown bench at tt with the patch,
 ib1 at 1.15 V), so the fault fails that row.
 
+A clamp of v1 and vout to vcm, a minimum nfet each in the test mux with its gate on en's
+complement, was tried against the forward bias of v1. Each OTA's first stage is left floating
+in power-down, and as the clamp pulled v1 up from 0.3 V, Cc lifted the driver's gate to 0.64 V
+and more, where the driver conducted against the clamp. v1 then stood at 0.26 V to 0.39 V, x1
+near vcm, and the driver's current ran in from the vcm pin (make powerdown-nodes with the
+clamp, each corner). The clamp was taken out. Holding each OTA's first stage at vss in
+power-down needs a port on the drawn OTA, so the forward bias of v1 stands on the open list.
+
 A held clock written as a pulse with equal levels still set a breakpoint at each of its edges,
 and cut the time step to nanoseconds through the whole run (8,800 points, 230 s of CPU time).
 The held clock now has one edge a second, and the run takes under 25 s.
