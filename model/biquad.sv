@@ -32,7 +32,7 @@ module biquad_model (
     real cap [NETS][NETS];
     real gain [2][2];       // OTA, phase
     real ugf [2][2];
-    real phase_time;
+    real phase_time [2];    // every switch of the phase closed
 
     // settling residue of each OTA in each phase, and OTA 2's time constant in p1
     real residue [2][2];
@@ -202,12 +202,13 @@ module biquad_model (
         ugf[0][P1] = positive("ugf1_hold_hz");
         ugf[1][P1] = positive("ugf2_int_hz");
         ugf[1][P2] = positive("ugf2_hold_hz");
-        phase_time = positive("phase_s");
+        phase_time[P1] = positive("phase1_s");
+        phase_time[P2] = positive("phase2_s");
 
         // single-pole loops: what is left of a step after the phase
         for (int ota = 0; ota < 2; ota++)
             for (int phase = 0; phase < 2; phase++)
-                residue[ota][phase] = $exp(-2.0 * PI * ugf[ota][phase] * feedback(ota, phase) * phase_time);
+                residue[ota][phase] = $exp(-2.0 * PI * ugf[ota][phase] * feedback(ota, phase) * phase_time[phase]);
         tau2_int = 1.0 / (2.0 * PI * ugf[1][P1] * feedback(1, P1));
         for (int phase = 0; phase < 2; phase++) begin
             prepare(phase, 1'b1);

@@ -160,6 +160,17 @@ test model-slow-settling {a slow OTA leaves charge behind and moves the 500 kHz 
     expr {abs([dict get $ideal gain_500k_db] - [dict get $late gain_500k_db]) > 0.1}
 } -result 1
 
+# OTA 2 integrates in p1, so with only that loop slow the p1 window alone moves the gain
+test model-phase-windows {phase1_s times OTA 2's integration, not phase2_s} -body {
+    set slow2 {ugf2_int_hz 5e6}
+    set base [model::filter_figures [filter_record [params_with slow2 $slow2] slow2]]
+    set short1 [model::filter_figures [filter_record [params_with short1 [concat $slow2 {phase1_s 30e-9}]] short1]]
+    set short2 [model::filter_figures [filter_record [params_with short2 [concat $slow2 {phase2_s 30e-9}]] short2]]
+    set moved1 [expr {abs([dict get $short1 gain_500k_db] - [dict get $base gain_500k_db])}]
+    set moved2 [expr {abs([dict get $short2 gain_500k_db] - [dict get $base gain_500k_db])}]
+    list [expr {$moved1 > 0.1}] [expr {$moved2 < 0.001}]
+} -result {1 1}
+
 test model-capacitor-ratio {twice the damping capacitor lowers the 500 kHz gain by decibels} -body {
     set c6 [dict get [model::read_params $nominal] c_left6_right56_f]
     set damped [params_with damped [list c_left6_right56_f [expr {2 * $c6}]]]
@@ -204,69 +215,114 @@ test params-read-absent {reading an absent parameter file fails} -body {
     model::read_params [file join $cases no_such.params]
 } -returnCodes error -match glob -result "*is missing"
 
-test network-arrays {units and parallel wiring are summed by net pair, in either order} -body {
-    set network [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56]
+test core-arrays {units and parallel wiring are summed by net pair, in either order} -body {
+    set network [model::core_capacitance [file join $cases model_core.spice] 1.0 $arrays_right56]
     concat [lmap name {ca cb k1 k4 k2 k5 k6} {dict get $network arrays $name}] \
         [lmap name {ca cb k2 k6} {dict get $network units $name}]
 } -result {2.5 3.0 1.25 1.0 1.0 1.0 1.0 2 3 1 1}
 
-test network-pairs {wires by model net, fixed nets and clock lines taken as vcm} -body {
-    set pairs [dict get [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56] pairs]
+test core-pairs {wires by model net, fixed nets and clock lines taken as vcm} -body {
+    set pairs [dict get [model::core_capacitance [file join $cases model_core.spice] 1.0 $arrays_right56] pairs]
     lmap pair {{vcm x1} {vcm right14} {vout right56} {left6 x2} {left2 vin} {vin x2} {vcm vcm}} {
         model::lookup $pairs [model::pair {*}$pair]
     }
 } -result {0.15625 16.0 8.0 16.0 1.0 0.0 0.0}
 
-test network-right2 {k2 between right2 and left2, with right2's own wiring} -body {
-    set network [model::network_capacitance [file join $cases model_network_right2.spice] 1.0 $arrays_right2]
+# each ota of the case carries 8 from out and 0.75 from inn to quiet nets, and one MIM unit
+test core-ota-wiring {the ota's own wiring is taken out for each instance, its MIM units left out} -body {
+    set pairs [dict get [model::core_capacitance [file join $cases model_core.spice] 1.0 $arrays_right56] pairs]
+    lmap pair {{vcm v1} {vcm vout} {vcm x2} {v1 x1} {vout x2}} {
+        model::lookup $pairs [model::pair {*}$pair]
+    }
+} -result {2.0 0.0 0.0078125 2.5 3.0}
+
+test core-ota-mismatch {an ota whose own wiring exceeds the core's fails} -body {
+    model::core_capacitance [file join $cases model_core_ota_mismatch.spice] 1.0 $arrays_right56
+} -returnCodes error -match glob -result "*own wiring between vcm and x1 (4.75) exceeds the core's (0.90625)"
+
+test core-absent {a netlist without the core fails} -body {
+    model::core_capacitance [file join $cases noise_sc_network.spice] 1.0 $arrays_right56
+} -returnCodes error -match glob -result "*holds no complete biquad_core"
+
+test core-right2 {k2 between right2 and left2, with right2's own wiring} -body {
+    set network [model::core_capacitance [file join $cases model_core_right2.spice] 1.0 $arrays_right2]
     list [dict get $network arrays k2] [model::lookup [dict get $network pairs] [model::pair x2 right2]] \
         [model::lookup [dict get $network pairs] [model::pair left2 right56]]
 } -result {1.0 0.75 0.0}
 
 # sc_ratio's count: (cb + k6 + vout-right56 + left6-x2 + left4-right56) / cb - 1, without left5-x2
-test network-pair-unknown {a pair with a net the model does not know fails} -body {
+test core-pair-unknown {a pair with a net the model does not know fails} -body {
     model::pair x2 rightk2
 } -returnCodes error -match glob -result "*net rightk2 is no net of the model"
 
-test network-k6-held {K6 as sc_ratio measures it counts the wiring switched with k6} -body {
-    set pairs [dict get [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56] pairs]
+test core-k6-held {K6 as sc_ratio measures it counts the wiring switched with k6} -body {
+    set pairs [dict get [model::core_capacitance [file join $cases model_core.spice] 1.0 $arrays_right56] pairs]
     format %.6f [model::k6_held $pairs]
 } -result 8.500000
 
-test network-k6-held-empty {K6 without a vout to x2 capacitance fails} -body {
+test core-k6-held-empty {K6 without a vout to x2 capacitance fails} -body {
     model::k6_held [dict create [model::pair left6 right56] 1.0]
 } -returnCodes error -match glob -result "*no capacitance between vout and x2"
 
-test network-old-k2 {a unit of k2 on x2 and vin is no array of the switched network} -body {
-    model::network_capacitance [file join $cases model_network_old_k2.spice] 1.0 $arrays_right56
+test core-old-k2 {a unit of k2 on x2 and vin is no array of the switched network} -body {
+    model::core_capacitance [file join $cases model_core_old_k2.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*sits between vin x2, which is no array"
 
-test network-unknown-net {a wire to a net the model does not know fails} -body {
-    model::network_capacitance [file join $cases model_network_unknown_net.spice] 1.0 $arrays_right56
+test core-unknown-net {a wire to a net the model does not know fails} -body {
+    model::core_capacitance [file join $cases model_core_unknown_net.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*net vbias is no net of the model"
 
-test network-wrong-unit {a MIM device of another size fails} -body {
-    model::network_capacitance [file join $cases model_network_wrong_unit.spice] 1.0 $arrays_right56
+test core-wrong-unit {a MIM device of another size fails} -body {
+    model::core_capacitance [file join $cases model_core_wrong_unit.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*not a 5 um x 5 um unit*"
 
-test network-garbled {a capacitor without a number fails} -body {
-    model::network_capacitance [file join $cases model_network_garbled.spice] 1.0 $arrays_right56
+test core-garbled {a capacitor without a number fails} -body {
+    model::core_capacitance [file join $cases model_core_garbled.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*is not \"name a b value\"*"
 
-test network-empty-array {an array with no unit fails} -body {
-    model::network_capacitance [file join $cases model_network_no_k2.spice] 1.0 $arrays_right56
+test core-empty-array {an array with no unit fails} -body {
+    model::core_capacitance [file join $cases model_core_no_k2.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*no unit of array k2"
 
-test network-missing {a missing netlist fails} -body {
-    model::network_capacitance [file join $cases no_such.spice] 1.0 $arrays_right56
+test core-missing {a missing netlist fails} -body {
+    model::core_capacitance [file join $cases no_such.spice] 1.0 $arrays_right56
 } -returnCodes error -match glob -result "*is missing"
+
+proc clkgen_log {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# window1_start_ns and window1_end_ns stand beside window1_ns in the printout
+test windows-read {each window goes to its own phase, in seconds} -body {
+    set windows [model::windows [clkgen_log clkgen_windows_good.log]]
+    list [format %.4e [dict get $windows phase1_s]] [format %.4e [dict get $windows phase2_s]]
+} -result {5.7685e-08 5.9455e-08}
+
+test windows-missing {a printout without window2_ns fails} -body {
+    model::windows [clkgen_log clkgen_windows_missing.log]
+} -returnCodes error -result "the clkgen bench printed no window2_ns"
+
+test windows-failed-measure {a window left empty by a failed measure fails} -body {
+    model::windows [clkgen_log clkgen_windows_failed.log]
+} -returnCodes error -result {window1_ns reads "", not a number}
+
+test windows-seconds {a window printed in seconds fails} -body {
+    model::windows "window1_ns = 5.7685e-08\nwindow2_ns = 59.455\n"
+} -returnCodes error -result "window1_ns reads 5.7685e-08 ns, outside 1 ns to 62.5 ns"
+
+test windows-twice {a window printed twice fails} -body {
+    model::windows "window1_ns = 57.685\nwindow2_ns = 59.455\nwindow2_ns = 58.0\n"
+} -returnCodes error -result "the clkgen bench printed window2_ns more than once"
 
 # worked by hand from the pairs of the case, 0.5 and 0.25 of outside wire on v1 and vout, adc of 1
 test phase-loads {each OTA's load in each phase from the pairs of the case} -body {
-    set pairs [dict get [model::network_capacitance [file join $cases model_network.spice] 1.0 $arrays_right56] pairs]
+    set pairs [dict get [model::core_capacitance [file join $cases model_core.spice] 1.0 $arrays_right56] pairs]
     set loads [model::phase_loads $pairs {x1 0 x2 0 v1 0.5 vout 0.25} 1.0]
     lmap name {1_int 1_hold 2_int 2_hold} {format %.5f [dict get $loads $name]}
-} -result {8.70194 39.70115 20.76698 16.07375}
+} -result {8.70194 39.70115 20.76860 16.07377}
 
 test agreement-order {the gap is the same whichever gain is higher} -body {
     list [model::agreement -3.0 -3.25] [model::agreement -3.25 -3.0]

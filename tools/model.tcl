@@ -13,8 +13,8 @@ namespace eval model {
     # nets that are part of a virtual ground or float in some phase; the model reads their pairs
     variable inner {left2 right2 right14 right56 x1 x2}
 
-    # fixed nets of sc_network, which the model takes as vcm
-    variable fixed {0 vss vdd vcm p1 p1b p1e p2 p2b p2e}
+    # fixed nets of the core, which the model takes as vcm
+    variable fixed {0 vss vdd vcm p1 p1b p1e p2 p2b p2e ib1 ib2}
 
     # what holds each net in each phase, as in model/biquad.sv
     variable roles {
@@ -33,8 +33,14 @@ namespace eval model {
     # kit figures of one 5 um x 5 um cap_mim_m3_1 unit at typical: 2 fF/um^2 on a side grown by 0.15 um
     variable unit_nominal_f [expr {2e-15 * 5.15 * 5.15}]
 
-    # the time each loop has to settle: the plan's least phase width
-    variable phase_s 55e-9
+    # the time each loop has to settle in the nominal parameters: the plan's least phase width
+    variable phase_floor_s 55e-9
+
+    # pins of the ota subcircuit and the core's net on each, for each of its two instances
+    variable ota_pins {
+        1 {inp vcm inn x1 out v1 ibias ib1 vdd vdd vss vss}
+        2 {inp vcm inn x2 out vout ibias ib2 vdd vdd vss vss}
+    }
 }
 
 # a pair of model nets in the order of the nets list
@@ -72,7 +78,7 @@ proc model::inner_pairs {} {
 # every name the model reads, in the order the files list them
 variable model::names [concat [lmap pair [model::inner_pairs] {model::pair_name $pair}] {
     gain1_int_db gain1_hold_db gain2_int_db gain2_hold_db
-    ugf1_int_hz ugf1_hold_hz ugf2_int_hz ugf2_hold_hz phase_s
+    ugf1_int_hz ugf1_hold_hz ugf2_int_hz ugf2_hold_hz phase1_s phase2_s
 }]
 
 # parameter file: "name value" a line, # starts a comment, every name exactly once
@@ -142,7 +148,7 @@ proc model::capacitance_params {pairs} {
 # unit counts of the coefficient script on the pairs of network::arrays, an ideal OTA and no parasitics
 proc model::nominal {} {
     variable unit_nominal_f
-    variable phase_s
+    variable phase_floor_s
     set units [filter::quantise [filter::scale [filter::ideal]]]
     set pairs [dict create]
     foreach {name key top bottom} $network::arrays {
@@ -155,8 +161,34 @@ proc model::nominal {} {
     foreach name {ugf1_int_hz ugf1_hold_hz ugf2_int_hz ugf2_hold_hz} {
         dict set params $name 1e12
     }
-    dict set params phase_s $phase_s
+    dict set params phase1_s $phase_floor_s
+    dict set params phase2_s $phase_floor_s
     return $params
+}
+
+# phase1_s and phase2_s from the clkgen bench's printout: window1_ns, in which p1, p1b and p1e
+# are all closed, and window2_ns, in which p2e is closed. Each must be printed once and lie
+# between 1 ns and half the 125 ns clock period, which also catches a figure in seconds.
+proc model::windows {text} {
+    set result [dict create]
+    foreach {window name} {1 phase1_s 2 phase2_s} {
+        set values [regexp -all -line -inline "^\\s*window${window}_ns\\s*=(.*)\$" $text]
+        if {[llength $values] == 0} {
+            error "the clkgen bench printed no window${window}_ns"
+        }
+        if {[llength $values] > 2} {
+            error "the clkgen bench printed window${window}_ns more than once"
+        }
+        set value [string trim [lindex $values 1]]
+        if {![string is double -strict $value]} {
+            error "window${window}_ns reads \"$value\", not a number"
+        }
+        if {!($value >= 1 && $value < 62.5)} {
+            error "window${window}_ns reads $value ns, outside 1 ns to 62.5 ns"
+        }
+        dict set result $name [expr {1e-9 * $value}]
+    }
+    return $result
 }
 
 # the model and a testbench compiled into folder
@@ -265,35 +297,73 @@ proc model::net_of {name} {
     return $name
 }
 
-# capacitance between the model's nets in an extracted sc_network: each MIM unit of an array
-# counts unit_f on its pair and each extracted wire its own value, with the fixed nets taken as
-# vcm. The switches' junction and overlap capacitance is not in the extraction and is left out.
-# Returns the units of each array, each array's capacitance with the wiring in parallel, and
-# every pair of nets keyed by model::pair.
-proc model::network_capacitance {netlist unit_f {arrays {}}} {
-    if {$arrays eq {}} {
-        set arrays $network::arrays
-    }
+# lines of one subcircuit of a netlist, from its .subckt line to the line before its .ends
+proc model::subckt {netlist name} {
     if {![file readable $netlist]} {
         error "netlist $netlist is missing"
     }
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
-    set body {}
+    set lines {}
     set inside 0
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*\.subckt\s+sc_network\s} $line]} {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s" $line]} {
             set inside 1
         } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            set inside 2
-            break
-        } elseif {$inside} {
-            lappend body $line
+            return $lines
+        }
+        if {$inside} {
+            lappend lines $line
         }
     }
-    if {$inside != 2} {
-        error "$netlist holds no complete sc_network"
+    error "$netlist holds no complete $name"
+}
+
+# a net of the extracted core as a model net. Every net inside an OTA is taken as vcm, since the
+# OTA's own wiring is taken out again and what is left on those nets couples to another block.
+proc model::core_net {name} {
+    if {[regexp {^xota[12]_} $name]} {
+        return vcm
+    }
+    regexp {^xnetwork_(.+)$} $name -> name
+    net_of $name
+}
+
+# a wire line as {a b value}
+proc model::wire {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
+        error "capacitor line is not \"name a b value\": $line"
+    }
+    lrange $fields 1 3
+}
+
+proc model::add {pairsName a b value} {
+    upvar 1 $pairsName pairs
+    if {$a ne $b} {
+        set pair [pair $a $b]
+        dict set pairs $pair [expr {[lookup $pairs $pair] + $value}]
+    }
+}
+
+# capacitance between the model's nets in the extracted core (biquad_core, with the network and
+# both OTAs): each MIM unit of an array counts unit_f on its pair and each extracted wire its own
+# value, with the fixed nets taken as vcm. The OTAs' block runs already hold the OTA cell's own
+# wiring, so the wiring of the netlist's ota subcircuit is taken out once for each instance, and
+# the OTAs' own MIM units are left out. The switches' junction and overlap capacitance is not in
+# the extraction. Returns the units of each array, each array's capacitance with the wiring in
+# parallel, and every pair of nets keyed by model::pair.
+proc model::core_capacitance {netlist unit_f {arrays {}}} {
+    variable ota_pins
+    if {$arrays eq {}} {
+        set arrays $network::arrays
+    }
+    set core [lrange [subckt $netlist biquad_core] 1 end]
+    set ota [subckt $netlist ota]
+    set pins [lrange [regexp -all -inline {\S+} [lindex $ota 0]] 2 end]
+    if {$pins ne {inp inn out ibias vdd vss}} {
+        error "the ota subcircuit's pins are $pins, not inp inn out ibias vdd vss"
     }
 
     set array_of [dict create]
@@ -302,8 +372,9 @@ proc model::network_capacitance {netlist unit_f {arrays {}}} {
         dict set array_of [pair [net_of $top] [net_of $bottom]] $name
         dict set units $name 0
     }
+
     set pairs [dict create]
-    foreach line $body {
+    foreach line $core {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0 || [string match {[*+.]*} [lindex $fields 0]]} {
             continue
@@ -314,29 +385,47 @@ proc model::network_capacitance {netlist unit_f {arrays {}}} {
             if {$size ne {l=5 w=5}} {
                 error "MIM device [lindex $fields 0] is not a 5 um x 5 um unit: $size"
             }
-            set a [net_of [lindex $fields 1]]
-            set b [net_of [lindex $fields 2]]
+            lassign $fields device first second
+            if {[regexp {^xota[12]_} $first] || [regexp {^xota[12]_} $second]} {
+                continue
+            }
+            set a [core_net $first]
+            set b [core_net $second]
             if {$a eq $b} {
                 continue
             }
             set pair [pair $a $b]
             if {![dict exists $array_of $pair]} {
-                error "MIM device [lindex $fields 0] sits between $pair, which is no array"
+                error "MIM device $device sits between $pair, which is no array"
             }
             dict incr units [dict get $array_of $pair]
-            dict set pairs $pair [expr {[lookup $pairs $pair] + $unit_f}]
+            add pairs $a $b $unit_f
         } elseif {$kind eq "C"} {
-            if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
-                error "capacitor line is not \"name a b value\": $line"
-            }
-            set a [net_of [lindex $fields 1]]
-            set b [net_of [lindex $fields 2]]
-            if {$a eq $b} {
+            lassign [wire $line] a b value
+            add pairs [core_net $a] [core_net $b] $value
+        }
+    }
+
+    # the OTA cell's own wiring, once for each instance
+    set own [dict create]
+    dict for {instance nets} $ota_pins {
+        foreach line [lrange $ota 1 end] {
+            if {![string match -nocase {c*} [string trim $line]]} {
                 continue
             }
-            set pair [pair $a $b]
-            dict set pairs $pair [expr {[lookup $pairs $pair] + [lindex $fields 3]}]
+            lassign [wire $line] a b value
+            set a [net_of [expr {[dict exists $nets $a] ? [dict get $nets $a] : "vcm"}]]
+            set b [net_of [expr {[dict exists $nets $b] ? [dict get $nets $b] : "vcm"}]]
+            add own $a $b $value
         }
+    }
+    dict for {pair value} $own {
+        set left [expr {[lookup $pairs $pair] - $value}]
+        if {$left < 0} {
+            error [format "the ota's own wiring between %s and %s (%g) exceeds the core's (%g)" \
+                {*}$pair $value [lookup $pairs $pair]]
+        }
+        dict set pairs $pair $left
     }
 
     set capacitance [dict create]

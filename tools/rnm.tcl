@@ -1,13 +1,13 @@
-# command benches of the model: block runs of ota and sc_network at the corner, the model's
-# parameters from them, the model in Icarus on the filter bench's record and, for the model
-# bench, the whole filter on transistors on a short record beside it
+# command benches of the model: block runs of ota and clkgen at the corner and the extracted core,
+# the model's parameters from them, the model in Icarus on the filter bench's record and, for the
+# model bench, the whole filter on transistors on a short record beside it
 # usage: tclsh tools/rnm.tcl rnm|model
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval rnm {
-    # wire loads that circuit/biquad.spice and circuit/corbi.spice add outside the extracted cells
-    variable outside_wire {x1 5e-15 x2 5e-15 v1 25e-15 vout 25e-15}
+    # estimated wire loads that circuit/corbi.spice adds outside the extracted core
+    variable outside_wire {v1 15e-15 vout 15e-15}
 
     # the adc's sampling capacitor in benches/fixture.spice
     variable adc_size 22
@@ -155,21 +155,41 @@ proc rnm::otas {phase_loads} {
     return $result
 }
 
+# the clkgen bench at the corner, with clkgen driving the extracted sc_network; its relative
+# includes are taken from the project's root, since the deck runs in the bench's folder
+proc rnm::windows {} {
+    set channel [open [file join $model::root benches clkgen.sp] r]
+    set deck [split [read -nonewline $channel] "\n"]
+    close $channel
+    set lines [header "CORBI rnm: phase windows from the clkgen bench"]
+    foreach line [lrange $deck 1 end] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file join $model::root $file]"
+        }
+        lappend lines $line
+    }
+    write clkgen.sp $lines
+    model::windows [lindex [ngspice clkgen.sp] 0]
+}
+
 # block runs at the corner, then the parameter file
 proc rnm::parameters {path} {
     variable outside_wire
+    set windows [windows]
     set capacitors [capacitors]
-    set network [model::network_capacitance [env SIGNOFF_NETLIST] [dict get $capacitors unit]]
+    set core [model::core_capacitance [env SIGNOFF_NETLIST] [dict get $capacitors unit]]
     set cin [dict get $capacitors cin]
 
-    # the OTA input and the wire of the biquad level on each virtual ground
-    set pairs [dict get $network pairs]
+    # the OTA's input on each virtual ground
+    set pairs [dict get $core pairs]
     foreach node {x1 x2} {
         set pair [model::pair vcm $node]
-        dict set pairs $pair [expr {[model::lookup $pairs $pair] + [dict get $outside_wire $node] + $cin}]
+        dict set pairs $pair [expr {[model::lookup $pairs $pair] + $cin}]
     }
-    set params [model::capacitance_params $pairs]
-    dict set params phase_s $model::phase_s
+    set params [dict merge [model::capacitance_params $pairs] $windows]
 
     set phase_loads [model::phase_loads $pairs $outside_wire [dict get $capacitors adc]]
     set otas [otas $phase_loads]
@@ -179,13 +199,16 @@ proc rnm::parameters {path} {
         dict set params ugf${ota}_${phase}_hz [dict get $otas ugf_$name]
     }
 
-    model::write_params $path $params [list "from block runs of ota and sc_network at [env SIGNOFF_CORNER]"]
+    model::write_params $path $params \
+        [list "from block runs of ota and clkgen and the extracted biquad_core at [env SIGNOFF_CORNER]"]
 
+    emit phase1_ns [expr {1e9 * [dict get $windows phase1_s]}]
+    emit phase2_ns [expr {1e9 * [dict get $windows phase2_s]}]
     emit unit_ff [expr {1e15 * [dict get $capacitors unit]}]
     emit cin_ff [expr {1e15 * $cin}]
     foreach array {ca cb k1 k2 k4 k5 k6} {
-        emit units_$array [dict get $network units $array]
-        emit ${array}_ff [expr {1e15 * [dict get $network arrays $array]}]
+        emit units_$array [dict get $core units $array]
+        emit ${array}_ff [expr {1e15 * [dict get $core arrays $array]}]
     }
     foreach pair {{vcm x1} {vcm x2} {vcm right14} {vcm right56}} {
         emit [string range [model::pair_name $pair] 0 end-2]_ff [expr {1e15 * [model::lookup $pairs $pair]}]
@@ -196,7 +219,7 @@ proc rnm::parameters {path} {
         emit gain${ota}_${phase}_db [dict get $params gain${ota}_${phase}_db]
         emit ugf${ota}_${phase}_mhz [expr {1e-6 * [dict get $params ugf${ota}_${phase}_hz]}]
     }
-    emit k6_ratio [expr {[dict get $network arrays k6] / [dict get $network arrays cb]}]
+    emit k6_ratio [expr {[dict get $core arrays k6] / [dict get $core arrays cb]}]
     emit k6_held_ratio [model::k6_held $pairs]
     return $params
 }
