@@ -11,4 +11,4 @@ model-records: logic layout
 	$(SIGNOFF) sim $(CONFIG) rnm --corner $(CORNER) --samples 0 -j 1 --out build/sim_rnm_$(CORNER) \
 	    || { echo "model-records: the rnm run at $(CORNER) failed"; exit 1; }
 	tclsh tools/model_records.tcl $(CORNER) build/sim_rnm_$(CORNER)/spec/rnm/$(CORNER)/model.params \
-	    "the rnm bench at $(CORNER) (signoff sim --samples 0, extracted ota and sc_network, commit $$(git rev-parse --short HEAD))"
+	    "the rnm bench at $(CORNER) (signoff sim --samples 0, extracted core and ota, windows from the clkgen bench, commit $$(git rev-parse --short HEAD))"
