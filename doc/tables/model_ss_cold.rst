@@ -2,7 +2,7 @@ Model records at ss_cold
 ========================
 
 Made by tools/model_records.tcl, which ``make model-records CORNER=ss_cold`` calls, on
-the real-number model with the parameters of the rnm bench at ss_cold (signoff sim --samples 0, extracted ota and sc_network, commit 08ec965).
+the real-number model with the parameters of the rnm bench at ss_cold (signoff sim --samples 0, extracted core and ota, windows from the clkgen bench, commit 9f59038).
 Gains are of vout read at the read edge over vin.
 
 Frequency response
@@ -17,16 +17,16 @@ f (kHz)    gain (dB)
 50            -0.002
 100           -0.005
 200           -0.093
-300           -0.498
+300           -0.497
 400           -1.470
 500           -3.053
 600           -5.033
-800           -9.259
-1000         -13.186
-1500         -21.442
-2000         -28.665
-3000         -46.438
-3990         -53.147
+800           -9.260
+1000         -13.188
+1500         -21.444
+2000         -28.668
+3000         -46.452
+3990         -53.132
 ========== =========
 
 Image response
@@ -38,16 +38,16 @@ Inputs at 8 MHz - f and 8 MHz + f are read as their alias at f, beside the gain 
 f (kHz)    8 MHz - f (dB)  8 MHz + f (dB)  f (dB)
 ========== =============== =============== ==========
 10                   0.007           0.009     -0.003
-20                   0.007           0.010     -0.003
+20                   0.007           0.011     -0.003
 40                   0.005           0.013     -0.002
 50                   0.004           0.014     -0.002
 80                   0.001           0.017     -0.003
-120                 -0.011           0.013     -0.010
-190                 -0.082          -0.045     -0.075
-280                 -0.393          -0.338     -0.378
-430                 -1.917          -1.831     -1.887
-660                 -6.353          -6.218     -6.302
-1000               -13.271         -13.057    -13.186
+120                 -0.010           0.013     -0.010
+190                 -0.082          -0.044     -0.075
+280                 -0.393          -0.338     -0.377
+430                 -1.916          -1.831     -1.887
+660                 -6.353          -6.219     -6.302
+1000               -13.271         -13.058    -13.188
 ========== =============== =============== ==========
 
 Spectrum
@@ -60,7 +60,7 @@ build/model/spectrum_bins_ss_cold.txt.
 ======================================== =========
 figure                                   dBc
 ======================================== =========
-2 MHz tone                                  -38.20
-largest other bin (107.4 kHz)              -165.87
+2 MHz tone                                  -38.21
+largest other bin (107.4 kHz)              -165.85
 ======================================== =========
 
