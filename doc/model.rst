@@ -4,9 +4,9 @@ Real-number model
 biquad_model (model/biquad.sv) is a SystemVerilog model of the biquad core for the chip's
 simulations and for records too long for the transistors. Once a clock period it solves the
 charge balance of the switched-capacitor network over the capacitance between every pair of
-its nets, taken from the extracted sc_network, with each OTA's DC gain and its incomplete
-settling in each phase's load. It runs in Icarus Verilog 13 (``iverilog -g2012`` with
-logic/timescale.sv).
+its nets, taken from the extracted core, with each OTA's DC gain and its incomplete settling in
+each phase's load over the time in which every switch of that phase is closed. It runs in
+Icarus Verilog 13 (``iverilog -g2012`` with logic/timescale.sv).
 
 ======= ========= ==================================================================
 port    type      function
@@ -53,7 +53,7 @@ left6     vout                     vcm
 vcm       fixed                    fixed
 ========= ======================== ========================
 
-vcm stands for every fixed net (vss, vdd, vcm and the clock lines). Each floating net also gets
+vcm stands for every fixed net (vss, vdd, vcm, the OTAs' bias nets and the clock lines). Each floating net also gets
 1 zF to vcm, because two plates floating together with nothing else on them leave their
 common level undefined. It moves no figure.
 
@@ -68,7 +68,8 @@ That gives one linear equation a group, and the phase's outputs follow from them
 
 Each loop is a single pole. At the end of a phase an output keeps the residue
 exp(-2 pi f_u beta T) of its step from the value it had at the start of the phase, where f_u
-is the OTA's unity-gain frequency in that phase's load and T is the phase time. The feedback
+is the OTA's unity-gain frequency in that phase's load and T is the phase's window, the time
+in which every switch of the phase is closed (phase1_s for p1, phase2_s for p2). The feedback
 factor beta is the capacitance from the OTA's virtual ground to its own output nets over all
 the capacitance from that virtual ground to other nets. For the arrays alone it is:
 
@@ -102,12 +103,15 @@ The failure that this fixes is in the design note Model read value and event ord
 
 In p2 the model holds vin at its value at the falling edge. A capacitance from vin to x1, x2 or
 right14, which acts in p2 in the circuit, therefore delivers its charge as a sampled
-difference, like K2. With a copy of the model that keeps a vin path in p2, 6.2 fF of such
-coupling from vin to x2 beside the switched K2 gives 28.62 dB at 2 MHz and 43.98 dB at 3 MHz,
-and 20 fF gives 29.57 dB and 39.55 dB, against 28.17 dB and 43.98 dB for the arrays alone
-(ideal OTA, nominal arrays). The extraction of the earlier network put 6.2 fF there, in
-parallel with K2, so the drawn network with the switched K2 decides how much of this the model
-misses.
+difference, like K2, and so does vin's pull through the wiring on the floating plates of K2.
+The extracted core has 0.45 fF, 0.13 fF and 0.34 fF from vin to x1, x2 and right14, and 2.5 fF
+from vin to left2. A copy of the model that closes p2 at the rising edge, with vin taken there,
+reads with the parameters of the model bench at tt the same gain at 500 kHz, 0.013 dB more at
+2 MHz and 0.18 dB more at 3 MHz (-46.566 dB against -46.743 dB). With the three couplings to
+the virtual grounds set to zero in both, the copy still reads 0.11 dB more at 3 MHz, which is
+the part through K2's floating plates. The copy is not kept, because it needs vin to move ahead
+of clk at a shared instant, the event order that the close at the falling edge avoids (design
+note Model read value and event order).
 
 Parameters
 ----------
@@ -124,41 +128,65 @@ gain1_int_db ...          each OTA's DC gain in the load of each phase (int: its
 gain2_hold_db             integrating phase, hold: the other)
 ugf1_int_hz ...           each OTA's unity-gain frequency in the same loads
 ugf2_hold_hz
-phase_s                   settling time of each phase, 55 ns, the least phase width of the
-                          plan
+phase1_s                  window of p1, in which p1, p1b and p1e are all closed (OTA 2
+                          integrates, OTA 1 holds)
+phase2_s                  window of p2, in which p2e is closed (OTA 1 integrates, OTA 2
+                          holds)
 ========================= =============================================================
 
-The rnm bench (tools/rnm.tcl) makes them at its corner from block runs on the netlists that
-signoff supplies. A first ngspice run measures one MIM unit, the ADC's 22 um x 22 um sampling
-capacitor, and the extracted OTA's input capacitance with its output servoed to vcm. The
-network reader (model::network_capacitance) then counts each MIM unit of an array on its
-array's pair of nets, and each extracted wire on its own pair, with the fixed nets taken as
-vcm. It fails on a unit that sits on no array's pair and on a net the model does not know. The
-OTA input capacitance and the 5 fF estimated wire of the biquad level are added from x1 and x2
-to vcm. The switches' junction and overlap capacitance is not in the extraction and is left
-out. A second run measures four copies of the extracted OTA, each with its output servoed to
-vcm as in ota_ac and loaded by one phase's capacitance: everything on its output nets of that
-phase but its virtual ground, the 25 fF of estimated wire, its feedback capacitance in series
-with the rest of its virtual ground, and in p2 the ADC on OTA 2. The OTA's 10 uA bias comes
-from a bench current source of {iref}.
+The rnm bench (tools/rnm.tcl) makes them at its corner from runs on the netlists that signoff
+supplies. It first runs the clkgen bench (benches/clkgen.sp) at the corner's own temperature,
+with clkgen driving the extracted sc_network, and takes window1_ns and window2_ns as phase1_s
+and phase2_s. The run fails if either is missing, printed twice, not a number, or outside 1 ns
+to 62.5 ns. A second ngspice run measures one MIM unit, the ADC's 22 um x 22 um sampling
+capacitor, and the extracted OTA's input capacitance with its output servoed to vcm.
+
+The core reader (model::core_capacitance) takes the capacitance between the model's nets from
+the extracted core, biquad_core, whose extraction holds sc_network, both OTAs and the wiring
+between them. The network's inner nets appear there as xnetwork_left1 and so on, and are read
+as the model's nets. Every net inside an OTA (xota1_*, xota2_*) and every fixed net (vss, vdd,
+vcm, ib1, ib2 and the clock lines) is taken as vcm. Each MIM unit of an array counts on its
+array's pair of nets and each extracted wire on its own pair. The OTAs' MIM units (Cc) are left
+out, and the wiring of the netlist's extracted ota subcircuit is taken out once for each
+instance, with its pins mapped to the instance's nets, because the OTA block runs below use the
+extracted ota and already hold that wiring. The reader fails on a MIM device that is not a
+5 um x 5 um unit, a unit between nets that are no array, an array without a unit, a net the
+model does not know, a capacitor line that is not a name, two nets and a number, a netlist
+without biquad_core or ota, and OTA wiring that exceeds the core's on any pair. The OTA input
+capacitance is added from x1 and x2 to vcm. The switches' junction and overlap capacitance is
+not in the extraction and is left out.
+
+Only the wires outside the core stay as estimates: cw_v1 and cw_vout of the corbi level,
+15 fF each, in the OTA loads. At tt the core gives 14.4 fF and 21.4 fF of wiring from x1 and x2
+to quiet nets between the blocks, where 5 fF had been estimated, and 4.5 fF and 13.2 fF on v1
+and vout, where the biquad level had estimated 10 fF each. The core's wiring and the windows
+together move the rnm figures at tt by 0.0001 dB at 500 kHz and 0.004 dB at 2 MHz (rnm, tt,
+commits 737de1d and 7b8f670).
+
+A third run measures four copies of the extracted OTA, each with its output servoed to vcm as
+in ota_ac and loaded by one phase's capacitance: everything on its output nets of that phase
+but its virtual ground, the 15 fF of estimated wire, its feedback capacitance in series with the
+rest of its virtual ground, and in p2 the ADC on OTA 2. The OTA's 10 uA bias comes from a bench
+current source of {iref}.
 
 model/nominal.params holds the unit counts at 53.045 fF a unit on the pairs of the network's
-arrays, with 200 dB of gain, 1 THz and no parasitics. It is written by tools/model_nominal.tcl
-(``make model-params``) and serves the logic bench and the tests. Its K2 sits on x2 and vin,
-the pair that the network's arrays in tools/sc_network_parts.tcl still name. With vin held
-through p2 that gives the same response as K2 on right56 or right2, and ``make model-params``
-moves it once the arrays name the switched K2.
+arrays, with 200 dB of gain, 1 THz, no parasitics and both windows at 55 ns, the plan's least
+phase width. It is written by tools/model_nominal.tcl (``make model-params``) and serves the
+logic bench and the tests, which take no corner, so the plan's floor stands in for the clkgen
+bench there. Its K2 sits on left2 and right2, as in the network's arrays.
 
 K6 and its wiring
 -----------------
 
 sc_ratio measures K6 from the AC charge into x2 in held p1 over that in held p2. It counts in K6
 every capacitance from vout's side in p1 (vout, left4, left6) to x2's side (x2, right56). rnm
-prints the same count from the reader's pairs as k6_held_ratio, 0.747058 at tt against
-0.747057 from sc_ratio, while the arrays alone give k6_ratio 0.736466 (rnm and sc_ratio, tt,
-extracted sc_network of commit 820bc19).
+prints the same count from the reader's pairs as k6_held_ratio. On sc_network alone it read
+0.747058 at tt against 0.747057 from sc_ratio (rnm and sc_ratio, tt, commit 820bc19). From the
+extracted core it reads 0.747295, the rest being wiring between the blocks, while the arrays
+alone give k6_ratio 0.736539 (rnm, tt, commit 7b8f670).
 
-The 22.6 fF of wiring between the two sides does not act as K6 in the switched circuit:
+The 22.6 fF of wiring between the two sides in sc_network (commit 820bc19) does not act as K6 in
+the switched circuit:
 
 =================== ========= ============================================================
 wire                fF        effect when switched
@@ -174,8 +202,8 @@ left4, right56      3.4       reset at both ends in p2, so it is K6
 The model counts each of them where it sits. Put into K6 instead, as sc_ratio counts them, they
 would lower the model's 500 kHz gain by 0.14 dB (table below).
 
-Gap to the transistors
-----------------------
+Gap to the transistors with the unswitched K2
+---------------------------------------------
 
 The earlier model differed from the transistors by 0.17 dB to 0.19 dB at 2 MHz. It counted the
 arrays with the wiring in parallel and the wiring from the virtual grounds to the quiet nets,
@@ -220,6 +248,73 @@ between K2 and K1 K5: 4.3 fF from left1 to right56 is a second sampled path from
 integrator 2, 4 % of K2. The replay used the OTA figures of the rnm bench at tt of commit
 820bc19. With the OTA loads of the earlier reader the gaps are 0.005 dB, 0.004 dB and 0.017 dB.
 
+Gap at 3 MHz
+------------
+
+At 3 MHz the response is a near cancellation between K2 and K1 K5, and vout is 47 dB below vin,
+so an effect of 0.1 % of K2's path moves the figure by tenths of a decibel. The gap at tt
+(0.45 dB, model bench) was traced with short runs that change one thing. Each transistor run
+edits a copy of the model bench's transistor deck at tt (commit 7b8f670) and runs it under
+signoff's ngspice start-up file. A run with the three tones at zero gives the record's own
+start-up residue, which is taken out of the matching run as a complex bin. Each model run
+replays the model bench's record with the run's parameters, changed as stated. None of the
+copies is kept.
+
+==================================================== ============ ==========
+transistor run, model at -46.743 dB                  3 MHz (dB)   moves (dB)
+==================================================== ============ ==========
+as in the model bench                                -47.195
+start-up residue taken out                           -47.115      +0.080
+3 MHz tone alone                                     -47.109      +0.006
+1 ohm source in place of 1 kohm                      -47.133      -0.018
+ADC removed                                          -47.076      +0.039
+OTA 2 a single pole of 74.97 dB and 44.95 MHz        -47.312      -0.145
+the same at 89.9 MHz                                 -47.913      -0.601
+about one more Ron in every switch                   -47.378      -0.263
+the same in the K5, K6 and right56 switches only     -47.335      -0.220
+the same in K2's three switches only                 -47.120      -0.005
+every switch four times as wide, residue left in     -49.111      -1.916
+==================================================== ============ ==========
+
+========================================================= ============ ==========
+model run, transistors at -47.195 dB                      3 MHz (dB)   moves (dB)
+========================================================= ============ ==========
+as in the model bench                                     -46.743
+vin kept in p2 (the copy of section Read edge)            -46.566      +0.176
+switches' junction and overlap capacitance added          -46.716      +0.027
+OTA 2's f_u without limit                                 -47.476      -0.733
+OTA 2's f_u doubled                                       -47.167      -0.424
+OTA 2's lag at 7.47 ns, the transistors' in held p1       -46.452      +0.291
+========================================================= ============ ==========
+
+The single-pole OTA 2 is a transconductor into a resistor and capacitor with a buffered,
+clamped output and the OTA's device input capacitance, and its row moves against a control run
+with the same bench-only inductors that give both integrators an operating point (-47.167 dB).
+Its 89.9 MHz row moves against the 44.95 MHz one. One more Ron is 200 ohm for each 4 um nfet
+finger and 1.5 kohm for each pfet finger, in series. The capacitance added to the model is
+what an AC run of the extracted switches alone, all open, finds from each net to the fixed
+nets: 4.3 fF on left2, 3.0 fF on right2, 6.0 fF on right14, 9.0 fF on right56, 3.0 fF on x1
+and 9.0 fF on x2. The lag of 7.47 ns is the group delay from vin to vout of the extracted
+circuit with the clock held in p1, against the model's 5.75 ns (1/(2 pi f_u beta)), and 8.42 ns
+from the source through its 1 kohm.
+
+Of the 0.45 dB, 0.08 dB is the short record's start-up residue, which the model does not have.
+The switches' on-resistance, which the model's instant charge balance leaves out, lowers the
+transistors' gain. Its share sits almost all in OTA 2's loop in p1, where right56 meets x2
+through a switch and K5 and K6 meet v1 and vout through theirs, and one more Ron there lowers
+the gain by 0.22 dB. Taken as linear, removing it would bring the transistors 0.22 dB nearer
+the model, which leaves 0.15 dB. Two further effects that the model leaves out work the other
+way: OTA 2's own response puts the transistors 0.15 dB above a single pole of the model's gain
+and f_u, and vin acting in p2 would lift the model by 0.18 dB. What remains untraced at tt is
+therefore between 0.15 dB and about 0.5 dB, depending on how far these single moves add. The
+source's 1 kohm, the ADC, the other two tones and the switches' device capacitance each move
+the figure by 0.04 dB or less, and the wider switches are no clean test, since clkgen then
+drives four times the gate load. The growth of the gap from ss_cold (0.25 dB) to ff_hot
+(0.91 dB) as OTA 2 gets slower is not traced. The transistors' 3 MHz figure is 1.4 times as
+sensitive to OTA 2's speed as the model's, even with a single-pole OTA, which points at the
+same loop of OTA 2 with its switches. Runs of the same decks without signoff's start-up file
+(without ngbehavior=hsa) read up to 0.4 dB apart at 3 MHz, so none of them is used.
+
 Benches
 -------
 
@@ -229,17 +324,25 @@ rnm makes the parameters, compiles the model into its own run folder and drives 
 filter bench's record (50 kHz, 500 kHz and 2 MHz at 50 mV, 160 read samples from 5 us). Its
 figures are read from the same read edges as the filter bench's, with the procs of
 tools/bench_figures.tcl and tools/waveform.tcl. gain_500k_db is judged by the
-specification's model gain row.
+specification's model gain row. Its cells are ota, sc_network, biquad_core, clkgen and the
+kit's buffer of the clock fixture. signoff's table calls its row "met on the schematic",
+because clkgen runs from its SPICE netlist. A run takes about 12 s of CPU time, 8 s of it in
+the clkgen bench.
 
 model makes the same parameters and model, then simulates the whole filter on transistors
-(corbi with tie cells in place of testctl, the extracted ota and sc_network, the fixture of
-the filter bench and its 1 kohm source) on a short record: 500 kHz, 2 MHz and 3 MHz at 50 mV,
-9.2 us, read over 32 samples from 5 us, so that the tones sit on bins 2, 8 and 12
-(model::tone_bins fails on a tone between bins). The model runs the same record. error_db is
-the gap between the two 500 kHz gains and is judged by the specification's model agreement
-row. error_2m_db and error_3m_db are the same gaps at 2 MHz and 3 MHz. speedup is the CPU time
-of the ngspice run over the model's CPU time on the same record. The model's time is averaged
-over 20 runs, because one takes about as long as the timer's 10 ms resolution.
+(corbi with tie cells in place of testctl, the extracted core, the fixture of the filter bench
+and its 1 kohm source) on a short record: 500 kHz, 2 MHz and 3 MHz at 50 mV, 9.2 us, read over
+32 samples from 5 us, so that the tones sit on bins 2, 8 and 12 (model::tone_bins fails on a
+tone between bins). The model runs the same record. error_db is the gap between the two 500 kHz
+gains and is judged by the specification's model agreement row. error_2m_db and error_3m_db
+are the same gaps at 2 MHz and 3 MHz. A run takes about 53 s of CPU time, 40 s of it in the
+transistor record.
+
+speedup is transistor_cpu_s over model_short_cpu_s. Both cover the same 9.2 us record from
+time zero and each includes its program's start: ngspice reading the netlist and finding the
+operating point, and vvp loading the model and reading its parameters. The model's time is
+averaged over 20 runs, because one takes about as long as the timer's 10 ms resolution. CPU
+times on a shared machine vary with its load, so the ratio is that of one run.
 
 model/biquad_split_tb.sv drives the model with the clock and vin in processes of their own
 and writes the table of model/biquad_tb.sv. ``+order=clock_first`` or ``+order=vin_first``
@@ -250,49 +353,43 @@ with the model's own testbench within 0.001 dB.
 Results
 -------
 
-Every figure comes from ``signoff sim signoff/corbi.toml BENCH --corner tt --samples 0 -j 1``
-with the extracted ota and sc_network. The transistors of these runs still have the
-unswitched K2 from vin to x2, so the model bench's gaps at 2 MHz and 3 MHz compare two
-different circuits and are not final. The model takes K2 on x2 and vin as the switched K2
-(Read edge). ss_cold and ff_hot were not run.
+Every figure comes from ``signoff sim signoff/corbi.toml BENCH --corner CORNER --samples 0 -j 1``
+of the rnm and model benches at commit 7b8f670, with the extracted core and ota and the
+schematic clkgen. The clkgen bench of these runs already printed window1_ns and window2_ns.
+The rnm figures of each corner are the same in both benches' runs.
 
-================================= ===========
-figure                            tt
-================================= ===========
-unit capacitor (fF)               53.05
-OTA input capacitance (fF)        167.9
-ca, cb (fF)                       1854, 2130
-k6 over cb, arrays                0.7365
-K6 as sc_ratio counts it          0.7471
-OTA DC gain (dB)                  75.0
-OTA 1 f_u, p2 and p1 (MHz)        49.7, 45.4
-OTA 2 f_u, p1 and p2 (MHz)        44.9, 48.0
-rnm gain_500k_db (model gain)     -2.988
-rnm atten_2m_db                   28.52
-model, 500 kHz, model (dB)        -2.990
-model, 500 kHz, transistors (dB)  -3.113
-error_db (model agreement)        0.123
-model, 2 MHz, model (dB)          -28.52
-model, 2 MHz, transistors (dB)    -25.17
-error_2m_db                       3.35
-model, 3 MHz, model (dB)          -45.69
-model, 3 MHz, transistors (dB)    -24.91
-error_3m_db                       20.78
-transistor CPU time (s)           250.5
-model CPU time (s)                0.073
-speedup                           3456
-================================= ===========
+================================= ============ ============ ============
+figure                            tt           ss_cold      ff_hot
+================================= ============ ============ ============
+window of p1, phase1_s (ns)       57.69        54.82        58.71
+window of p2, phase2_s (ns)       59.46        57.79        60.04
+unit capacitor (fF)               53.05        61.35        45.48
+OTA input capacitance (fF)        164.6        147.0        186.0
+ca, cb (fF)                       1855, 2129   2129, 2445   1605, 1842
+k6 over cb, arrays                0.7365       0.7366       0.7365
+K6 as sc_ratio counts it          0.7473       0.7459       0.7489
+OTA DC gain (dB)                  75.0         76.4         66.9
+OTA 1 f_u, p2 and p1 (MHz)        50.0, 45.6   72.3, 59.1   41.3, 38.3
+OTA 2 f_u, p1 and p2 (MHz)        44.9, 48.4   57.7, 67.1   37.8, 40.1
+rnm gain_500k_db (model gain)     -3.061       -3.050       -3.080
+rnm atten_2m_db                   28.73        28.67        28.82
+500 kHz, model (dB)               -3.064       -3.053       -3.088
+500 kHz, transistors (dB)         -3.079       -3.061       -3.091
+error_db (model agreement)        0.015        0.008        0.003
+2 MHz, model (dB)                 -28.73       -28.67       -28.83
+2 MHz, transistors (dB)           -28.80       -28.71       -28.92
+error_2m_db                       0.067        0.040        0.093
+3 MHz, model (dB)                 -46.74       -46.45       -47.19
+3 MHz, transistors (dB)           -47.20       -46.70       -48.10
+error_3m_db                       0.45         0.25         0.91
+transistor CPU time (s)           40.8         38.9         42.3
+model CPU time (s)                0.116        0.115        0.089
+speedup                           352          339          475
+================================= ============ ============ ============
 
-The rnm figures are from commit 820bc19. The model bench ran once, on the same code before it
-was committed, with a model that did not yet have right2. The committed model replays its
-model figures to within 1e-9 dB, and the transistor figures do not depend on the model. The
-model's 2 MHz and 3 MHz attenuations exceed the bilinear 28.17 dB and 43.98 dB of the unit
-counts by 0.35 dB and 1.7 dB. The extracted arrays alone, with an ideal OTA, give 28.26 dB and
-44.35 dB, since the 6.2 fF of wiring beside K2's two units counts as part of K2. Near the
-notch at 3 MHz single couplings move the attenuation by up to 1.3 dB (left1 to right56, with
-an ideal OTA), so the 3 MHz figure waits on the drawn network with the switched K2. The p1 loads are higher than the
-earlier reader's (2.38 pF against 2.16 pF on OTA 1, 2.52 pF against 2.19 pF on OTA 2), because
-the wiring of left5 and left6 now counts on the outputs.
+The window of p1 at ss_cold is 0.2 ns under the plan's 55 ns, and the model takes it as it is.
+The model reads more gain than the transistors at every tone and corner. The gap at 3 MHz,
+where vout is 47 dB below vin, grows as OTA 2 gets slower, from ss_cold to ff_hot.
 
 Records
 -------
@@ -302,8 +399,8 @@ records with its parameters: the frequency response from 10 kHz to 3.99 MHz in 1
 (build/model/response_CORNER.txt, lines of frequency in Hz and gain in dB), the image
 response to inputs at 8 MHz - f and 8 MHz + f read at f, and a 4096-sample spectrum. Each
 writes doc/tables/model_CORNER.rst, or the failure if a run fails. The tables for tt, ss_cold
-and ff_hot in doc/tables are this model's, with the switched K2, from the rnm runs of commit
-08ec965. With both input branches sampling vin, an input near 8 MHz reaches the read edge at
+and ff_hot in doc/tables are from the rnm runs of commit 9f59038, with the phase windows and the
+core's wiring. With both input branches sampling vin, an input near 8 MHz reaches the read edge at
 the gain of its alias, where the earlier unswitched K2 had given about 0.93 dB of loss.
 
 Planted fault
@@ -312,7 +409,8 @@ Planted fault
 tests/faults/k5_count_slip.patch types k5's unit count from n4 instead of n5 in the
 coefficient script, so k5 gets 9 units in place of 29. The ratio check ran on n5 before the
 slip, so the script still types out the netlist, the layout script draws the same 9 units and
-LVS passes. The rnm bench reads the short array from the extraction, and its 500 kHz gain falls
-to -14.48 dB (rnm, tt, patched copy of commit 820bc19) against -3.5 dB to -2.5 dB. One unit
+LVS passes. The fault's build redraws sc_network and the core, the rnm bench reads the short
+array from the core's extraction, and its 500 kHz gain falls to -14.57 dB (rnm, tt, patched
+copy of commit 9f59038) against -3.5 dB to -2.5 dB. One unit
 more or less in k6 moves the gain by only 0.3 dB to 0.5 dB, which the row cannot tell from the
 design. The patch still applies to the tree (``patch -p1 --dry-run``).

@@ -21,6 +21,7 @@ With K2 switched, vin reaches vout through K2 in p1 alone and integrator 2 holds
 the model keeps the pole of p1 (time constant about 5.7 ns at tt, 44.9 MHz in the integrating
 load with a feedback factor of 0.62) and has no vin path in p2. The rest of the 2 MHz gap was traced to the extracted
 couplings that the model left out, and counting them took the gap to 0.003 dB at 2 MHz on the
-earlier circuit (design note Real-number model, section Gap to the transistors). The 1 kohm
-source against the input's capacitance and the delay from the clk pin to p1e, each under a
-nanosecond, are still not in the model.
+earlier circuit (design note Real-number model, section Gap to the transistors with the
+unswitched K2). The 1 kohm source against the input's capacitance and the delay from the clk pin
+to p1e, each under a nanosecond, are still not in the model. A 1 ohm source moves the
+transistors' 3 MHz gain by 0.02 dB at tt (design note Real-number model, section Gap at 3 MHz).

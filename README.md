@@ -37,8 +37,9 @@ new gate eight cycles later. testctl also goes through the stock OpenROAD flow o
 (doc/testctl_flow.rst).
 
 A real-number SystemVerilog model (model/) evaluates the charge balance of each integrator once
-a phase, with the capacitors of the extracted arrays, each OTA's DC gain and its settling in
-each phase's load, all taken from block runs at the same corner. The corbi-level model adds
+a phase, with the capacitance between its nets from the extracted core, each OTA's DC gain and
+its settling in each phase's load over the windows that the clkgen bench measures, all taken
+from runs at the same corner. The corbi-level model adds
 testctl's RTL and the test path, has corbi's pins, and carries the self-checking logic bench
 and the long records (doc/model.rst, doc/logic_model.rst).
 
@@ -164,7 +165,15 @@ vout is read at the end of p2 with K2 switched, so integrator 2 holds through p2
 edge sees the bilinear response (doc/read_edge.rst, doc/read_edge_stopband.rst). The model
 differs from the transistors by 0.002 dB to 0.015 dB at 500 kHz, 0.04 dB to 0.10 dB at 2 MHz
 and 0.26 dB to 0.92 dB at 3 MHz, where vout is 47 dB down (model bench, each corner, same run,
-doc/model.rst). Its transistor run of 9.2 us took 28 s to 38 s of CPU time. The noise figure is
+doc/model.rst). Its transistor run of 9.2 us took 28 s to 38 s of CPU time. Since then the
+model takes its phase windows from the clkgen bench and its wiring from the extracted core. The
+model bench at commit 7b8f670 reads gaps of 0.003 dB to 0.015 dB at 500 kHz, 0.040 dB to
+0.093 dB at 2 MHz and 0.25 dB to 0.91 dB at 3 MHz (tt, ss_cold and ff_hot, one signoff sim
+each). On the same 9.2 us record the transistors took 38.9 s to 42.3 s of CPU time and the
+model 0.089 s to 0.116 s, 339 to 475 times less (speedup, same runs). Of the 0.45 dB at tt at
+3 MHz, 0.08 dB is the short record's start-up residue and about 0.22 dB the switches'
+on-resistance in OTA 2's loop, which the model leaves out. The rest, and the growth of the gap
+as OTA 2 gets slower, are not traced (doc/model.rst, section Gap at 3 MHz). The noise figure is
 an estimate that adds the kT/C of each switched group and each OTA's noise in each phase,
 carried to the read edge; OTA 2's own noise in its hold phase is the largest term, so the
 stretch row is missed and stays on the open list (doc/noise.rst). The two settling rows were
