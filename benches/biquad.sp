@@ -33,11 +33,14 @@ cmux_v1 v1 0 30f
 cmux_vout vout 0 30f
 
 .control
-save v(vdd) v(clk) v(vout) v(tone4) v(v1) v(p1) v(p1b) v(p1e) v(p2) v(p2b) v(p2e) i(vdd_clk)
+save v(vdd) v(clk) v(vout) v(tone4) v(v1) v(p1) v(p1b) v(p1e) v(p2e) i(vdd_clk)
 tran 0.5n 25.2u 0 2n
-let half = v(vdd)[0] / 2
+let level = v(vdd)[0]
+let half = level / 2
+let high = 0.9 * level
+let low = 0.1 * level
 
-* edges after 5 us, clk falling then rising
+* edges after 5 us, clk falling then rising, timed on the phases that close switches
 meas tran clk_fall when v(clk)=$&half fall=1 td=5u
 meas tran clk_rise when v(clk)=$&half rise=1 td=$&clk_fall
 
@@ -48,27 +51,28 @@ meas tran p1e_off when v(p1e)=$&half fall=1 td=$&after_fall
 meas tran p1_off when v(p1)=$&half fall=1 td=$&after_fall
 meas tran p1b_off when v(p1b)=$&half rise=1 td=$&after_fall
 meas tran p2e_on when v(p2e)=$&half rise=1 td=$&after_fall
-meas tran p2_on when v(p2)=$&half rise=1 td=$&after_fall
-meas tran p2b_on when v(p2b)=$&half fall=1 td=$&after_fall
 meas tran p2e_off when v(p2e)=$&half fall=1 td=$&after_rise
-meas tran p2_off when v(p2)=$&half fall=1 td=$&after_rise
-meas tran p2b_off when v(p2b)=$&half rise=1 td=$&after_rise
 meas tran p1e_on when v(p1e)=$&half rise=1 td=$&after_rise
 meas tran p1_on when v(p1)=$&half rise=1 td=$&after_rise
 meas tran p1b_on when v(p1b)=$&half fall=1 td=$&after_rise
-meas tran p1e_next when v(p1e)=$&half fall=1 td=$&p1e_on
-meas tran p1_next when v(p1)=$&half fall=1 td=$&p1_on
+
+* windows with every switch of a phase closed
+meas tran p2e_closed when v(p2e)=$&high rise=1 td=$&after_fall
+meas tran p2e_leave when v(p2e)=$&high fall=1 td=$&after_rise
+meas tran p1e_closed when v(p1e)=$&high rise=1 td=$&after_rise
+meas tran p1_closed when v(p1)=$&high rise=1 td=$&after_rise
+meas tran p1b_closed when v(p1b)=$&low fall=1 td=$&after_rise
+meas tran p1e_leave when v(p1e)=$&high fall=1 td=$&p1e_closed
+meas tran p1_leave when v(p1)=$&high fall=1 td=$&p1_closed
+meas tran p1b_leave when v(p1b)=$&low rise=1 td=$&p1b_closed
 
 * clock figures, worst of the two transitions
-let gap12 = min(min(p2e_on, p2_on), p2b_on) - max(max(p1e_off, p1_off), p1b_off)
-let gap21 = min(min(p1e_on, p1_on), p1b_on) - max(max(p2e_off, p2_off), p2b_off)
-let lead1 = min(p1_off, p1b_off) - p1e_off
-let lead2 = min(p2_off, p2b_off) - p2e_off
-let width1 = min(p1e_next - p1e_on, p1_next - p1_on)
-let width2 = min(p2e_off - p2e_on, p2_off - p2_on)
+let gap12 = p2e_on - max(max(p1e_off, p1_off), p1b_off)
+let gap21 = min(min(p1e_on, p1_on), p1b_on) - p2e_off
 let nonoverlap_ns = min(gap12, gap21) / 1n
-let early_lead_ns = min(lead1, lead2) / 1n
-let phase_width_ns = min(width1, width2) / 1n
+let early_lead_ns = (min(p1_off, p1b_off) - p1e_off) / 1n
+let window1_ns = (min(min(p1e_leave, p1_leave), p1b_leave) - max(max(p1e_closed, p1_closed), p1b_closed)) / 1n
+let window2_ns = (p2e_leave - p2e_closed) / 1n
 meas tran clk_supply avg i(vdd_clk) from=5u to=7u
 let clkgen_ua = -clk_supply / 1u
 
@@ -77,7 +81,8 @@ wrdata filter.txt v(clk) v(vout) v(tone4)
 
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "early_lead_ns = $&early_lead_ns"
-echo "phase_width_ns = $&phase_width_ns"
+echo "window1_ns = $&window1_ns"
+echo "window2_ns = $&window2_ns"
 echo "clkgen_ua = $&clkgen_ua"
 .endc
 .end
