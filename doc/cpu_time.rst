@@ -11,8 +11,8 @@ setting was changed to save time.
 Where the time went
 -------------------
 
-A 3 us copy of the filter bench at tt, with the extracted core, one thread, ngspice's rusage
-(design note Clock generator). All rows ran on the same machine on the same day:
+A 3 us copy of the filter bench at tt, with the extracted core, one thread, ngspice's rusage.
+All rows ran on the same machine on the same day:
 
 ================================================ ======== ========== ========
 circuit                                          accepted iterations analysis
@@ -24,12 +24,17 @@ transistor clkgen as committed                   5,805    n/a        11.8
 ================================================ ======== ========== ========
 
 The kit's standard cells in clkgen and in the bench's ADC timing took most of each time point
-and most of the rejected steps. clkgen is now 40 transistors and five gate capacitors of the
+and most of the rejected steps. clkgen became 40 transistors and five gate capacitors of the
 kit, and the ADC's switches take their gates from sources locked to the clock, since the ADC is
 outside the IP. The OTA's units are then drawn as one finger each, with the dummies as bare gate
 poly tied to their rings, so the extracted OTA holds the schematic's 37 transistors where it
 held 100 (26 of them shorted dummies); side by side on the older clock generator this took 14 %
 to 16 % off a 3 us run, and tying the dummy gates about 5 % more (design note OTA layout).
+
+The clock generator that is safe for short clk pulses has 39 transistors and five gate
+capacitors. Side by side with the previous one, the same 3 us run took 5,434 accepted points and
+12.5 s against 5,676 points and 13.2 s (design note Clock generator). Its pulse bench,
+clkgen_pulse, takes 8 s to 9 s of CPU a corner.
 
 Two windows were shortened to what their figures need: supply averages eight clock periods from
 1.5 us (2.5 us in all, testctl's gates kept, design review R20), and powerup ends at 2.7 us,

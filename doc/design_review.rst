@@ -230,7 +230,7 @@ Findings
      - high
      - The ADC starts to track twelve kit delay cells after clk falls, 1.9 ns or more after p1
        opens at every corner. With the transistor clkgen a source locked to the clock starts
-       it 2.0 ns or more after p1 opens (clkgen bench, every corner and temperature).
+       it 1.1 ns or more after p1 opens (clkgen bench, every corner and temperature).
      - The trial rerun at tt; filter and thd at every corner.
      - Rerun: +1.90 dB at 50 kHz and -5.52 dB at 500 kHz (filter, tt, copy of commit
        9750213). Fixed: -0.007 dB to -0.006 dB at 50 kHz and -3.10 dB to -3.09 dB at
@@ -304,7 +304,7 @@ Findings
        .ci/run runs the configurations one at a time and prints its CPU time.
      - doc/cpu_time.rst; .ci/run under taskset on two cores.
      - A 3 us filter run at tt: 11.8 s of analysis time against 75.0 s on the same day
-       (doc/clkgen.rst). The .ci/run of commit 08ec965 under taskset on two cores took 1511 s
+       (design note CPU time). The .ci/run of commit 08ec965 under taskset on two cores took 1511 s
        of wall time and 2797 s of CPU time, every configuration SIGNOFF PASS; its longest run
        was testctl_alone at ff_hot, 240 s (doc/cpu_time.rst).
    * - R24
@@ -413,5 +413,5 @@ Findings
        run was set; supply and powerup got their own windows.
      - doc/cpu_time.rst.
      - 17.5 s of analysis time for the first transistor clkgen and 11.8 s as committed,
-       against 75.0 s for the kit cells on the same day (doc/clkgen.rst). Every whole-circuit
+       against 75.0 s for the kit cells on the same day (design note CPU time). Every whole-circuit
        run of the release .ci/run took 45 s to 169 s; the mode rows are not counted yet.

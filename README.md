@@ -19,16 +19,18 @@ the second, which together place the double zero at half the clock rate.
 The first integrator (v1) integrates in p2 and the second (vout) in p1, so p2 is the second
 integrator's hold phase. The read edge is the rising edge of clk at the corbi pin, taken where
 clk starts to rise (10 % of its level), at the end of p2. The ADC that follows tracks vout in p2
-and samples it there, and clkgen delays p2e by about 2.8 ns and p2 by about 3.8 ns behind that
-edge (tt), so no switch of the filter moves before the sample. The ADC must not start to track
-until p1 and p1e have opened (about 3.5 ns after clk falls at tt, 5.5 ns at ss_cold), so the
-charge of its sampling capacitor lands on vout while no filter capacitor samples it. Both
-plates of K2 float through p2, so integrator 2 holds its output and the read edge sees the
-bilinear response (28.17 dB at 2 MHz and 44.0 dB at 3 MHz from the coefficients,
-doc/read_edge.rst). Switches on vcm and the virtual grounds are NMOS and open on the early
-phases; switches on signal nodes are lvt transmission gates and open on the late phases.
-clkgen is a cross-coupled NOR pair on the kit's transistors, whose early lead and non-overlap
-come from minimum nfets discharging nfet gate capacitors (design note Clock generator).
+and samples it there, and clkgen delays p2e by about 2.9 ns behind that edge (tt), so no switch
+of the filter moves before the sample. The ADC must not start to track until p1 and p1e have
+opened (about 4.0 ns after clk falls at tt, 6.4 ns at ss_cold), so the charge of its sampling
+capacitor lands on vout while no filter capacitor samples it. Both plates of K2 float through
+p2, so integrator 2 holds its output and the read edge sees the bilinear response (28.17 dB at
+2 MHz and 44.0 dB at 3 MHz from the coefficients, doc/read_edge.rst). Switches on vcm and the
+virtual grounds are NMOS and open on the early phases; switches on signal nodes are lvt
+transmission gates and open on the late phases. clkgen is a cross-coupled NOR pair on the
+kit's transistors, whose early lead and non-overlap come from minimum nfets discharging nfet
+gate capacitors. Each phase's hold arms as soon as the phase starts, so no clk pulse closes both
+phases together, and a pulse of 8.2 ns or more gives a whole phase (design note Clock
+generator).
 
 A cascoded NMOS mirror takes the 10 uA reference and gives each OTA and the test buffer its
 own 10 uA. The test controller (SystemVerilog, synthesised to sky130_fd_sc_hd) synchronises
@@ -66,7 +68,7 @@ and the long records (doc/model.rst, doc/logic_model.rst).
 | vout | output | filter output, read as clk starts to rise (end of p2); loaded by the ADC's 1 pF sampling capacitor, which tracks from about 7.5 ns after clk falls until clk rises |
 | vcm | input | signal ground, 0.6 V through 100 ohm |
 | iref | input | reference current, 10 uA into the pin |
-| clk | input | 8 MHz clock, 50 % duty |
+| clk | input | 8 MHz clock, 50 % duty; stopped and started through a glitch-free gate, with no pulse under 8.2 ns |
 | rst_n | input | asynchronous reset of the test controller, active low |
 | tm0, tm1 | input | test-mode pins, asynchronous |
 | pad | output | tester pad, 20 pF; high impedance in normal mode |
@@ -104,7 +106,7 @@ Notes: doc/ota_layout.rst, doc/sc_network_layout.rst and doc/biquad_layout.rst.
 | capacitors | 148 units of 5 um x 5 um cap_mim_m3_1 (ca 33, cb 38, k1 9, k2 2, k4 9, k5 29, k6 28) |
 | OTA | two-stage Miller, lvt PMOS pair, about 205 uA, Cc 0.92 pF, Rz 2.6 kohm |
 | read edge | where clk starts to rise, end of p2; integrator 2 holds through p2 |
-| clock generator | 40 transistors and five gate capacitors, non-overlap 1.16 ns (ff, -40 C) to 2.94 ns (ss_cold, -40 C) |
+| clock generator | 39 transistors and five gate capacitors, non-overlap 1.22 ns (ff, -40 C) to 2.86 ns (ss_cold, -40 C) on p1, p1b, p1e and p2e (clkgen bench) |
 | test pad | 20 pF, 2 V/us buffer, high impedance in normal mode |
 
 ## Results
