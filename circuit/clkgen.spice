@@ -2,8 +2,8 @@
 
 * clock input
 * On either clk edge the phase that ends is stopped well before the other may start, however
-* short the pulse. stop2 rises as soon as stop2_bar starts to fall and falls only once it is
-* nearly up, and nor1 lets phase 1 start only once stop1 is well below half the supply.
+* short the pulse. stop2 rises as soon as stop2_bar starts to fall and falls only once
+* stop2_bar is nearly up, and nor1 lets phase 1 start only once stop1 is below 40 % of vdd.
 * The gate loads set the read delay, which keeps p2e closed until the adc on vout has sampled
 * and v1 has recovered from that edge.
 xstop1_n stop1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
