@@ -22,18 +22,18 @@ vtone4 tone4 tone3 sin(0 {amplitude} 3meg)
 rin tone4 vin 1k
 
 * clock and phases, each through a kit buffer
-* The sources follow clkgen's 50 % points at tt (clkgen bench), each 0.2 ns ahead for its buffer,
-* with 0.5 ns edges:
-*   ns after clk    p1e   p1    p1b   p2e   p2    p2b
-*   falling         2.02  3.03  3.29  5.10  5.63  6.08
-*   rising          5.92  6.44  6.65  2.72  3.69  4.13
+* The sources follow clkgen's 50 % points at tt and 27 C (clkgen bench), each 0.2 ns ahead for
+* its buffer, with 0.5 ns edges. p2 and p2b close no switch, and clkgen holds them at vss and vdd.
+*   ns after clk    p1e   p1    p1b   p2e
+*   falling         2.78  3.77  3.84  5.54
+*   rising          4.75  5.27  5.40  3.00
 xclock clk vdd 0 clk_drive
-vp1e p1e_raw 0 pulse(0 {vdd} 6.14n 0.5n 0.5n 58.26n 125n)
-vp1 p1_raw 0 pulse(0 {vdd} 6.66n 0.5n 0.5n 58.75n 125n)
-vp1b p1b_raw 0 pulse({vdd} 0 6.87n 0.5n 0.5n 58.80n 125n)
-vp2e p2e_raw 0 pulse(0 {vdd} 67.99n 0.5n 0.5n 59.45n 125n)
-vp2 p2_raw 0 pulse(0 {vdd} 68.51n 0.5n 0.5n 59.90n 125n)
-vp2b p2b_raw 0 pulse({vdd} 0 68.96n 0.5n 0.5n 59.89n 125n)
+vp1e p1e_raw 0 pulse(0 {vdd} 4.97n 0.5n 0.5n 60.19n 125n)
+vp1 p1_raw 0 pulse(0 {vdd} 5.49n 0.5n 0.5n 60.66n 125n)
+vp1b p1b_raw 0 pulse({vdd} 0 5.62n 0.5n 0.5n 60.60n 125n)
+vp2e p2e_raw 0 pulse(0 {vdd} 68.42n 0.5n 0.5n 59.30n 125n)
+vp2 p2_raw 0 0
+vp2b p2b_raw 0 {vdd}
 xbuf_p1e p1e_raw 0 0 vdd vdd p1e sky130_fd_sc_hd__buf_4
 xbuf_p1 p1_raw 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_4
 xbuf_p1b p1b_raw 0 0 vdd vdd p1b sky130_fd_sc_hd__buf_4

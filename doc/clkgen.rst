@@ -95,7 +95,8 @@ nfet spreads less over the corners than two in series (2.3 times from ff to ss a
 times), so each hold has one, and its arming pfet is made wide instead. With a 2 um arming pfet
 on hold2, a high clk pulse of 4.15 ns at ss, 1.62 V, 27 C left phase 1 and p2e at 3 % of vdd
 together (design note Failures of the transistor clkgen). The stop gates set the read
-delay, which settle_v1 and THD need well above the 0.7 ns of the row (see Read delay below).
+delay, which the recovery of v1 and THD need well above the 0.7 ns of the row (see Read delay
+below).
 
 The drivers are sized for their loads. Each load is the charge drawn by a 2 ns ramp on the net
 of the extracted sc_network at tt and 27 C, with the other phases held, plus the estimated wire
@@ -228,8 +229,10 @@ Read delay
 ----------
 
 The read delay is longer than the row needs for two reasons. v1 dips by about 0.35 mV at the
-read edge and takes about 3 ns to recover (filter, tt), so the settle_v1 window before p2e opens
-still holds part of that dip when p2e opens soon after. THD at ff_hot also reads better with a
+read edge and takes about 3 ns to recover (filter, tt), and p2e should open only once it has.
+The drift figure that settle_v1 read at the time, over the last 5 ns before p2e opened, held
+part of that dip when p2e opened soon after. The row now reads the settling error ahead of the
+read edge, which the dip does not reach (design note Settling figures). THD at ff_hot also reads better with a
 longer read delay, though by no more than its spread between runs. The figures below are from
 thd at ff_hot. The previous clkgen with its input gate, the 5x10 and the committed 5x13 stop
 gates are runs of ``signoff sim signoff/corbi.toml thd --corner ff_hot --samples 0``, and the
@@ -252,9 +255,9 @@ this clkgen, 5x13 stop gates (committed)  2.09    -73.4     -
 this clkgen, 5x14 stop gates              2.29    -72.1     -73.1
 ========================================= ======= ========= ===========
 
-Without stop gates the read delay is 0.21 ns at ff and -40 C, which misses the row. The 5x10
-gates missed settle_v1 at tt (0.321 mV) and at ss_cold (0.307 mV), and the committed 5x13 gates
-meet it (see Whole filter).
+Without stop gates the read delay is 0.21 ns at ff and -40 C, which misses the row. With the
+5x10 gates the drift figure of the time read 0.321 mV at tt and 0.307 mV at ss_cold, and with
+the committed 5x13 gates 0.192 mV and 0.272 mV (see Whole filter).
 
 Whole filter
 ------------
@@ -271,12 +274,16 @@ gain at 500 kHz        -3.071 dB  -3.051 dB  -3.063 dB    -3.5 dB to -2.5 dB
 attenuation at 2 MHz   28.79 dB   28.71 dB   28.79 dB     at least 27 dB
 attenuation at 3 MHz   47.23 dB   46.63 dB   47.16 dB     at least 38 dB
 drift at the read edge 0.001 mV   0.004 mV   0.001 mV     at most 0.6 mV
-v1 drift               0.192 mV   0.272 mV   0.232 mV     at most 0.3 mV
-vout drift             0.235 mV   0.249 mV   0.261 mV     at most 0.3 mV
+v1 drift, earlier      0.192 mV   0.272 mV   0.232 mV     at most 0.3 mV
+vout drift, earlier    0.235 mV   0.249 mV   0.261 mV     at most 0.3 mV
 vdd minus iref         0.893 V    0.660 V    -            at least 0.3 V
 ====================== ========== ========== ============ ==================
 
-thd at ff_hot reads -73.4 dBc.
+thd at ff_hot reads -73.4 dBc. The two drift rows are the figures that settle_v1 and
+settle_vout read before they were redone. With the settling figures of design note Settling
+figures, the filter with this clkgen reads 0.0088 mV and 0.0152 mV at tt and 0.0585 mV and
+0.0187 mV at ss_cold (filter, extracted core, one run each after the clock generator, the
+settling figures and power-down were merged).
 
 Simulation cost
 ---------------

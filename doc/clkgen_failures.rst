@@ -125,3 +125,9 @@ settle_v1 ends where p2e starts to open, so with the shorter delay it ended insi
 
 Fix. The stop gates are 5 um x 13 um, which puts p2e 2.90 ns after the read edge at tt and 4.72
 ns at ss, 1.62 V, -40 C. settle_v1 reads 0.192 mV at tt and 0.272 mV at ss_cold.
+
+These are the drift figures that settle_v1 read at the time. The row now reads the settling
+error left where the clk source starts to rise, ahead of the read edge and of its dip (design
+note Settling figures), so the dip no longer enters it. The longer delay stays, because p2e
+should open only once v1 has recovered, and THD at ff_hot reads best near it (design note Clock
+generator, Read delay).
