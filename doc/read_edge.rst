@@ -9,7 +9,9 @@ the ADC's sampling kick.
 
 Integrator 2 integrates in p1 and holds its output through p2. Nothing reaches x2 in p2, so the
 read at the end of p2 takes the value that integrator 2 reached at the end of p1, and the read
-edge sees the bilinear response with its double zero at half the clock rate.
+edge sees the bilinear response, with its zeros at 3.73 MHz for the quantised unit counts
+(K1 K5 / K2 = 3.954 against 4 for the ideal coefficients, which would put a double zero at half
+the clock rate).
 
 K2 in p1 alone
 --------------

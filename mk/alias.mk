@@ -25,15 +25,15 @@ alias: logic layout $(foreach corner,$(ALIAS_CORNERS),$(ALIAS_DIR)/$(corner).txt
 	  echo "(signoff sim --samples 0, extracted core). Each tone above half the clock rate is read at"; \
 	  echo "the bin it lands on, in dB relative to the 50 kHz gain."; \
 	  echo; \
-	  echo "========= ================== ================== ================ ================"; \
-	  echo "corner    8.2 MHz at 200 kHz 7.5 MHz at 500 kHz 6 MHz at 2 MHz   11 MHz at 3 MHz"; \
-	  echo "========= ================== ================== ================ ================"; \
+	  echo "========= ================== ================== ================== =================="; \
+	  echo "corner    8.2 MHz at 200 kHz 7.5 MHz at 500 kHz 6 MHz at 2 MHz     11 MHz at 3 MHz"; \
+	  echo "========= ================== ================== ================== =================="; \
 	  for corner in $(ALIAS_CORNERS); do \
 	    sed -n 's/^alias [a-z_]*: //p' $(ALIAS_DIR)/$$corner.txt | tr ',' '\n' | sed 's/^ *//' \
 	      | awk -F= -v corner="$$corner" -v order="$(ALIAS_FIGURES)" \
 	        'BEGIN { n = split(order, keys, " ") } { value[$$1] = $$2 } \
-	         END { line = sprintf("%-9s", corner); for (i = 1; i <= n; i++) line = line sprintf(" %-18s", sprintf("%.2f", value[keys[i]])); print line }'; \
+	         END { line = sprintf("%-9s", corner); for (i = 1; i <= n; i++) line = line sprintf(" %-18s", sprintf("%.2f", value[keys[i]])); sub(/ +$$/, "", line); print line }'; \
 	  done; \
-	  echo "========= ================== ================== ================ ================"; \
+	  echo "========= ================== ================== ================== =================="; \
 	} > doc/tables/alias.rst
 	cat doc/tables/alias.rst

@@ -14,7 +14,10 @@ Capacitors are arrays of one 5 um x 5 um cap_mim_m3_1 unit (148 units in all), a
 coefficients are the bilinear map of the analog Butterworth prototype, so the numerator is
 (1 + z^-1)^2 and the DC gain is exactly 1 (inverting about vcm). One switched input branch
 feeds the first integrator, and a second (K2) passes the change of vin since the last p1 into
-the second, which together place the double zero at half the clock rate.
+the second, which together place the zeros near half the clock rate: at 3.73 MHz, since the
+unit counts give K1 K5 / K2 = 3.954 where the ideal coefficients give 4. A tone near the clock
+rate aliases into the band at the gain of its alias (7.5 MHz lands at 500 kHz at -3.1 dB), so
+the stage ahead must reject 5 MHz to 11 MHz (datasheet, Aliasing).
 
 The first integrator (v1) integrates in p2 and the second (vout) in p1, so p2 is the second
 integrator's hold phase. The read edge is the rising edge of clk at the corbi pin, taken where
