@@ -396,7 +396,8 @@ Findings
        between them pulled to vss, ib1 and ib2 pulled to vdd in the bias block (design note
        Power-down).
      - powerdown prints each sink's current beside the total; powerdown_current,
-       powerdown_current_hot; fault ota1_pullup_missing.
+       powerdown_current_hot, powerdown_gates; fault ota1_pullup_missing, caught by
+       powerdown_gates.
      - Each sink below 1 nA at every corner; 0.012 uA at tt, 0.0008 uA at ss_cold and
        4.08 uA at ff_hot in all (powerdown, extracted core).
    * - R34
@@ -438,3 +439,89 @@ Findings
      - 0.0081 mV, 0.0565 mV and 0.0019 mV at tt, ss_cold and ff_hot (filter, extracted core,
        commit 27b229c). With the step halved, ss_cold reads 0.0619 mV on v1 and 0.0270 mV on
        vout.
+   * - R38
+     - The ring-tie check of the layout script built its ties from the ring edges that placed
+       the vias and marked both bars linked, so it could not fail on a drawn fault, and LVS
+       merges taps through the substrate.
+     - high
+     - ``make ring-ties`` traces the written GDS of ota and sc_network through li, the metals
+       and their contacts, with wells and substrate left out: each p tap ring must land on vss
+       and each n tap ring on vdd, or on the tail for the OTA's input pair. .ci/run runs it
+       after the layout. The old check is gone.
+     - make ring-ties; tests/test_ring_ties.tcl; fault ring_via of sc_network.toml, which drops
+       the via stacks of the last NMOS ring group.
+     - 3 rings of ota and 4 of sc_network, none untied. With ring_via the trace finds the ring
+       at 51.12 um to 54.45 um on an unnamed net (signoff run of sc_network.toml, faults).
+       signoff takes a command bench's figures only from a command that reads the netlist, so
+       the trace is an own check on the open list with a reason that starts with "tool:".
+   * - R39
+     - A clk high pulse of 8.4 ns after 150 ns low put p2e and p1 at full rail together for
+       1.3 ns at ss_cold, because the holds re-armed through minimum pfets.
+     - medium
+     - Each hold is armed by a wide pfet from its own phase's early path and released by one
+       minimum nfet, and clk reaches the NOR pair through two inverters whose ordering stops
+       the ending phase first on either edge. The datasheet states an 8.2 ns shortest pulse
+       and asks for a glitch-free clock gate.
+     - clkgen_pulse, row clock_pulse_overlap (at most 10 % of vdd), high and low pulses of 3 ns
+       to 12 ns at every corner.
+     - 0.39 %, 0.31 % and 0.35 % at tt, ss_cold and ff_hot, against 98 % to 99 % for the
+       previous clkgen on the same bench; 0.54 % at most in a copy with 0.1 ns steps at nine
+       corner and temperature points (design note Clock generator).
+   * - R40
+     - The gap from phase 2 to phase 1 was timed on p2 and p2b, which close no switch; the real
+       gap from p2e to p1e at ss_cold was 5.3 ns against the 4 ns budget.
+     - high
+     - Every gap, lead and window is timed on p1, p1b, p1e and p2e; hold1 comes from phase 2's
+       early path; p2 and p2b are held at vss and vdd. The bench prints window1_ns and
+       window2_ns.
+     - clock_nonoverlap, clock_nonoverlap_max, clock_early_lead, clock_read_delay at -40 C,
+       27 C and 125 C at every corner.
+     - Non-overlap 1.219 ns (ff, -40 C) to 2.856 ns (ss_cold, -40 C); windows 57.68 ns to
+       60.71 ns (clkgen, schematic clkgen on the extracted sc_network).
+   * - R41
+     - At 16 MHz the delays would leave phase 1 about 23.8 ns with every switch closed at
+       ss_cold, and the rising edge reached p2e 0.96 ns later than the falling edge reached p1e.
+     - high
+     - hold1 from the early path and p1b beside p1 shorten the delays; the input skew falls to
+       0.34 ns to 0.56 ns at ss_cold and 0.22 ns at tt. The long read delay is kept, so the
+       skew is not zero.
+     - clkgen at every corner; the 2 Mb/s settling rows when that mode is built.
+     - The shorter window at ss_cold scales to about 26.4 ns at 16 MHz, against 23.6 ns before.
+       The 2 Mb/s mode is not built yet.
+   * - R42
+     - clkgen was sized and documented before K2 was switched, and its 55 um^2 input gate was
+       justified by a coupling that no longer exists.
+     - medium
+     - Sizes, comments and the design note redone on the circuit as it now is; thd at ff_hot
+       rerun with input gates of no size to 5 um x 14 um, and two 5 um x 13 um gates kept.
+     - clkgen rows; thd at ff_hot.
+     - -73.4 dBc at ff_hot with the gates kept, -71.6 dBc without them, where the read delay of
+       0.21 ns at ff and -40 C misses its row (design note Clock generator, Read delay).
+   * - R43
+     - K2's injection was measured over a whole period, which cannot see charge that enters x2
+       in p2 and returns in p1, and THD at ss_cold is not broken down.
+     - low
+     - open: x2's charge in p2 alone at every corner, and HD2 and HD3 apart.
+     - open
+     - open
+   * - R44
+     - The model took a 55 ns phase where the clkgen bench gives 56.3 ns to 60.1 ns, and its
+       wiring from estimates; the 0.26 dB to 0.92 dB gap at 3 MHz was untraced.
+     - medium
+     - rnm runs the clkgen bench at the corner and takes window1_ns and window2_ns as the
+       phase times, and reads the capacitance between its nets from the extracted core; only
+       corbi's two wires outside the core stay estimated.
+     - model_gain, model_agreement; error_2m_db and error_3m_db of the model bench.
+     - 500 kHz gaps of 0.015 dB, 0.008 dB and 0.003 dB and 3 MHz gaps of 0.45 dB, 0.25 dB and
+       0.91 dB at tt, ss_cold and ff_hot. At tt, 0.08 dB of the 3 MHz gap is the short
+       record's start-up and about 0.22 dB the switches' resistance in OTA 2's p1 loop; the
+       rest is not traced (design note Real-number model).
+   * - R45
+     - The datasheet asked for an anti-alias filter without a rejection, and called the zeros
+       a double zero at half the clock rate.
+     - medium
+     - The datasheet gives the alias response, the rejection the stage ahead must give from
+       5 MHz to 11 MHz, and the zeros at 3.73 MHz from K1 K5 / K2 = 3.954.
+     - make alias (four tones above half the clock rate, read at the bins they land on).
+     - 7.5 MHz lands at 500 kHz at -3.09 dB to -3.14 dB and 11 MHz at 3 MHz at -45.03 dB to
+       -45.17 dB (alias, extracted core, commit 7939a9f; doc/tables/alias.rst).
