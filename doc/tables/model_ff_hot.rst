@@ -2,7 +2,7 @@ Model records at ff_hot
 =======================
 
 Made by tools/model_records.tcl, which ``make model-records CORNER=ff_hot`` calls, on
-the real-number model with the parameters of the rnm bench at ff_hot (signoff sim --samples 0, extracted core and ota, windows from the clkgen bench, commit 9f59038).
+the real-number model with the parameters of the rnm bench at ff_hot (signoff sim --samples 0, extracted core and ota, windows from the clkgen bench, commit 6c78c38).
 Gains are of vout read at the read edge over vin.
 
 Frequency response
@@ -44,7 +44,7 @@ f (kHz)    8 MHz - f (dB)  8 MHz + f (dB)  f (dB)
 80                   0.010           0.031     -0.008
 120                 -0.003           0.029     -0.015
 190                 -0.077          -0.026     -0.080
-280                 -0.394          -0.318     -0.386
+280                 -0.395          -0.318     -0.386
 430                 -1.939          -1.821     -1.912
 660                 -6.412          -6.227     -6.357
 1000               -13.363         -13.065    -13.265
@@ -61,6 +61,6 @@ build/model/spectrum_bins_ff_hot.txt.
 figure                                   dBc
 ======================================== =========
 2 MHz tone                                  -38.36
-largest other bin (119.1 kHz)              -165.74
+largest other bin (119.1 kHz)              -165.75
 ======================================== =========
 

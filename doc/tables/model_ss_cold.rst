@@ -2,7 +2,7 @@ Model records at ss_cold
 ========================
 
 Made by tools/model_records.tcl, which ``make model-records CORNER=ss_cold`` calls, on
-the real-number model with the parameters of the rnm bench at ss_cold (signoff sim --samples 0, extracted core and ota, windows from the clkgen bench, commit 9f59038).
+the real-number model with the parameters of the rnm bench at ss_cold (signoff sim --samples 0, extracted core and ota, windows from the clkgen bench, commit 6c78c38).
 Gains are of vout read at the read edge over vin.
 
 Frequency response

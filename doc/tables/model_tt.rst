@@ -2,7 +2,7 @@ Model records at tt
 ===================
 
 Made by tools/model_records.tcl, which ``make model-records CORNER=tt`` calls, on
-the real-number model with the parameters of the rnm bench at tt (signoff sim --samples 0, extracted core and ota, windows from the clkgen bench, commit 9f59038).
+the real-number model with the parameters of the rnm bench at tt (signoff sim --samples 0, extracted core and ota, windows from the clkgen bench, commit 6c78c38).
 Gains are of vout read at the read edge over vin.
 
 Frequency response
