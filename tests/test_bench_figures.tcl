@@ -632,7 +632,7 @@ test alias-no-tone {a source without the 6 MHz tone fails} -body {
         [alias_source {50e3 0.025 8.2e6 0.025 7.5e6 0.0125 11e6 0.0005}] \
         [alias_source {50e3 0.05 8.2e6 0.05 7.5e6 0.05 11e6 0.05}]]
     run_figures alias [file join $work alias.txt]
-} -returnCodes error -match glob -result {*no tone landing at bin 40*}
+} -returnCodes error -match glob -result {*no tone at bin 40*}
 
 test unknown-bench {an unknown bench name fails} -body {
     exec tclsh [file join $root tools bench_figures.tcl] filtre [file join $cases wave_good.txt]

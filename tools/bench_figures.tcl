@@ -28,6 +28,20 @@ proc figures::sampled {wave name edges} {
     return [waveform::sample_before [dict get $wave time] [dict get $wave $name] $edges]
 }
 
+# gain of each bin of the read output over the source's level at the same bin, as a dict
+proc figures::tone_gains {out in bins} {
+    set drive [lmap bin $bins {waveform::amplitude $in $bin}]
+    set largest [tcl::mathfunc::max {*}$drive]
+    set gains {}
+    foreach bin $bins level $drive {
+        if {$level < 0.01 * $largest} {
+            error "the source has no tone at bin $bin"
+        }
+        dict set gains $bin [expr {[waveform::amplitude $out $bin] / $level}]
+    }
+    return $gains
+}
+
 proc figures::emit {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -39,15 +53,7 @@ proc figures::filter {path} {
     set out [sampled $wave vout $edges]
     set in [sampled $wave source $edges]
 
-    set bins {1 10 40 60}
-    set drive [lmap bin $bins {waveform::amplitude $in $bin}]
-    set largest [tcl::mathfunc::max {*}$drive]
-    foreach bin $bins level $drive {
-        if {$level < 0.01 * $largest} {
-            error "the source has no tone at bin $bin"
-        }
-        set gain($bin) [expr {[waveform::amplitude $out $bin] / $level}]
-    }
+    array set gain [tone_gains $out $in {1 10 40 60}]
     emit gain_50k_db [waveform::db $gain(1)]
     emit gain_500k_db [waveform::db [expr {$gain(10) / $gain(1)}]]
     emit atten_2m_db [waveform::db [expr {$gain(1) / $gain(40)}]]
@@ -166,15 +172,7 @@ proc figures::alias {path} {
     set out [sampled $wave vout $edges]
     set in [sampled $wave source $edges]
 
-    set bins {1 4 10 40 60}
-    set drive [lmap bin $bins {waveform::amplitude $in $bin}]
-    set largest [tcl::mathfunc::max {*}$drive]
-    foreach bin $bins level $drive {
-        if {$level < 0.01 * $largest} {
-            error "the source has no tone landing at bin $bin"
-        }
-        set gain($bin) [expr {[waveform::amplitude $out $bin] / $level}]
-    }
+    array set gain [tone_gains $out $in {1 4 10 40 60}]
     foreach bin {4 10 40 60} name {alias_200k_db alias_500k_db alias_2m_db alias_3m_db} {
         emit $name [waveform::db [expr {$gain($bin) / $gain(1)}]]
     }
