@@ -46,8 +46,8 @@ ngspice's bypass option, tried on the earlier circuit, halved a run but moved TH
 The release run
 ---------------
 
-The .ci/run of commit 08ec965 on a clean clone with an empty HOME, under
-``taskset -c 0,1``: 1511 s of wall time, 2756 s of user and 41 s of system CPU time, 2797 s in
+The .ci/run of commit f213962 on a clean clone with an empty HOME, under
+``taskset -c 0,1``: 1993 s of wall time, 3426 s of user and 50 s of system CPU time, 3476 s in
 all. Every configuration ended SIGNOFF PASS. signoff ran two runs at a time on the two cores,
 so a run's wall time, from its folder's file times (``make cpu-time``, tools/run_times.tcl), is
 close to its CPU time:
@@ -55,28 +55,30 @@ close to its CPU time:
 ====================== ====================== ============ ====== =============
 bench                  longest run            seconds      runs   total (s)
 ====================== ====================== ============ ====== =============
-testctl_alone          ff_hot                 240          3      641
-filter                 tt, mismatch sample 2  73           8      544
-startup                ff_hot                 143          3      328
-powerup                tt                     225          1      225
-supply                 tt                     169          1      169
-core (biquad.toml)     tt                     56           3      160
-thd                    tt                     45           3      124
-model                  tt, ff_hot             41           3      114
-flow                   tt                     101          1      101
-chip                   tt                     76           1      76
-ota_stb                ff_hot, -40 C          5            9      42
-clkgen                 ss_cold, -40 C         5            9      31
+filter                 tt, mismatch sample 5  121          8      906
+startup                ff_hot                 161          3      456
+testctl_alone          ss_cold                113          3      298
+core (biquad.toml)     tt                     75           3      216
+thd                    tt                     72           3      201
+model                  tt, ff_hot             44           3      130
+wakeup                 ff_hot                 40           3      116
+chip                   tt                     87           1      87
+supply                 tt                     83           1      83
+flow                   tt                     77           1      77
+powerup                tt                     76           1      76
+ota_stb                tt, -40 C              10           9      68
+powerdown              tt                     15           3      37
+clkgen                 tt, 27 C               5            9      30
+clkgen_pulse           ff_hot                 7            3      20
 ====================== ====================== ============ ====== =============
 
 The command benches (model, flow) have no deck, so their times are the spread of the file times
-in their folders. Every other bench took under 15 s in all, and the three planted faults of
-corbi.toml took about 90 s together (ota_rz_width 74 s). testctl_alone and powerup, which run
-testctl's gates at reltol 1e-4, are now the longest runs; every run is under 400 s.
-
-The .ci/run of commit f785a16, with documents, the CPU-time print and the benches' default
-time-outs since, ran the same way and ended SIGNOFF PASS on all four configurations in 1523 s
-of wall time and 2744 s of CPU time (2702 s user, 42 s system).
+in their folders. Every other bench took under 20 s in all. The five planted faults of corbi.toml
+took 408 s of wall time together, most of it ota_cc_count, which reruns the filter at the three
+corners. Against the previous release run (commit 08ec965, 1511 s and 2797 s), the run grew by
+the power-down benches and their fault, the pulse bench and ota_cc_count. Each filter run also
+took longer, 121 s at most against 73 s, while testctl_alone and powerup ran shorter; neither
+change was traced. Every run is under 400 s.
 
 Power-down rows
 ---------------

@@ -364,8 +364,8 @@ Findings
        when its phase ends (R36, R37); rows settle_v1 and settle_vout of at most 0.3 mV. make
        crossings runs the filter at ss, 1.62 V, 125 C.
      - filter at every corner; make crossings.
-     - 0.0565 mV on v1 (ss_cold) and 0.0236 mV on vout (ff_hot) at worst (filter, tt, ss_cold
-       and ff_hot, extracted core, commit 27b229c; doc/settling.rst). The drift figures that
+     - 0.0585 mV on v1 and 0.0187 mV on vout at worst, both at ss_cold (filter, extracted
+       core, .ci/run of commit f213962; doc/settling.rst). The drift figures that
        came first read 0.287 mV and 0.296 mV (.ci/run of commit 08ec965) and 0.139 mV and
        0.272 mV at ss, 1.62 V, 125 C (make crossings), which has not been rerun since.
    * - R30
@@ -398,8 +398,10 @@ Findings
      - powerdown prints each sink's current beside the total; powerdown_current,
        powerdown_current_hot, powerdown_gates; fault ota1_pullup_missing, caught by
        powerdown_gates.
-     - Each sink below 1 nA at every corner; 0.012 uA at tt, 0.0008 uA at ss_cold and
-       4.08 uA at ff_hot in all (powerdown, extracted core).
+     - Each sink below 1 nA at every corner; 0.013 uA at tt, 0.0008 uA at ss_cold and
+       5.26 uA at ff_hot in all, and the gates at most 0.015 V off their rails (powerdown,
+       extracted core, .ci/run of commit f213962). The missing pull-up leaves ib1 0.651 V
+       below vdd.
    * - R34
      - A 28 dB row at 2 MHz would leave 0.17 dB against the quantised bilinear response
        (28.17 dB).
@@ -427,7 +429,8 @@ Findings
        with 2/66 of vin added back, and v1, whose input arrives as a step from p1, as it is.
      - settle_vout; the fault ota_cc_count; tests/test_bench_figures.tcl.
      - 0.0151 mV, 0.0231 mV and 0.0236 mV at tt, ss_cold and ff_hot (filter, extracted core,
-       commit 27b229c). Cc at twice its units reads 0.589 mV on v1 and 0.380 mV on vout at
+       commit 27b229c), and 0.0152 mV, 0.0187 mV and 0.0164 mV with the redesigned clkgen
+       (.ci/run of commit f213962). Cc at twice its units reads 0.589 mV on v1 and 0.380 mV on vout at
        ss_cold, and two tail units left out read 0.288 mV and 0.150 mV (doc/settling.rst).
    * - R37
      - settle_v1 ended its windows inside p2e's edge, and the bench ADC's kick fell inside
@@ -437,7 +440,8 @@ Findings
        p2e and ahead of the ADC's sample, with breakpoints on its four samples.
      - settle_v1; the run at ss_cold with the maximum step halved.
      - 0.0081 mV, 0.0565 mV and 0.0019 mV at tt, ss_cold and ff_hot (filter, extracted core,
-       commit 27b229c). With the step halved, ss_cold reads 0.0619 mV on v1 and 0.0270 mV on
+       commit 27b229c), and 0.0088 mV, 0.0585 mV and 0.0021 mV with the redesigned clkgen
+       (.ci/run of commit f213962). With the step halved, ss_cold reads 0.0619 mV on v1 and 0.0270 mV on
        vout.
    * - R38
      - The ring-tie check of the layout script built its ties from the ring edges that placed
@@ -512,8 +516,8 @@ Findings
        phase times, and reads the capacitance between its nets from the extracted core; only
        corbi's two wires outside the core stay estimated.
      - model_gain, model_agreement; error_2m_db and error_3m_db of the model bench.
-     - 500 kHz gaps of 0.015 dB, 0.008 dB and 0.003 dB and 3 MHz gaps of 0.45 dB, 0.25 dB and
-       0.91 dB at tt, ss_cold and ff_hot. At tt, 0.08 dB of the 3 MHz gap is the short
+     - 500 kHz gaps of 0.003 dB, 0.002 dB and 0.002 dB and 3 MHz gaps of 0.43 dB, 0.22 dB and
+       0.84 dB at tt, ss_cold and ff_hot (model, .ci/run of commit f213962). At tt, 0.08 dB of the 3 MHz gap is the short
        record's start-up and about 0.22 dB the switches' resistance in OTA 2's p1 loop; the
        rest is not traced (design note Real-number model).
    * - R45

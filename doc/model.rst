@@ -353,16 +353,15 @@ with the model's own testbench within 0.001 dB.
 Results
 -------
 
-Every figure comes from ``signoff sim signoff/corbi.toml BENCH --corner CORNER --samples 0 -j 1``
-of the rnm and model benches at commit 7b8f670, with the extracted core and ota and the
-schematic clkgen. The clkgen bench of these runs already printed window1_ns and window2_ns.
-The rnm figures of each corner are the same in both benches' runs.
+Every figure comes from the rnm and model benches in the .ci/run of commit f213962, with the
+extracted core and ota and the schematic clkgen. The rnm figures of each corner are the same in
+both benches' runs.
 
 ================================= ============ ============ ============
 figure                            tt           ss_cold      ff_hot
 ================================= ============ ============ ============
-window of p1, phase1_s (ns)       57.69        54.82        58.71
-window of p2, phase2_s (ns)       59.46        57.79        60.04
+window of p1, phase1_s (ns)       59.65        58.10        60.47
+window of p2, phase2_s (ns)       59.44        57.68        59.72
 unit capacitor (fF)               53.05        61.35        45.48
 OTA input capacitance (fF)        164.6        147.0        186.0
 ca, cb (fF)                       1855, 2129   2129, 2445   1605, 1842
@@ -374,22 +373,27 @@ OTA 2 f_u, p1 and p2 (MHz)        44.9, 48.4   57.7, 67.1   37.8, 40.1
 rnm gain_500k_db (model gain)     -3.061       -3.050       -3.080
 rnm atten_2m_db                   28.73        28.67        28.82
 500 kHz, model (dB)               -3.064       -3.053       -3.088
-500 kHz, transistors (dB)         -3.079       -3.061       -3.091
-error_db (model agreement)        0.015        0.008        0.003
+500 kHz, transistors (dB)         -3.061       -3.055       -3.086
+error_db (model agreement)        0.003        0.002        0.002
 2 MHz, model (dB)                 -28.73       -28.67       -28.83
-2 MHz, transistors (dB)           -28.80       -28.71       -28.92
-error_2m_db                       0.067        0.040        0.093
+2 MHz, transistors (dB)           -28.79       -28.72       -28.91
+error_2m_db                       0.062        0.050        0.078
 3 MHz, model (dB)                 -46.74       -46.45       -47.19
-3 MHz, transistors (dB)           -47.20       -46.70       -48.10
-error_3m_db                       0.45         0.25         0.91
-transistor CPU time (s)           40.8         38.9         42.3
-model CPU time (s)                0.116        0.115        0.089
-speedup                           352          339          475
+3 MHz, transistors (dB)           -47.18       -46.67       -48.04
+error_3m_db                       0.43         0.22         0.84
+transistor CPU time (s)           38.6         36.0         37.3
+model CPU time (s)                0.082        0.082        0.080
+speedup                           474          440          466
 ================================= ============ ============ ============
 
-The window of p1 at ss_cold is 0.2 ns under the plan's 55 ns, and the model takes it as it is.
-The model reads more gain than the transistors at every tone and corner. The gap at 3 MHz,
-where vout is 47 dB below vin, grows as OTA 2 gets slower, from ss_cold to ff_hot.
+The runs of commit 7b8f670, with the clock generator before its pulse-safe redesign, gave
+windows of 57.69 ns and 59.46 ns at tt and 54.82 ns and 57.79 ns at ss_cold, and gaps of
+0.015 dB, 0.008 dB and 0.003 dB at 500 kHz and 0.45 dB, 0.25 dB and 0.91 dB at 3 MHz. The
+redesign moved the transistors' 500 kHz gain at tt from -3.079 dB to -3.061 dB, while the
+model, which takes only the windows from the clock generator, moved by under 0.001 dB. The
+model reads more gain than the transistors at 2 MHz and 3 MHz at every corner. The gap at
+3 MHz, where vout is 47 dB below vin, grows as OTA 2 gets slower, from ss_cold to ff_hot; the
+trace below was made on the runs of commit 7b8f670.
 
 Records
 -------

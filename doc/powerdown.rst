@@ -83,8 +83,8 @@ Results
 -------
 
 Current with en low and clk held low, averaged over the last 10 us of 40 us after en falls,
-by block (powerdown bench, extracted core for the total, extracted ota and sc_network for the
-shares). The sinks' currents are those of their cascodes.
+by block (powerdown bench in the .ci/run of commit f213962, extracted core for the total,
+extracted ota and sc_network for the shares). The sinks' currents are those of their cascodes.
 The total is the current into corbi's supply and its iref pin, and is the figure of the rows
 powerdown_current (1 uA at tt and ss_cold) and powerdown_current_hot (20 uA at ff_hot). The
 bench runs testctl's synthesised gates on transistors, as supply does, so that their leakage is
@@ -104,29 +104,33 @@ sink of the buffer       0.000         0.000         0.160
 OTA 1                    0.132         0.037         1.703
 OTA 2                    0.130         0.038         1.713
 sc_network               0.056         0.022         0.279
-clkgen                   2.618         0.034         2146.2
+clkgen                   3.253         0.032         3334.7
 testmux                  0.017         0.014         0.517
 testbuf                  0.017         0.012         3.411
 testctl                  0.864         0.619         76.95
-total                    12.03         0.807         4076
+total                    12.66         0.806         5265
 =======================  ============  ============  ============
 
-clk held high gives 12.01 nA at tt against 12.03 nA held low (powerdown bench with clock=1).
+clk held high gave 12.01 nA at tt against 12.03 nA held low (powerdown bench with clock=1, with
+the clock generator before its pulse-safe redesign, which draws 2.6 nA of the total at tt in
+place of 3.3 nA).
 With clk running at 8 MHz and en low the IP draws 28.47 uA at tt, of which clkgen draws
 26.93 uA and testctl's clock tree 1.47 uA (powerdown bench with clock=2, averaged over eight
-periods from 1.5 us). The bench fails a run in which any output of testctl leaves its reset
+periods from 1.5 us). That run had the clock generator before its pulse-safe redesign, which
+draws 28.6 uA at tt in the clkgen bench against 26.6 uA before, so the figure is about 2 uA
+higher now; the record was not rerun. The bench fails a run in which any output of testctl leaves its reset
 level; tm0 is high throughout, so a controller that en did not hold would enable the buffer.
 
 Wake-up from en rising, with vin 0.1 V above vcm, to vout, read at the read edge, staying within
-1 mV of its level over the last microsecond of the run (wakeup bench, extracted core, testctl's
-RTL). The run starts from the operating point with en low and clk low, which is the state a long
+1 mV of its level over the last microsecond of the run (wakeup bench in the .ci/run of commit
+f213962, extracted core, testctl's RTL). The run starts from the operating point with en low and clk low, which is the state a long
 power-down leaves; the clock runs from the start and en rises at 0.5 us.
 
 =====================  ===========  ===========  ===========
 figure                 tt           ss_cold      ff_hot
 =====================  ===========  ===========  ===========
-wake-up (us)           2.875        3.500        2.625
-vout settled (V)       0.5018       0.5010       0.5010
+wake-up (us)           3.375        3.500        2.625
+vout settled (V)       0.5017       0.5012       0.5009
 =====================  ===========  ===========  ===========
 
 Each run of the powerdown bench takes 18 s to 23 s of CPU time and each wakeup run 47 s to

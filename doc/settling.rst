@@ -82,6 +82,11 @@ settle_v1   0.287 mV         0.0081 mV  0.0565 mV  0.0019 mV  0.3 mV
 settle_vout 0.296 mV         0.0151 mV  0.0231 mV  0.0236 mV  0.3 mV
 =========== ================ ========== ========== ========== =======
 
+With the clock generator redesigned for any clk pulse, the .ci/run of commit f213962 reads
+0.0088 mV, 0.0585 mV and 0.0021 mV on v1 and 0.0152 mV, 0.0187 mV and 0.0164 mV on vout at tt,
+ss_cold and ff_hot. The window ends follow the clk source, so the redesign moved them by
+nothing, and moved the phase edges after them by under 1 ns.
+
 At ss_cold the v1 tail decays by 0.61 per 4 ns, a time constant of 8.1 ns, in every cycle.
 Little exponential tail is left on vout beside vin's curvature, so q scatters there from cycle
 to cycle.

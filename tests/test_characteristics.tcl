@@ -44,7 +44,7 @@ test table-rows {every row of the values file becomes a table row with its sourc
         [characteristics::rows [load limits_small.toml]] "the test run"]
     list [regexp {\* - Gain at 500 kHz\n     - -3.12\n     - -3.101\n     - -3.08\n} $table] \
         [regexp {\* - OTA gain\n     - 66.8\n     - 75\n     - 76.2\n     - dB\n     - at least 65\n     - transistors, extracted ota} $table] \
-        [regexp {model, parameters from the extracted ota and sc_network} $table] [regexp {Values from the test run\.} $table]
+        [regexp {model, parameters from the extracted ota and core} $table] [regexp {Values from the test run\.} $table]
 } -result {1 1 1 1}
 
 test where-with-comma {a where field with a comma keeps its value and unit} -body {

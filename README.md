@@ -4,7 +4,8 @@ CORBI is a switched-capacitor channel-select filter for one I or Q path of the z
 of a 2.4 GHz Bluetooth Low Energy receiver on SKY130. It is a second-order Butterworth low-pass
 with a 500 kHz cutoff, clocked at 8 MHz from a 1.8 V supply (1.62 V to 1.98 V, -40 C to
 125 C). A test mode, driven from two pins, puts the first integrator's output, the filter
-output or vcm on a 20 pF tester pad. The datasheet is doc/datasheet.rst.
+output or vcm on a 20 pF tester pad, and an enable pin powers it down to leakage. The datasheet
+is doc/datasheet.rst.
 
 ## How it works
 
@@ -53,6 +54,7 @@ and the long records (doc/model.rst, doc/logic_model.rst).
 ```
           +----------------------------------------------------------+
  iref --->| bias: cascoded NMOS mirror, 10 uA sinks                  |
+ en ----->| en low: iref opened, sinks off, OTA mirror gates to vdd  |
           +----+-----------+-----------+-----------------------------+
                |ib1        |ib2        |ib_buf (cut unless buf_en)
  vin --+  +----v-----------v----+      |
@@ -63,7 +65,7 @@ and the long records (doc/model.rst, doc/logic_model.rst).
                | p1 p1b p1e p2 p2b p2e |     +----^----+        | buf_en
  clk --+->[clkgen: non-overlap]        +--> vout   | sel_*      |
        +->[testctl: synchroniser, decode, break-before-make]----+
- tm0 tm1 rst_n ---^
+ tm0 tm1 rst_n en -^
 ```
 
 ## Signals
@@ -116,89 +118,96 @@ Notes: doc/ota_layout.rst, doc/sc_network_layout.rst and doc/biquad_layout.rst.
 | OTA | two-stage Miller, lvt PMOS pair, about 205 uA, Cc 0.92 pF, Rz 2.6 kohm |
 | read edge | where clk starts to rise, end of p2; integrator 2 holds through p2 |
 | clock generator | 39 transistors and five gate capacitors, non-overlap 1.22 ns (ff, -40 C) to 2.86 ns (ss_cold, -40 C) on p1, p1b, p1e and p2e (clkgen bench) |
-| test pad | 20 pF, 2 V/us buffer, high impedance in normal mode |
+| test pad | 20 pF, 2 V/us buffer, high impedance in normal mode and in power-down |
+| power-down | en low: 0.013 uA at tt, 5.26 uA at ff_hot, wake-up within 3.50 us |
 
 ## Results
 
 Every figure is from the `signoff run` of each configuration inside one .ci/run of commit
-08ec965 on a clean clone with an empty HOME, run under `taskset -c 0,1` on two cores, worst over
+f213962 on a clean clone with an empty HOME, run under `taskset -c 0,1` on two cores, worst over
 tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap
 low). In the netlist column, "extracted core" means the drawn core, both OTAs and sc_network
 with the wiring between them, extracted (capacitance only); "extracted ota" and "extracted
 sc_network" mean those blocks extracted alone; "schematic" means no drawn block takes part.
 bias, clkgen, testmux and testbuf always run from their schematics with estimated wire loads,
 which is why signoff's own table calls every whole-circuit row "met on the schematic". All four
-configurations ended SIGNOFF PASS, with every planted fault caught (k5_count_slip, mode_decode
-and ota_rz_width in corbi, and one fault each in sc_network and biquad).
+configurations ended SIGNOFF PASS, with every planted fault caught: k5_count_slip, mode_decode,
+ota_rz_width, ota1_pullup_missing and ota_cc_count in corbi, layout_unit_net and ring_via in
+sc_network, and core_swapped_inputs in biquad.
 
 | row | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
 | OTA DC gain, output at 0.6 V | at least 65 dB | 66.9 dB | ff_hot, 125 C | extracted ota | ota_ac |
 | OTA phase margin, each held phase, mux open and closed | at least 55 deg | 75.8 deg | ff_hot, 125 C | extracted ota and sc_network | ota_stb |
-| gain at 50 kHz | -0.5 dB to 0.5 dB | -0.004 dB | ss_cold | extracted core | filter |
-| gain at 500 kHz | -3.5 dB to -2.5 dB | -3.088 dB | ff_hot | extracted core | filter |
-| gain at 500 kHz, 5 mismatch samples | -3.5 dB to -2.5 dB | -3.077 dB | tt | extracted core | filter |
+| gain at 50 kHz | -0.5 dB to 0.5 dB | 0.005 dB | tt | extracted core | filter |
+| gain at 500 kHz | -3.5 dB to -2.5 dB | -3.089 dB | ff_hot | extracted core | filter |
+| gain at 500 kHz, 5 mismatch samples | -3.5 dB to -2.5 dB | -3.068 dB | tt | extracted core | filter |
 | attenuation at 2 MHz | at least 22 dB | 28.71 dB | ss_cold | extracted core | filter |
-| THD, 0.6 Vpp at 100 kHz | at most -55 dBc | -71.4 dBc | ss_cold | extracted core | thd |
+| THD, 0.6 Vpp at 100 kHz | at most -55 dBc | -70.8 dBc | ss_cold | extracted core | thd |
 | start-up settling | at most 20 us | 3.25 us | ff_hot | extracted core | startup |
-| supply current, buffer off | at most 1.6 mA | 0.446 mA | tt | extracted core | supply |
-| input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | 0.008 dB | tt | extracted core | chip |
+| supply current, buffer off | at most 1.6 mA | 0.448 mA | tt | extracted core | supply |
+| input to pad, test mode, 100 kHz | -0.5 dB to 0.5 dB | 0.007 dB | tt | extracted core | chip |
 | test-path gain error | at most 1 % | 0.19 % | ff_hot | schematic | testpath |
 | test buffer phase margin | at least 55 deg | 74.1 deg | ff_hot, 125 C | schematic | buffer_stb |
-| model gain at 500 kHz, parameters from block runs | -3.5 dB to -2.5 dB | -3.081 dB | ff_hot | model, extracted ota and sc_network | rnm |
-| model against transistors, gain at 500 kHz | at most 0.3 dB | 0.015 dB | tt | model and extracted core | model |
+| model gain at 500 kHz, parameters from block runs | -3.5 dB to -2.5 dB | -3.081 dB | ff_hot | model, extracted ota and core | rnm |
+| model against transistors, gain at 500 kHz | at most 0.3 dB | 0.003 dB | tt | model and extracted core | model |
 | testctl bench around the corbi-level model | no failure | 0 | | RTL and model | logic |
 | unknown outputs of testctl after reset | none | 0 | | RTL | reset |
-| testctl slack, setup and hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.102 ns | fast, hold | routed | flow |
+| testctl slack, setup and hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.113 ns | fast, hold | routed | flow |
 | testctl routing and antenna violations | none | 0 | | routed | flow |
-| attenuation at 3 MHz (own row, stopband_3m) | at least 38 dB | 46.65 dB | ss_cold | extracted core | filter |
+| attenuation at 3 MHz (own row, stopband_3m) | at least 38 dB | 46.64 dB | ss_cold | extracted core | filter |
 | attenuation at 2 MHz (own row, stopband_2m) | at least 27 dB | 28.71 dB | ss_cold | extracted core | filter |
-| settling error left on v1 when p2 ends (own row, redone since, see below) | at most 0.3 mV | 0.057 mV | ss_cold | extracted core | filter |
-| settling error left on vout when p1 ends (own row, redone since, see below) | at most 0.3 mV | 0.024 mV | ff_hot | extracted core | filter |
+| settling error left on v1 when p2 ends (own row, settle_v1) | at most 0.3 mV | 0.058 mV | ss_cold | extracted core | filter |
+| settling error left on vout when p1 ends (own row, settle_vout) | at most 0.3 mV | 0.019 mV | ss_cold | extracted core | filter |
 | vout drift in the last 5 ns before the read edge (own row) | at most 0.6 mV | 0.004 mV | ss_cold | extracted core | filter |
-| vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.660 V | ss_cold | extracted core | filter |
-| clock non-overlap, least and greatest (own rows) | 1 ns to 4 ns | 1.163 ns, 2.937 ns | ff_hot -40 C, ss_cold -40 C | schematic clkgen, extracted sc_network | clkgen |
-| early phase ahead of late (own row) | at least 0.5 ns | 0.685 ns | ff_hot, -40 C | schematic clkgen, extracted sc_network | clkgen |
-| read edge to p2e opening (own row) | at least 0.7 ns | 1.853 ns | ff_hot, -40 C | schematic clkgen, extracted sc_network | clkgen |
+| vdd minus iref at 10 uA (own row) | at least 0.3 V | 0.641 V | ss_cold | extracted core | filter |
+| clock non-overlap on p1, p1b, p1e and p2e, least and greatest (own rows) | 1 ns to 4 ns | 1.219 ns, 2.856 ns | ff_hot -40 C, ss_cold -40 C | schematic clkgen, extracted sc_network | clkgen |
+| p1e ahead of p1 and p1b (own row) | at least 0.5 ns | 0.698 ns | ff_hot, -40 C | schematic clkgen, extracted sc_network | clkgen |
+| read edge to p2e opening (own row) | at least 0.7 ns | 2.079 ns | ff_hot, -40 C | schematic clkgen, extracted sc_network | clkgen |
+| phases of both sides together, clk pulses of 3 ns to 12 ns (own row) | at most 10 % of vdd | 0.39 % | tt | schematic clkgen, extracted sc_network | clkgen_pulse |
 | wrong output edges of testctl's gates against the RTL (own row) | none | 0 | every corner | schematic | testctl_alone |
-| supply above which testctl's outputs stay low at power-up (own row) | at most 1.0 V | 0.617 V | tt | schematic | powerup |
+| supply above which testctl's outputs stay low at power-up (own row) | at most 1.0 V | 0.680 V | tt | schematic | powerup |
+| current with en low and clk stopped, tt and ss_cold (own row) | at most 1 uA | 0.013 uA | tt | extracted core | powerdown |
+| current with en low and clk stopped, ff_hot (own row) | at most 20 uA | 5.26 uA | ff_hot | extracted core | powerdown |
+| mirror gates off their power-down rails (own row) | at most 0.1 V | 0.015 V | ff_hot | extracted core | powerdown |
+| wake-up from en rising to vout within 1 mV (own row) | at most 5 us | 3.50 us | ss_cold | extracted core | wakeup |
 | OTA open-loop margin in 3.0 pF (ota.toml) | at least 55 deg | 62.0 deg | ff_hot, 125 C | extracted ota | ota_loop |
 | K6 ratio of the arrays (sc_network.toml) | 0.7346 to 0.7494 | 0.7484 | ff_hot | extracted sc_network | sc_ratio |
-| core gain at 500 kHz (biquad.toml) | -3.5 dB to -2.5 dB | -3.092 dB | ff_hot | extracted core | core |
-| core attenuation at 3 MHz (biquad.toml) | at least 38 dB | 46.71 dB | ss_cold | extracted core | core |
+| core gain at 500 kHz (biquad.toml) | -3.5 dB to -2.5 dB | -3.091 dB | ff_hot | extracted core | core |
+| core attenuation at 3 MHz (biquad.toml) | at least 38 dB | 46.73 dB | ss_cold | extracted core | core |
 | output noise, sampled estimate (stretch) | at most 200 uV | 464 uV, missed | ff_hot | extracted ota and sc_network | noise |
-| OTA offset sigma, 30 samples (stretch) | at most 3 mV | 2.32 mV | tt | extracted ota | offset |
+| OTA offset sigma, 30 samples (stretch) | at most 3 mV | 2.37 mV | tt | extracted ota | offset |
 
 vout is read at the end of p2 with K2 switched, so integrator 2 holds through p2 and the read
-edge sees the bilinear response (doc/read_edge.rst, doc/read_edge_stopband.rst). The model
-differs from the transistors by 0.002 dB to 0.015 dB at 500 kHz, 0.04 dB to 0.10 dB at 2 MHz
-and 0.26 dB to 0.92 dB at 3 MHz, where vout is 47 dB down (model bench, each corner, same run,
-doc/model.rst). Its transistor run of 9.2 us took 28 s to 38 s of CPU time. Since then the
-model takes its phase windows from the clkgen bench and its wiring from the extracted core. The
-model bench at commit 7b8f670 reads gaps of 0.003 dB to 0.015 dB at 500 kHz, 0.040 dB to
-0.093 dB at 2 MHz and 0.25 dB to 0.91 dB at 3 MHz (tt, ss_cold and ff_hot, one signoff sim
-each). On the same 9.2 us record the transistors took 38.9 s to 42.3 s of CPU time and the
-model 0.089 s to 0.116 s, 339 to 475 times less (speedup, same runs). Of the 0.45 dB at tt at
-3 MHz, 0.08 dB is the short record's start-up residue and about 0.22 dB the switches'
-on-resistance in OTA 2's loop, which the model leaves out. The rest, and the growth of the gap
-as OTA 2 gets slower, are not traced (doc/model.rst, section Gap at 3 MHz). The noise figure is
-an estimate that adds the kT/C of each switched group and each OTA's noise in each phase,
-carried to the read edge; OTA 2's own noise in its hold phase is the largest term, so the
-stretch row is missed and stays on the open list (doc/noise.rst). The two settling rows were
-redone after that run, because they had read vin's own path through K2 and the edge kicks
-(design review R36 and R37). They now hold the settling error that each integrator leaves when
-its phase ends, and their figures come from one filter run at each corner with the bench of
-commit 27b229c (doc/settling.rst). An OTA with twice its Cc fails settle_v1 at ss_cold and is
-planted as ota_cc_count.
+edge sees the bilinear response (doc/read_edge.rst, doc/read_edge_stopband.rst). The settling
+rows hold the error that each integrator leaves when its phase ends, read on v1 and on vout with
+vin's own path through K2 taken out, in windows that end where the clk source starts each edge
+(doc/settling.rst). An OTA with twice its Cc fails settle_v1 at ss_cold (ota_cc_count). The
+clock generator gives no overlap for any clk pulse of 3 ns to 12 ns, and a whole phase for
+pulses of 8.2 ns or more (doc/clkgen.rst). Every tap ring of the drawn ota and sc_network is
+traced on metal to its supply by `make ring-ties`, which .ci/run runs after the layout; signoff
+cannot hold that trace as a row, so it stands on the open list with a reason that starts with
+"tool:", and the fault ring_via runs it as an own test.
 
-That .ci/run took 1511 s (25 minutes) of wall time and 2797 s of CPU time (2756 s user, 41 s
-system), against 90 minutes on two cores and an aim of 6,000 CPU seconds. A second .ci/run, of
-commit f785a16 (documents, the CPU-time print and the benches' time-outs since), ran the same
-way, ended SIGNOFF PASS on all four configurations and took 1523 s of wall time and 2744 s of CPU
-time. The longest single
-run was testctl_alone at ff_hot, 240 s, under the 400 s a run (doc/cpu_time.rst). The
-crossings, the whole filter at ss, 1.62 V, 125 C among them, and the 30-sample mismatch runs
-outside CI are in doc/tables/crossings.rst and doc/tables/mismatch_30.rst.
+The model takes its phase windows from the clkgen bench at the corner and the capacitance
+between its nets from the extracted core. It differs from the transistors by 0.002 dB to
+0.003 dB at 500 kHz, 0.050 dB to 0.078 dB at 2 MHz and 0.22 dB to 0.84 dB at 3 MHz, where vout
+is 47 dB down (model bench, each corner, same run). On the same 9.2 us record the transistors
+took 36.0 s to 38.6 s of CPU time and the model 0.080 s to 0.082 s, 440 to 474 times less
+(speedup, same runs). At tt, part of the 3 MHz gap is the short record's start-up residue and
+part the switches' on-resistance in OTA 2's loop, which the model leaves out; the rest is not
+traced (doc/model.rst). The noise figure is an estimate that adds the kT/C of each switched
+group and each OTA's noise in each phase, carried to the read edge; OTA 2's own noise in its
+hold phase is the largest term, so the stretch row is missed and stays on the open list
+(doc/noise.rst). In power-down v1 stands up to 0.128 V below vss, which is on the open list too
+(doc/powerdown.rst).
+
+That .ci/run took 1993 s (33 minutes) of wall time and 3476 s of CPU time (3426 s user, 50 s
+system), against 90 minutes on two cores and an aim of 6,000 CPU seconds. The longest single
+run was startup at ff_hot, 161 s, under the 400 s a run (doc/cpu_time.rst). The crossings, the
+whole filter at ss, 1.62 V, 125 C among them, and the 30-sample mismatch runs outside CI are in
+doc/tables/crossings.rst and doc/tables/mismatch_30.rst, and were made on earlier commits
+(each table names its commit).
 
 ## Commands
 
@@ -231,6 +240,7 @@ The tests, which .ci/run calls:
 | `make model-params` | writes model/nominal.params from the unit counts with an ideal OTA |
 | `make model-records CORNER=tt` | the rnm bench at the corner, then the model's frequency response, image response and spectrum (doc/tables/model_tt.rst) |
 | `make -j3 plots` | the datasheet's plots from their own runs (doc/tables/plots.rst) |
+| `make alias` | the alias bench at the three corners, tones above half the clock rate (doc/tables/alias.rst) |
 | `make powerdown-nodes` | every node's range in power-down at each corner (doc/tables/powerdown_nodes.rst) |
 | `make noise-check` | the seeded transient noise run at tt beside the estimate for the same sources |
 | `make characteristics VALUES=...` | the datasheet's table of electrical characteristics from a signoff run |
