@@ -80,6 +80,11 @@ the power-down benches and their fault, the pulse bench and ota_cc_count. Each f
 took longer, 121 s at most against 73 s, while testctl_alone and powerup ran shorter; neither
 change was traced. Every run is under 400 s.
 
+The .ci/run of commit acc6e37, with documents, three entries of the characteristics tool's
+table of sources and one row's description since, ran the same way and ended SIGNOFF PASS on
+all four configurations, with the same figures in every row, in 2052 s of wall time and 3584 s
+of CPU time (3532 s user, 52 s system).
+
 Power-down rows
 ---------------
 
