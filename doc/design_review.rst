@@ -529,3 +529,10 @@ Findings
      - make alias (four tones above half the clock rate, read at the bins they land on).
      - 7.5 MHz lands at 500 kHz at -3.09 dB to -3.14 dB and 11 MHz at 3 MHz at -45.03 dB to
        -45.17 dB (alias, extracted core, commit 7939a9f; doc/tables/alias.rst).
+   * - R46
+     - The datasheet and power-down note called the current with clk held high equal within
+       1 %, from the earlier clock generator.
+     - low
+     - Both say it is lower at tt and ff_hot.
+     - none; documents only.
+     - closed

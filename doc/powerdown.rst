@@ -111,9 +111,8 @@ testctl                  0.864         0.619         76.95
 total                    12.66         0.806         5265
 =======================  ============  ============  ============
 
-clk held high gave 12.01 nA at tt against 12.03 nA held low (powerdown bench with clock=1, with
-the clock generator before its pulse-safe redesign, which draws 2.6 nA of the total at tt in
-place of 3.3 nA).
+With clk held high the current is lower at tt and ff_hot, because the clock generator leaks
+less in that state.
 With clk running at 8 MHz and en low the IP draws 28.47 uA at tt, of which clkgen draws
 26.93 uA and testctl's clock tree 1.47 uA (powerdown bench with clock=2, averaged over eight
 periods from 1.5 us). That run had the clock generator before its pulse-safe redesign, which
