@@ -80,10 +80,10 @@ the power-down benches and their fault, the pulse bench and ota_cc_count. Each f
 took longer, 121 s at most against 73 s, while testctl_alone and powerup ran shorter; neither
 change was traced. Every run is under 400 s.
 
-The .ci/run of commit acc6e37, with documents, three entries of the characteristics tool's
-table of sources and one row's description since, ran the same way and ended SIGNOFF PASS on
-all four configurations, with the same figures in every row, in 2052 s of wall time and 3584 s
-of CPU time (3532 s user, 52 s system).
+The .ci/run of commit ff6549a, with documents, three entries of the characteristics tool's
+table of sources and one row's description changed since, ran the same way and ended
+SIGNOFF PASS on all four configurations, with the same figures in every row, in 1832 s of wall
+time and 3177 s of CPU time (3151 s user, 26 s system). Its per-bench times were not tabled.
 
 Power-down rows
 ---------------

@@ -203,12 +203,12 @@ hold phase is the largest term, so the stretch row is missed and stays on the op
 (doc/powerdown.rst).
 
 That .ci/run took 1993 s (33 minutes) of wall time and 3476 s of CPU time (3426 s user, 50 s
-system), against 90 minutes on two cores and an aim of 6,000 CPU seconds. A second .ci/run, of
-commit acc6e37 (documents, three entries of the characteristics tool's table of sources and one
-row's description since), ran the same way, ended SIGNOFF PASS on all four configurations with
-the same figures in every row and took 2052 s of wall time and 3584 s of CPU time (3532 s user,
-52 s system). The longest single
-run was startup at ff_hot, 161 s, under the 400 s a run (doc/cpu_time.rst). The crossings, the
+system), against 90 minutes on two cores and an aim of 6,000 CPU seconds. Its longest single
+run was startup at ff_hot, 161 s, under the 400 s a run (doc/cpu_time.rst). The latest .ci/run,
+of commit ff6549a (documents, three entries of the characteristics tool's table of sources
+and one row's description changed since f213962), ran the same way, ended SIGNOFF PASS
+on all four configurations with the same figures in every row and 299 tests passed, and took
+1832 s of wall time and 3177 s of CPU time (3151 s user, 26 s system). The crossings, the
 whole filter at ss, 1.62 V, 125 C among them, and the 30-sample mismatch runs outside CI are in
 doc/tables/crossings.rst and doc/tables/mismatch_30.rst, and were made on earlier commits
 (each table names its commit).
